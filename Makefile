@@ -1,0 +1,46 @@
+# DOLMA build, benches and tests
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all gmid rtl sim test pytest signoff pending clean
+
+all: rtl
+
+# gm/ID tables of the sg13_hv devices (generated into build/gmid)
+gmid:
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# control logic for ngspice d_cosim (Verilator through vlnggen)
+rtl: build/dolma_ctrl_cosim.so
+
+# vlnggen names its library after the first *.v argument and writes '.so' for .sv sources, and it
+# exits 0 when Verilator fails, so we hand it a .v link and copy the library out (missing: make fails).
+build/dolma_ctrl_cosim.so: rtl/dolma_ctrl.sv rtl/dolma_ctrl_cosim.sv
+	verilator --lint-only -Wall --top-module dolma_ctrl_cosim rtl/dolma_ctrl_cosim.sv rtl/dolma_ctrl.sv
+	rm -rf build/vlnggen $@
+	mkdir -p build/vlnggen
+	ln -s ../../rtl/dolma_ctrl_cosim.sv build/vlnggen/dolma_ctrl_cosim.v
+	cd build/vlnggen && ngspice vlnggen dolma_ctrl_cosim.v ../../rtl/dolma_ctrl.sv
+	cp build/vlnggen/dolma_ctrl_cosim.so $@
+
+# start-up bench at the typical corner: ramp, calibrate, regulate
+sim: rtl
+	signoff sim signoff/dolma.toml startup --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for c in $(RUNS); do signoff run $$c; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: rtl pytest signoff pending
+
+clean:
+	rm -rf build

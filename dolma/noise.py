@@ -1,0 +1,120 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FMIN = 10.0
+FMAX = 1e5
+EDGE_TOL = 1e-6  # relative slack at the band edges (printed frequencies)
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def read_spectrum(path):
+    """(f, v) in Hz and V/rtHz from ngspice's `setplot noise1`, `wrdata FILE onoise_spectrum`:
+    rows of `frequency value`, with a header `frequency onoise_spectrum` under wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such spectrum file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise NoiseError(f"{path}: unreadable: {e}") from None
+    rows = []
+    for n, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if not rows and fields[0].lower() == "frequency":
+            if len(fields) != 2:
+                raise NoiseError(f"{path}:{n}: header names {len(fields)} columns, want "
+                                 "frequency and one spectrum")
+            continue
+        if len(fields) != 2:
+            raise NoiseError(f"{path}:{n}: {len(fields)} columns, want frequency and density")
+        try:
+            f, v = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise NoiseError(f"{path}:{n}: not a number: {line.strip()!r}") from None
+        if not (math.isfinite(f) and math.isfinite(v)):
+            raise NoiseError(f"{path}:{n}: not finite: {line.strip()!r}")
+        if f <= 0:
+            raise NoiseError(f"{path}:{n}: frequency {f:g} Hz is not positive")
+        if v < 0:
+            raise NoiseError(f"{path}:{n}: negative noise density {v:g} V/rtHz")
+        if rows and f <= rows[-1][0]:
+            raise NoiseError(f"{path}:{n}: frequency {f:g} Hz does not rise "
+                             f"(after {rows[-1][0]:g} Hz)")
+        rows.append((f, v))
+    if len(rows) < 2:
+        raise NoiseError(f"{path}: {len(rows)} spectrum points, need at least 2")
+    a = np.array(rows)
+    return a[:, 0], a[:, 1]
+
+
+def _segment(f0, f1, p0, p1):
+    """Integral of power between two points, the power a power law of f between them
+    (exact for white and 1/f^a); trapezoid where a point is zero."""
+    if p0 <= 0 or p1 <= 0:
+        return 0.5 * (p0 + p1) * (f1 - f0)
+    lr = math.log(f1 / f0)
+    x = (math.log(p1 / p0) / lr + 1) * lr  # (b + 1) ln(f1/f0), P ~ f^b
+    g = 1.0 if abs(x) < 1e-12 else math.expm1(x) / x
+    return p0 * f0 * lr * g
+
+
+def _at(f, p, fx):
+    """Power at fx on the same power law (linear where a point is zero)."""
+    k = int(np.clip(np.searchsorted(f, fx) - 1, 0, len(f) - 2))
+    f0, f1, p0, p1 = f[k], f[k + 1], p[k], p[k + 1]
+    if p0 <= 0 or p1 <= 0:
+        return p0 + (p1 - p0) * (fx - f0) / (f1 - f0)
+    return p0 * (p1 / p0) ** (math.log(fx / f0) / math.log(f1 / f0))
+
+
+def integrate(f, v, fmin=FMIN, fmax=FMAX):
+    """RMS noise in V of density v (V/rtHz) at f (Hz), from fmin to fmax."""
+    f = np.asarray(f, dtype=float)
+    p = np.asarray(v, dtype=float) ** 2
+    if not 0 < fmin < fmax:
+        raise NoiseError(f"band {fmin:g}..{fmax:g} Hz is empty")
+    if f[0] > fmin * (1 + EDGE_TOL) or f[-1] < fmax * (1 - EDGE_TOL):
+        raise NoiseError(f"spectrum {f[0]:g}..{f[-1]:g} Hz does not cover the band "
+                         f"{fmin:g}..{fmax:g} Hz")
+    inside = (f > fmin) & (f < fmax)
+    fb = np.concatenate(([fmin], f[inside], [fmax]))
+    pb = np.concatenate(([_at(f, p, fmin)], p[inside], [_at(f, p, fmax)]))
+    total = sum(_segment(fb[k], fb[k + 1], pb[k], pb[k + 1]) for k in range(len(fb) - 1))
+    return math.sqrt(total)
+
+
+def vrms(path, fmin=FMIN, fmax=FMAX):
+    f, v = read_spectrum(path)
+    try:
+        return integrate(f, v, fmin, fmax)
+    except NoiseError as e:
+        raise NoiseError(f"{path}: {e}") from None
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m dolma.noise",
+                                 description="integrated output noise of an ngspice wrdata spectrum")
+    ap.add_argument("spectrum")
+    ap.add_argument("--fmin", type=float, default=FMIN)
+    ap.add_argument("--fmax", type=float, default=FMAX)
+    a = ap.parse_args(argv)
+    try:
+        x = vrms(a.spectrum, a.fmin, a.fmax)
+    except NoiseError as e:
+        print(f"noise: {e}", file=sys.stderr)
+        return 1
+    print(f"vout_noise_uvrms = {x * 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

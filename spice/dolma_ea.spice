@@ -1,0 +1,130 @@
+* dolma_ea: NMOS-input folded-cascode error amplifier with the current-mode capacitor multiplier
+* Sizes from the sg13_hv gm/ID tables (make gmid), tt, 27 C, |VDS| = 0.6 V.
+* Single-finger junctions: as/ad = W*0.3u, ps/pd = 2*(W+0.3u); fingered: per the finger count.
+.subckt dolma_ea vbat gnd vref fb vout ibias run_h run_hb rst_h rst_hb out cmp dside trim_a trim_b
+
+* bias lines from ibias (2.5 uA in)
+XMNB ibias ibias gnd gnd sg13_hv_nmos w=5u l=4u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+* ibias diode: gm/ID 8, long L for a quiet reference; its gate line also feeds dolma_dac
+XMNB2 vbp ibias gnd gnd sg13_hv_nmos w=5u l=4u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+* 2.5 uA into the PMOS diode
+XMPB vbp vbp vbat vbat sg13_hv_pmos w=28u l=2u ng=1 as=8.4p ad=8.4p ps=56.6u pd=56.6u
+* PMOS unit diode: 2.5 uA at gm/ID 13, Vsd(sat) near 0.15 V keeps ea_out's top swing
+XMNB3 vbpc ibias gnd gnd sg13_hv_nmos w=2.5u l=4u as=0.75p ad=0.75p ps=5.6u pd=5.6u
+* 1.25 uA for the PMOS cascode line
+XMPC vbpc vbpc vbat vbat sg13_hv_pmos w=8u l=8u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* gm/ID 6 diode: vbat - vbpc near 0.95 V = Vsg(cascode) + Vsd(top source)
+XMPB4 vbnc vbp vbat vbat sg13_hv_pmos w=14u l=2u as=4.2p ad=4.2p ps=28.6u pd=28.6u
+* half unit, 1.25 uA for the NMOS cascode line
+XMNC vbnc vbnc gnd gnd sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* gm/ID 6 diode: vbnc near 0.9 V = Vgs(cascode) + Vds(mirror)
+XMNBS vbs ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* 1 uA for the sense-bias line
+XMPSD vbs vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+* sense-bias diode, same as XMPSA and XMPSB: its noise reaches both folding nodes alike and cancels
+
+* input switches, bodies on inm (own well): Ssh shorts inm to vref in calibration, Sfb closes the loop
+XSSH inm run_h vref inm sg13_hv_pmos w=40u l=0.45u ng=4 as=6p ad=6p ps=50u pd=50u
+* R_on under 2 kOhm at ss, -40 C with 1.0 V on the source
+XSFB inm run_hb fb inm sg13_hv_pmos w=40u l=0.45u ng=4 as=6p ad=6p ps=50u pd=50u
+* same as Ssh; its thermal noise sits at the input, so no smaller
+
+* input pair and tail
+XM1 trim_a inm tail gnd sg13_hv_nmos w=100u l=2u ng=8 as=15p ad=15p ps=120u pd=120u
+* feedback side on folding node A: 7 uA at gm/ID 20, gm1 = 0.14 mS, 200 um2 of gate for flicker
+XM2 trim_b vref tail gnd sg13_hv_nmos w=100u l=2u ng=8 as=15p ad=15p ps=120u pd=120u
+* reference side on folding node B, matched to XM1
+XMT tail ibias gnd gnd sg13_hv_nmos w=28u l=4u ng=4 as=8.4p ad=8.4p ps=36u pd=36u
+* 14 uA tail, 5.6 times the ibias diode
+
+* top current sources: 25 uA each = tail half (7) + multiplier (10.5) + DAC half (1.8) + cascode leg (5)
+XMP1 trim_a vbp vbat vbat sg13_hv_pmos w=280u l=2u ng=10 as=42p ad=42p ps=313u pd=313u
+* 10 units of the PMOS diode, gm/ID 13, Vsd(sat) near 0.15 V
+XMP2 trim_b vbp vbat vbat sg13_hv_pmos w=280u l=2u ng=10 as=42p ad=42p ps=313u pd=313u
+* matched to XMP1
+
+* capacitor multiplier, kx = 10: Cc current sensed by the diode XMSA and copied ten times into node A
+XCC vout sa cap_cmim w=23.1u l=23.1u
+* Cc = 0.8 pF: the multiplier's noise power grows with Cc, so kx*Cc = 8 pF and XCM carries the rest
+XMPSA sa vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+* 1 uA sense bias at gm/ID 5: its noise is multiplied by kx, so low gm and 80 um2 of gate
+XMSA sa sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+* sense diode: 1 uA at gm/ID 19, gm_s = 19 uS; its flicker, times kx, is the largest noise term, so gm_s is the least
+* that keeps the flat part of the loop gain above the sense pole below -3 dB; 11 units of 24 um2 make C_d about Cc
+XKA0 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA1 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA2 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA3 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA4 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA5 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA6 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA7 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA8 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA9 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+* ten units of the sense diode, separate instances so each draws its own mismatch
+
+* twin multiplier on node B, never fed by Cc: balances the DC and cancels the bias lines' noise
+XMPSB sb vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+XMSB sb sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB0 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB1 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB2 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB3 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB4 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB5 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB6 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB7 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB8 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKB9 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XCSB sb gnd cap_cmim w=23.1u l=23.1u
+* dummy Cc to ground, so both sense nodes see the same capacitance
+
+
+* folding nodes trim_a (A) and trim_b (B) also take the DAC currents
+* folded cascodes: A feeds the mirror diode, B the output leg (regulation) or the cal leg
+XMP3 dside vbpc trim_a vbat sg13_hv_pmos w=36u l=1u as=10.8p ad=10.8p ps=72.6u pd=72.6u
+* 4.4 uA at gm/ID 15
+XMP4 out gp4 trim_b vbat sg13_hv_pmos w=36u l=1u as=10.8p ad=10.8p ps=72.6u pd=72.6u
+* regulating cascode, its gate cut to vbat in calibration
+XMP4C cmp gp4c trim_b vbat sg13_hv_pmos w=36u l=1u as=10.8p ad=10.8p ps=72.6u pd=72.6u
+* calibration cascode, same size so node B sees the same load
+
+* output mirror: wide-swing NMOS cascode
+XMN5 dside vbnc nd gnd sg13_hv_nmos w=20u l=1u as=6p ad=6p ps=40.6u pd=40.6u
+* 4.4 uA at gm/ID 15
+XMN3 nd dside gnd gnd sg13_hv_nmos w=30u l=8u ng=2 as=4.5p ad=4.5p ps=33u pd=33u
+* mirror diode: gm/ID 10, 240 um2 for flicker and matching
+XMN4 no dside gnd gnd sg13_hv_nmos w=30u l=8u ng=2 as=4.5p ad=4.5p ps=33u pd=33u
+* mirror output, shared by the regulating and the cal leg
+XMN6 out gn6 no gnd sg13_hv_nmos w=20u l=1u as=6p ad=6p ps=40.6u pd=40.6u
+* regulating cascode, its gate pulled to gnd in calibration
+XMN6C cmp gn6c no gnd sg13_hv_nmos w=20u l=1u as=6p ad=6p ps=40.6u pd=40.6u
+* calibration cascode
+
+* direct Miller capacitor: damps the multiplier's local loop at high load
+XCM vout out cap_cmim w=75.3u l=75.3u
+* 8.5 pF: kx*Cc + Cm = 16.5 pF sets GBW near 1.1 MHz with gm1; Cm also damps the multiplier's local loop
+
+* cascode gate switches (DC lines only): regulation when run = 1, calibration when run = 0
+XTP4N vbpc run_h gp4 gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XTP4P vbpc run_hb gp4 vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XOP4 gp4 run_h vbat vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* regulating PMOS cascode: vbpc in regulation, vbat in calibration
+XTP4CN vbpc run_hb gp4c gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XTP4CP vbpc run_h gp4c vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XOP4C gp4c run_hb vbat vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* cal PMOS cascode: the opposite
+XTN6N vbnc run_h gn6 gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XTN6P vbnc run_hb gn6 vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XON6 gn6 run_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* regulating NMOS cascode: vbnc in regulation, gnd in calibration
+XTN6CN vbnc run_hb gn6c gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XTN6CP vbnc run_h gn6c vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XON6C gn6c run_h gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* cal NMOS cascode: the opposite
+
+* comparison node reset: cmp to dside while rst_h is high
+XRSN cmp rst_h dside gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XRSP cmp rst_hb dside vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* minimum transmission gate: its charge injection is a few mV on cmp, far below the integrated swing
+.ends dolma_ea
