@@ -1,7 +1,7 @@
 * dolma_ea: NMOS-input folded-cascode error amplifier with the current-mode capacitor multiplier
 * Sizes from the sg13_hv gm/ID tables (make gmid), tt, 27 C, |VDS| = 0.6 V.
 * Single-finger junctions: as/ad = W*0.3u, ps/pd = 2*(W+0.3u); fingered: per the finger count.
-.subckt dolma_ea vbat gnd vref fb vout ibias run_h run_hb rst_h rst_hb out cmp dside trim_a trim_b
+.subckt dolma_ea vbat gnd vref fb vout ibias iadp run_h run_hb rst_h rst_hb out cmp dside trim_a trim_b
 
 * bias lines from ibias (2.5 uA in)
 XMNB ibias ibias gnd gnd sg13_hv_nmos w=5u l=4u as=1.5p ad=1.5p ps=10.6u pd=10.6u
@@ -30,27 +30,35 @@ XSFB inm run_hb fb inm sg13_hv_pmos w=40u l=0.45u ng=4 as=6p ad=6p ps=50u pd=50u
 * same as Ssh; its thermal noise sits at the input, so no smaller
 
 * input pair and tail
-XM1 trim_a inm tail gnd sg13_hv_nmos w=100u l=2u ng=8 as=15p ad=15p ps=120u pd=120u
-* feedback side on folding node A: 7 uA at gm/ID 20, gm1 = 0.14 mS, 200 um2 of gate for flicker
-XM2 trim_b vref tail gnd sg13_hv_nmos w=100u l=2u ng=8 as=15p ad=15p ps=120u pd=120u
+XM1 trim_a inm tail gnd sg13_hv_nmos w=140u l=2u ng=10 as=21p ad=21p ps=166u pd=166u
+* feedback side on folding node A: 5 to 10 uA at gm/ID 22 to 20, gm1 = 0.11 to 0.2 mS, 280 um2 of gate for flicker
+XM2 trim_b vref tail gnd sg13_hv_nmos w=140u l=2u ng=10 as=21p ad=21p ps=166u pd=166u
 * reference side on folding node B, matched to XM1
-XMT tail ibias gnd gnd sg13_hv_nmos w=28u l=4u ng=4 as=8.4p ad=8.4p ps=36u pd=36u
-* 14 uA tail, 5.6 times the ibias diode
+XMT tail ibias gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=6p ad=6p ps=25u pd=25u
+* fixed 10 uA of tail, four times the ibias diode
+XMAD iadp iadp gnd gnd sg13_hv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+XMAT adl iadp gnd gnd sg13_hv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+XMAL tail vbnc adl gnd sg13_hv_nmos w=24u l=4u ng=2 as=3.6p ad=3.6p ps=27u pd=27u
+* adaptive tail: the pass current / 2000 from dolma_pass, 0 to 10 uA; GBW follows the load so that
+* 0.1 mA, where the pass gm puts the output pole pair near 2.5 MHz, runs at half the 20 mA GBW.
+* XMAL, on the vbnc line, caps the adaptive part near 12 uA: without it a fully-on pass starves the
+* folding nodes and holds itself on, a second operating point.
 
-* top current sources: 25 uA each = tail half (7) + multiplier (10.5) + DAC half (1.8) + cascode leg (5)
-XMP1 trim_a vbp vbat vbat sg13_hv_pmos w=280u l=2u ng=10 as=42p ad=42p ps=313u pd=313u
-* 10 units of the PMOS diode, gm/ID 13, Vsd(sat) near 0.15 V
-XMP2 trim_b vbp vbat vbat sg13_hv_pmos w=280u l=2u ng=10 as=42p ad=42p ps=313u pd=313u
+* top current sources: 27.5 uA each = tail half (5 to 10) + multiplier (10.5) + DAC half (1.5) + cascode leg (5 to 10)
+XMP1 trim_a vbp vbat vbat sg13_hv_pmos w=308u l=2u ng=11 as=46p ad=46p ps=344u pd=344u
+* 11 units of the PMOS diode, gm/ID 13, Vsd(sat) near 0.15 V
+XMP2 trim_b vbp vbat vbat sg13_hv_pmos w=308u l=2u ng=11 as=46p ad=46p ps=344u pd=344u
 * matched to XMP1
 
 * capacitor multiplier, kx = 10: Cc current sensed by the diode XMSA and copied ten times into node A
-XCC vout sa cap_cmim w=23.1u l=23.1u
-* Cc = 0.8 pF: the multiplier's noise power grows with Cc, so kx*Cc = 8 pF and XCM carries the rest
+XCC vout sa cap_cmim w=18.3u l=18.3u
+* Cc = 0.5 pF, kx*Cc = 5 pF: the multiplier's noise power grows with Cc, and its sense pole
+* gm_s/(Cc + C_d) near 2 MHz bounds how much of the compensation it can carry; XCM carries the rest
 XMPSA sa vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
 * 1 uA sense bias at gm/ID 5: its noise is multiplied by kx, so low gm and 80 um2 of gate
 XMSA sa sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 * sense diode: 1 uA at gm/ID 19, gm_s = 19 uS; its flicker, times kx, is the largest noise term, so gm_s is the least
-* that keeps the flat part of the loop gain above the sense pole below -3 dB; 11 units of 24 um2 make C_d about Cc
+* that keeps the flat part of the loop gain above the sense pole below -3 dB; 11 units of 24 um2 make C_d near 0.8 pF
 XKA0 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 XKA1 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 XKA2 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
@@ -76,14 +84,13 @@ XKB6 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 XKB7 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 XKB8 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 XKB9 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XCSB sb gnd cap_cmim w=23.1u l=23.1u
+XCSB sb gnd cap_cmim w=18.3u l=18.3u
 * dummy Cc to ground, so both sense nodes see the same capacitance
-
 
 * folding nodes trim_a (A) and trim_b (B) also take the DAC currents
 * folded cascodes: A feeds the mirror diode, B the output leg (regulation) or the cal leg
 XMP3 dside vbpc trim_a vbat sg13_hv_pmos w=36u l=1u as=10.8p ad=10.8p ps=72.6u pd=72.6u
-* 4.4 uA at gm/ID 15
+* 5 to 10 uA at gm/ID 15 to 12
 XMP4 out gp4 trim_b vbat sg13_hv_pmos w=36u l=1u as=10.8p ad=10.8p ps=72.6u pd=72.6u
 * regulating cascode, its gate cut to vbat in calibration
 XMP4C cmp gp4c trim_b vbat sg13_hv_pmos w=36u l=1u as=10.8p ad=10.8p ps=72.6u pd=72.6u
@@ -91,19 +98,20 @@ XMP4C cmp gp4c trim_b vbat sg13_hv_pmos w=36u l=1u as=10.8p ad=10.8p ps=72.6u pd
 
 * output mirror: wide-swing NMOS cascode
 XMN5 dside vbnc nd gnd sg13_hv_nmos w=20u l=1u as=6p ad=6p ps=40.6u pd=40.6u
-* 4.4 uA at gm/ID 15
-XMN3 nd dside gnd gnd sg13_hv_nmos w=30u l=8u ng=2 as=4.5p ad=4.5p ps=33u pd=33u
-* mirror diode: gm/ID 10, 240 um2 for flicker and matching
-XMN4 no dside gnd gnd sg13_hv_nmos w=30u l=8u ng=2 as=4.5p ad=4.5p ps=33u pd=33u
+* 5 to 10 uA at gm/ID 15 to 12
+XMN3 nd dside gnd gnd sg13_hv_nmos w=15u l=4u ng=2 as=2.3p ad=2.3p ps=18u pd=18u
+* mirror diode: gm/ID 10 at L = 4 um; its pole, near 20 MHz, lies in the multiplier's path
+XMN4 no dside gnd gnd sg13_hv_nmos w=15u l=4u ng=2 as=2.3p ad=2.3p ps=18u pd=18u
 * mirror output, shared by the regulating and the cal leg
 XMN6 out gn6 no gnd sg13_hv_nmos w=20u l=1u as=6p ad=6p ps=40.6u pd=40.6u
 * regulating cascode, its gate pulled to gnd in calibration
 XMN6C cmp gn6c no gnd sg13_hv_nmos w=20u l=1u as=6p ad=6p ps=40.6u pd=40.6u
 * calibration cascode
 
-* direct Miller capacitor: damps the multiplier's local loop at high load
-XCM vout out cap_cmim w=75.3u l=75.3u
-* 8.5 pF: kx*Cc + Cm = 16.5 pF sets GBW near 1.1 MHz with gm1; Cm also damps the multiplier's local loop
+* direct Miller capacitor
+XCM vout out cap_cmim w=87.6u l=87.6u
+* 11.5 pF: kx*Cc + Cm = 16.5 pF sets GBW at 0.9 to 1.3 MHz with gm1; Cm damps the multiplier's
+* local loop at high load and gives the pass-gate loop its margin at 0.1 mA
 
 * cascode gate switches (DC lines only): regulation when run = 1, calibration when run = 0
 XTP4N vbpc run_h gp4 gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u

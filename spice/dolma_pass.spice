@@ -1,8 +1,11 @@
 * dolma_pass: pass PMOS, calibration gate clamp and vout discharge, rppd feedback divider
-.subckt dolma_pass vbat gnd gate vout fb run_h run_hb
+.subckt dolma_pass vbat gnd gate vout fb iadp run_h run_hb
 
-XMPASS vout gate vbat vbat sg13_hv_pmos w=5000u l=0.45u ng=250 as=950p ad=950p ps=5100u pd=5100u
-* 20 mA with 0.2 V across it at ss, -40 C and the gate at 0.3 V; about 12 pF of gate
+XMPASS vout gate vbat vbat sg13_hv_pmos w=3000u l=0.45u ng=150 as=570p ad=570p ps=3060u pd=3060u
+* 20 mA with under 0.2 V across it at ss, -40 C; about 6 pF of gate, small so that the gate slews
+* fast on a load step
+XMSNS iadp gate vbat vbat sg13_hv_pmos w=1.5u l=0.45u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+* load sense, 1/2000 of the pass: feeds the amplifier's adaptive tail
 
 XS2 gate run_h vbat vbat sg13_hv_pmos w=4u l=0.4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * gate clamp to vbat while run_h is low: holds the pass off through ramp and calibration
