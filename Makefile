@@ -6,7 +6,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all gmid rtl sim test pytest signoff pending clean
+.PHONY: all gmid rtl sim test pytest signoff pending calibration-seeds clean
 
 all: rtl
 
@@ -30,6 +30,13 @@ build/dolma_ctrl_cosim.so: rtl/dolma_ctrl.sv rtl/dolma_ctrl_cosim.sv
 # start-up bench at the typical corner: ramp, calibrate, regulate
 sim: rtl
 	signoff sim signoff/dolma.toml startup --corner tt
+
+# the full transient calibration (start-up bench) on 16 mismatch seeds at each corner; too long for CI,
+# its last results are recorded in doc/calibration_seeds.md
+calibration-seeds: rtl
+	mkdir -p build/seeds
+	@set -e; for c in tt slow_cold fast_hot; do \
+	  signoff sim signoff/dolma.toml startup --corner $$c --samples 16 | tee build/seeds/$$c.txt; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
-* dropout: vbat ramped down from the corner's supply at 20 mA (12 mV/us, slow against the loop);
+* dropout: vbat ramped from the corner's supply down to 1.0 V at 20 mA (under 20 mV/us, slow against the loop);
 * dropout is vbat - vout where vout has fallen 1% below its regulated value
 .include $ROOT/spice/dolma.spice
-.param vbat_ac=0 vref_ac=0 vbat_sweep=1.4
+.param vbat_ac=0 vref_ac=0 vbat_sweep={vdd-1.0}
 .include $ROOT/benches/core.inc
 Rload vout 0 59.4
 * 20 mA at the dropout point (1% below 1.2 V)

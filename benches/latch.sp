@@ -8,11 +8,11 @@ vb_clk vbat_clk 0 {vdd}
 vdd_logic vdig_logic 0 {vdig}
 
 * clock: standard cell on vdig, then the clock level shifter
-* seven decisions at 1 MHz, the last evaluation held to 10 us, then reset held
+* seven decisions at 1 MHz, the last evaluation held to 40 us, then reset held
 vclk clk_logic 0 pwl(0 0 0.1u 0 0.102u {vdig} 0.6u {vdig} 0.602u 0 1.1u 0 1.102u {vdig} 1.6u {vdig} 1.602u 0
 + 2.1u 0 2.102u {vdig} 2.6u {vdig} 2.602u 0 3.1u 0 3.102u {vdig} 3.6u {vdig} 3.602u 0
 + 4.1u 0 4.102u {vdig} 4.6u {vdig} 4.602u 0 5.1u 0 5.102u {vdig} 5.6u {vdig} 5.602u 0
-+ 6.1u 0 6.102u {vdig} 10u {vdig} 10.002u 0)
++ 6.1u 0 6.102u {vdig} 40u {vdig} 40.002u 0)
 xclk_drv clk_lv clk_logic vdig_logic 0 sg13g2_buf_1
 xclk_sh vbat_clk vdig_logic 0 clk_lv clk_h clk_hb dolma_lvlsh
 
@@ -39,7 +39,7 @@ xload dec_b dec vdig_logic 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(vbat) v(vdig) v(clk_h) v(dec) v(inp) v(inn) i(vb) i(vd) i(vmp) i(vmn)
-tran 0.1n 14u 0 5n
+tran 0.1n 50u 0 20n
 let vbat_half = v(vbat)[0]/2
 let vdig_half = v(vdig)[0]/2
 set vbat_half = "$&vbat_half"
@@ -68,6 +68,7 @@ while k lt 7
   let latch_errors = latch_errors + wrong
   meas tran t_dec trig v(clk_h) val=$vbat_half rise=$n targ v(dec) val=$vdig_half cross=$n
   let latch_delay_ns = max(latch_delay_ns, 1e9*t_dec)
+  * net charge drawn through each input resistor during the evaluation
   meas tran q_p integ i(vmp) from=$t_edge to=$t_end
   meas tran q_n integ i(vmn) from=$t_edge to=$t_end
   let latch_kickback_fc = max(latch_kickback_fc, 1e15*max(abs(q_p), abs(q_n)))
@@ -75,10 +76,10 @@ while k lt 7
 end
 
 * supply current, late in a held evaluation and a held reset
-meas tran i_bat_eval avg i(vb) from=9u to=10u
-meas tran i_dig_eval avg i(vd) from=9u to=10u
-meas tran i_bat_rst avg i(vb) from=13u to=14u
-meas tran i_dig_rst avg i(vd) from=13u to=14u
+meas tran i_bat_eval avg i(vb) from=39u to=40u
+meas tran i_dig_eval avg i(vd) from=39u to=40u
+meas tran i_bat_rst avg i(vb) from=49u to=50u
+meas tran i_dig_rst avg i(vd) from=49u to=50u
 let latch_static_na = 1e9*max(abs(i_bat_rst)+abs(i_dig_rst), abs(i_bat_eval)+abs(i_dig_eval))
 
 print latch_errors latch_delay_ns latch_static_na latch_kickback_fc

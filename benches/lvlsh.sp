@@ -23,7 +23,7 @@ coutb_u outb_u 0 70f
 
 .control
 set num_threads=1
-save v(vbat) v(vdig) v(in) v(out) v(outb) v(out_u) v(outb_u) i(vb) i(vd) i(vbu) i(vdu)
+save v(vbat) v(vdig) v(in) v(out) v(outb) v(out_u) v(outb_u) i(vb) i(vd) i(vbu)
 tran 0.1n 120u 0 20n
 let vbat_half = v(vbat)[0]/2
 let vdig_half = v(vdig)[0]/2
@@ -45,9 +45,10 @@ meas tran i_dig_lo avg i(vd) from=2u to=3u
 let lvlsh_static_na = 1e9*max(abs(i_bat_hi)+abs(i_dig_hi), abs(i_bat_lo)+abs(i_dig_lo))
 
 * settled after the ramp with vdig absent
-meas tran lvlsh_unpowered_out_v avg v(out_u) from=110u to=120u
+meas tran out_u_v avg v(out_u) from=110u to=120u
+let lvlsh_unpowered_out_v = abs(out_u_v)
 meas tran outb_u_v avg v(outb_u) from=110u to=120u
-let lvlsh_unpowered_outb_drop_v = v(vbat)[0] - outb_u_v
+let lvlsh_unpowered_outb_drop_v = abs(v(vbat)[0] - outb_u_v)
 meas tran i_bat_u avg i(vbu) from=110u to=120u
 let lvlsh_unpowered_na = 1e9*abs(i_bat_u)
 

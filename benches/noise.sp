@@ -6,8 +6,11 @@ Rload vout 0 120
 * 10 mA at 1.2 V; its own noise, 12 pA/rtHz into the regulated output, is negligible
 .control
 set num_threads=1
-noise v(vout) Vrefs dec 25 1 1meg
+noise v(vout) Vrefs dec 25 1 1meg 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
+* each device's integrated share, 1 Hz to 1 MHz, kept beside the run for reading
+setplot noise2
+print all > noise_shares.txt
 .endc
 .end

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-MAX_START_PHASE = 120.0   # |phase| at the lowest frequency; more means the sign of T is off
+MAX_START_PHASE = 60.0    # |phase| at the lowest frequency of a loop that opens cleanly
+INVERTED_PHASE = 150.0    # |phase| there of a break that leaves a positive-feedback loop closed
 
 
 class LoopError(ValueError):
@@ -73,8 +74,8 @@ def margins(freq, gain_db, phase_deg):
     gain_db = np.asarray(gain_db, float)
     phase_deg = np.asarray(phase_deg, float)
     if abs(phase_deg[0]) > MAX_START_PHASE:
-        raise LoopError(f"phase at {freq[0]:g} Hz is {phase_deg[0]:.1f} deg: the loop gain's "
-                        "sign or reference is wrong")
+        raise LoopError(f"phase at {freq[0]:g} Hz is {phase_deg[0]:.1f} deg: start the sweep lower, "
+                        "or the loop gain's sign or reference is wrong")
     if gain_db[0] <= 0:
         raise LoopError(f"loop gain at {freq[0]:g} Hz is {gain_db[0]:.1f} dB: no loop to judge")
     logf = np.log10(freq)
@@ -95,12 +96,29 @@ def margins(freq, gain_db, phase_deg):
     return worst_pm, worst_f, gm, len(cross)
 
 
+def opens_cleanly(phase_deg):
+    """False where the break leaves a local positive-feedback loop closed: the opened system then
+    has a right-half-plane pole, its DC loop gain is negative, and its margins mean nothing.
+    A break that opens every loop (the pass gate here) always opens cleanly."""
+    start = abs(phase_deg[0])
+    if start > INVERTED_PHASE:
+        return False
+    if start > MAX_START_PHASE:
+        raise LoopError(f"phase at the lowest frequency is {phase_deg[0]:.1f} deg: neither a clean "
+                        "opening nor an inverted one; start the sweep lower")
+    return True
+
+
 def report(path):
-    """Figures for every loop in the file, and pm_deg, the worst of them."""
+    """Figures for every loop in the file, and pm_deg, the worst of those that open cleanly."""
     freq, loops = read_sweep(path)
     figures = {}
     worst = math.inf
     for name, (db, ph) in loops.items():
+        clean = opens_cleanly(ph)
+        figures[f"rhp_{name}"] = 0 if clean else 1
+        if not clean:
+            continue
         pm, f_pm, gm, n = margins(freq, db, ph)
         figures[f"pm_{name}_deg"] = pm
         figures[f"f_pm_{name}_hz"] = f_pm
@@ -108,6 +126,8 @@ def report(path):
         if math.isfinite(gm):
             figures[f"gm_{name}_db"] = gm
         worst = min(worst, pm)
+    if not math.isfinite(worst):
+        raise LoopError("no break in the file opens cleanly")
     figures["pm_deg"] = worst
     return figures
 

@@ -39,7 +39,7 @@ XMT tail ibias gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=6p ad=6p ps=25u pd=25u
 XMAD iadp iadp gnd gnd sg13_hv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 XMAT adl iadp gnd gnd sg13_hv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 XMAL tail vbnc adl gnd sg13_hv_nmos w=24u l=4u ng=2 as=3.6p ad=3.6p ps=27u pd=27u
-* adaptive tail: the pass current / 2000 from dolma_pass, 0 to 10 uA; GBW follows the load so that
+* adaptive tail: the pass current / 1500 from dolma_pass, 0 to 12 uA; GBW follows the load so that
 * 0.1 mA, where the pass gm puts the output pole pair near 2.5 MHz, runs at half the 20 mA GBW.
 * XMAL, on the vbnc line, caps the adaptive part near 12 uA: without it a fully-on pass starves the
 * folding nodes and holds itself on, a second operating point.

@@ -6,14 +6,16 @@ Xckp clkb clk_h vbat vbat sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd
 Xckn clkb clk_h gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clkb pull-down, drives about 10 fF
 
 * NMOS preamp, dn_p dn_n fall from vbat, works for inputs above about 0.75 V
-Xntail ntail clk_h gnd gnd sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; starved tail, 2.5-10 uA keeps the pair near weak inversion
+Xntail nmid vbat gnd gnd sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tail limiter, 2.5-10 uA keeps the pair near weak inversion
+Xnsw ntail clk_h nmid gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tail switch, next to the pair: the limiter's channel charge stays put
 Xnp dn_p inp ntail gnd sg13_hv_nmos w=6u l=1.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; input, 9 um2 for 3.3 mV pair sigma
 Xnn dn_n inn ntail gnd sg13_hv_nmos w=6u l=1.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; input, matches Xnp
 Xnrp dn_p clk_h vbat vbat sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dn_p precharge, restores within 10 ns
 Xnrn dn_n clk_h vbat vbat sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dn_n precharge
 
 * PMOS preamp, dp_p dp_n rise from gnd, works for inputs below about 0.85 V at 1.6 V
-Xptail ptail clkb vbat vbat sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; starved tail, 1.6-6 uA for gain and small kickback
+Xptail pmid gnd vbat vbat sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tail limiter, 1.6-6 uA for gain and small kickback
+Xpsw ptail clkb pmid vbat sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; tail switch, next to the pair: the limiter's channel charge stays put
 Xpp dp_p inp ptail vbat sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input, 4 um2 for 3.2 mV pair sigma
 Xpn dp_n inn ptail vbat sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input, matches Xpp
 Xprp dp_p clkb gnd gnd sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; dp_p reset, small

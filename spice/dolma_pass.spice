@@ -4,8 +4,8 @@
 XMPASS vout gate vbat vbat sg13_hv_pmos w=3000u l=0.45u ng=150 as=570p ad=570p ps=3060u pd=3060u
 * 20 mA with under 0.2 V across it at ss, -40 C; about 6 pF of gate, small so that the gate slews
 * fast on a load step
-XMSNS iadp gate vbat vbat sg13_hv_pmos w=1.5u l=0.45u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-* load sense, 1/2000 of the pass: feeds the amplifier's adaptive tail
+XMSNS iadp gate vbat vbat sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* load sense, 1/1500 of the pass: feeds the amplifier's adaptive tail
 
 XS2 gate run_h vbat vbat sg13_hv_pmos w=4u l=0.4u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * gate clamp to vbat while run_h is low: holds the pass off through ramp and calibration

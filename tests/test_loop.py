@@ -106,3 +106,26 @@ def test_cli_exits_nonzero_on_missing(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "no such" in result.stderr
+
+
+def test_inverted_break_is_left_out(tmp_path):
+    # a break that leaves a positive-feedback loop closed starts at -180 degrees
+    good = two_pole(1e4, 100.0, 1e7)
+    db, ph = two_pole(1e4, 100.0, 1e6)
+    path = tmp_path / "loop.txt"
+    write(path, {"f": (db, ph - 180), "g": good})
+    figures = report(path)
+    assert figures["rhp_f"] == 1 and figures["rhp_g"] == 0
+    assert "pm_f_deg" not in figures
+    assert figures["pm_deg"] == figures["pm_g_deg"]
+    write(path, {"f": (db, ph - 180)})
+    with pytest.raises(LoopError, match="opens cleanly"):
+        report(path)
+
+
+def test_ambiguous_start_fails(tmp_path):
+    db, ph = two_pole(1e4, 100.0, 1e6)
+    path = tmp_path / "loop.txt"
+    write(path, {"f": (db, ph - 100)})
+    with pytest.raises(LoopError, match="start the sweep lower"):
+        report(path)

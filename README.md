@@ -1,0 +1,84 @@
+# DOLMA
+
+DOLMA is a capless low-noise LDO hard macro on IHP SG13G2. It makes 1.2 V for the VCO and PLL domain
+of a sub-GHz transceiver from a 1.6 to 3.3 V battery rail, for loads of 0 to 20 mA, with 200 pF of
+on-chip output capacitance. The loop is compensated by an active capacitor multiplier (kx = 10) with
+a direct Miller capacitor beside it, and the error amplifier nulls its own offset at enable through
+a 6-bit trim DAC, a StrongARM-type latch and a SystemVerilog SAR state machine. Integrated output
+noise is its main figure, and the calibration leaves nothing running that adds to it: after release
+the code is static and the latch and level shifters draw no current.
+
+```
+ vref ──┬──[Ssh]──┐                                                  vbat
+ fb ────┼──[Sfb]──┴► inm ┌──────────────────┐ ea_out ────────────────┬──┴──────────┐
+        └──────────► inp │ dolma_ea         ├──────────┬─────────────┤ S2 (cal)    │
+ ibias ────────────────► │ folded cascode,  │          │             ▼             │
+ iadp (load/1500) ─────► │ adaptive tail,   │◄─ Cm ────┤  ┌─► pass PMOS (3 mm) ────┴─► vout
+                         │ Cc → ×10 → node A│◄─ Cc ────┘  │   dolma_pass   Sdis (cal),  ├─ 200 pF
+ trim_a, trim_b ───────► │ cal leg → cmp    ├──► cmp, dside   rppd 1:5 divider → fb  └─ load
+          ▲              └──────────────────┘        │
+   dolma_dac (6 b, +½ LSB in cal)          dolma_latch (cmp vs dside) ──► dec (vdig)
+          ▲                                          ▲
+   dolma_lvlsh ×9 ◄── run, trim[5:0], rst_cmp, latch_clk ◄── dolma_ctrl (rtl, on vdig)
+   vdig detector: holds run_h low while vdig is absent
+```
+
+## Results
+
+Schematic simulations, every figure from `signoff run signoff/dolma.toml` of 2026-12-24 on the
+committed sources (tt: 2.5 V, 27 C; slow_cold: ss, 1.6 V, -40 C; fast_hot: ff, 3.3 V, 85 C). The
+offset rows are over 16 fixed mismatch seeds at each corner. No layout exists yet, so no figure is
+from an extracted layout.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+The Python model, the logic's own bench and reset test, and its OpenROAD flow are not built yet;
+their rows stand in `signoff/pending`, with the undershoot row, the error amplifier's layout and the
+planted faults that wait for those parts.
+
+## Set-up and commands
+
+The project needs the machine image's ngspice 45 (with d_cosim), Verilator, Icarus Verilog, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python packages (numpy,
+scipy, gdstk, pytest) are installed by `.ci/run`.
+
+- `make sim` builds the control logic for d_cosim and runs the start-up bench at the typical corner:
+  the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
+  into 120 Ω. It prints the output error, the peak, the settling time and the trim code found.
+- `make test` runs the Python tests, then `signoff run` on every configuration in `signoff/`, then
+  prints `signoff/pending`. `.ci/run` calls it; a whole run takes about 12 minutes on 8 cores.
+
+`signoff` ends with one line, and only `SIGNOFF PASS` is signed off. While rows stand in
+`signoff/pending` the run ends `SIGNOFF OPEN`.
+
+## Using DOLMA
+
+| port | direction | domain | function |
+|---|---|---|---|
+| vbat | supply | 1.6 to 3.3 V | battery rail; every analog device sits on it |
+| vdig | supply | 1.2 V | the logic's supply; the level shifters' low side |
+| gnd | supply | | |
+| vref | input | 1.0 V | reference from the chip's bandgap |
+| ibias | input | 2.5 µA | bias current into the macro |
+| vout | output | 1.2 V | regulated output, 0 to 20 mA |
+| run, trim5..trim0, rst_cmp, latch_clk | inputs | vdig | from dolma_ctrl |
+| dec | output | vdig | latch decision to dolma_ctrl |
+
+Every control is safe at 0: with run low the pass gate is clamped to vbat and vout is discharged.
+en must stay low until vbat is at least 1.6 V and vref and ibias have settled, because the
+controller sees neither and would otherwise calibrate on a dead rail.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block; dolma_dac.spice is typed out by scripts/gen_dac.py |
+| benches/ | ngspice decks, one a figure group, and their Python post scripts |
+| rtl/ | dolma_ctrl and its d_cosim wrapper |
+| dolma/ | the noise integrator, the loop-margin reader and the gm/ID lookup |
+| scripts/ | gm/ID tables (`make gmid`), the DAC netlist, the fault patch |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | pytest tests, their cases, and the planted fault |
+| doc/ | design failures, review tables |
