@@ -4,7 +4,10 @@ DOLMA is a capless low-noise LDO hard macro on IHP SG13G2. It makes 1.2 V for th
 of a sub-GHz transceiver from a 1.6 to 3.3 V battery rail, for loads of 0 to 20 mA, with 200 pF of
 on-chip output capacitance. The loop is compensated by an active capacitor multiplier (kx = 10) with
 a direct Miller capacitor beside it, and the error amplifier nulls its own offset at enable through
-a 6-bit trim DAC, a StrongARM-type latch and a SystemVerilog SAR state machine. Integrated output
+a 6-bit trim DAC, a clocked regenerative latch and a SystemVerilog SAR state machine. The
+specification names a StrongARM latch; dolma_latch is a complementary double-tail latch instead,
+because a StrongARM with one input pair cannot decide over the 0.55 to 1.1 V that cmp and dside span
+at a 1.6 V rail (doc/failures.md). Integrated output
 noise is its main figure, and the calibration leaves nothing running that adds to it: after release
 the code is static and the latch and level shifters draw no current.
 

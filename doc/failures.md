@@ -84,6 +84,35 @@ run the whole top.
 which fails without an enable. Fix: the settle time is taken from vectors (the last sample outside
 ±1% after en), so every case prints its figures.
 
+## Level shifter and latch
+
+**A plain cross-coupled shifter never flipped** at ss, -40 C, vbat 3.3 V, vdig 1.08 V (review finding
+R8): 3.3 V on the pull-up PMOS against 1.08 V on the NMOS, with Vtn near 0.70 V there. Fix: each side
+has a limiter PMOS gated by its own vdig input in series with a long-L cross-coupled pull-up. It now
+flips with vdig down to 0.90 V at that crossing (0.85 V fails).
+
+**The shifter sat midway with vdig absent**, drawing 25 to 60 µA in the plain version and 260 nA in
+the first draft through a half-on output inverter. Fix: a weak, lopsided cross-coupled NMOS hold pair
+makes it a full CMOS latch, and two 13.5 fF cap_cmim (node a to vbat, node b to gnd) set out = 0 at
+power-up. Sizing alone set the wrong state for some ramps at tt and ss.
+
+**A PMOS-input StrongARM decided wrongly at slow_cold with its inputs at 1.0 V**: at a 1.6 V rail the
+pair has at most 0.6 V against |Vtp| of 0.73 V, so a 2 mV decision took over 1 µs and came out wrong;
+an NMOS pair fails the same way at 0.3 V. Fix: a complementary double-tail latch, an NMOS and a PMOS
+preamp with starved tails, whichever moves first releasing the regenerative pair. This departs from
+the specification's StrongARM.
+
+**The first complementary version had about 10 mV of offset σ and decisions that depended on the
+last one.** Fully-on tails put the pairs in strong inversion with a preamp gain near 1, and a NOR SR
+latch loaded the two latch outputs unequally. Fix: starved tails, equal output buffers and a NAND SR
+latch. Over 20 seeds at three corners σ is now 2.2 to 3.8 mV and the worst offset 6.75 mV.
+
+**A 1.1 µA crowbar in a held evaluation** came from static inverters on slowly rising preamp drains.
+Fix: precharged dynamic stages. **A floating NMOS-preamp drain was bootstrapped to 4.15 V** at vbat
+3.3 V through the series hold device. Fix: that hold device moved to the gnd end. **The tail
+limiter's channel charge drove the PMOS tail node to -0.35 V** at each clock edge. Fix: a small switch
+beside the pair, the long limiter on a static gate.
+
 ## Control logic and tools
 
 **vlnggen built `build/.so`.** vlnggen names its library after the first `.v` argument, and it exits
