@@ -28,14 +28,28 @@ the code is static and the latch and level shifters draw no current.
 
 ## Results
 
-Schematic simulations, every figure from `signoff run signoff/dolma.toml` of 2026-12-24 on the
-committed sources (tt: 2.5 V, 27 C; slow_cold: ss, 1.6 V, -40 C; fast_hot: ff, 3.3 V, 85 C). The
-offset rows are over 16 fixed mismatch seeds at each corner. No layout exists yet, so no figure is
-from an extracted layout.
+Schematic simulations: every figure is from `signoff run signoff/dolma.toml` of 2026-12-24 on the
+sources of commit "Level shifter and complementary double-tail latch". The corners are tt (2.5 V,
+27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot (ff, 3.3 V, 85 C). The offset rows are over 16 fixed
+mismatch seeds at each corner. No layout exists yet, so no figure is from an extracted layout.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.44 | 0.13 | 0.68 | met |
+| peak vout from ramp to regulation | ≤ 1.32 V | 1.2004 | 1.2001 | 1.2007 | met |
+| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 27.5 | 28.1 | 27.1 | met |
+| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 35.7 | 30.0 | 40.0 | met; the 30 µV stretch row is missed |
+| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.73 | 0.42 | 0.85 | met |
+| input offset before trim, worst of 16 seeds | reported | 6.18 | 5.95 | 6.30 | |
+| phase margin, worst of 0.1, 1, 5, 20 mA and of the fb and gate probes | ≥ 45° | 52.7 | 53.0 | 52.2 | met |
+| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 27.0 | 26.2 | 27.0 | met |
+| dropout at 20 mA | ≤ 250 mV | 132 | 150 | 123 | met |
+| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 168 | 146 | 192 | missed, pending |
+| quiescent current, no load (typical only) | ≤ 120 µA | 78.0 | | | met |
+| vdig 5 µs after vbat: output error (project row) | ≤ 12 mV | 0.44 | 0.13 | 0.68 | met |
+| vdig absent: highest vout (project row) | ≤ 0.1 V | 0.004 | 0.002 | 0.008 | met |
+| level shifter delay, corners and the two crossings (project rows) | ≤ 30 ns | 4.8 | 11.0 | 3.4 | met (5.1 ns at ss, -40 C, 3.3 V; 8.7 ns at ff, 85 C, 1.6 V) |
+| latch wrong decisions on 2 mV (project rows) | 0 | 0 | 0 | 0 | met, also at both crossings |
 
 The Python model, the logic's own bench and reset test, and its OpenROAD flow are not built yet;
 their rows stand in `signoff/pending`, with the undershoot row, the error amplifier's layout and the
@@ -51,7 +65,8 @@ scipy, gdstk, pytest) are installed by `.ci/run`.
   the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
   into 120 Ω. It prints the output error, the peak, the settling time and the trim code found.
 - `make test` runs the Python tests, then `signoff run` on every configuration in `signoff/`, then
-  prints `signoff/pending`. `.ci/run` calls it; a whole run takes about 12 minutes on 8 cores.
+  prints `signoff/pending`. `.ci/run` calls it; a whole run took 9 minutes on 8 cores
+  (`signoff run` alone, 2026-12-24).
 
 `signoff` ends with one line, and only `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the run ends `SIGNOFF OPEN`.
