@@ -6,7 +6,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all gmid rtl sim test pytest signoff pending calibration-seeds clean
+.PHONY: all gmid rtl sim test pytest signoff pending calibration-seeds plots clean
 
 all: rtl
 
@@ -37,6 +37,13 @@ calibration-seeds: rtl
 	mkdir -p build/seeds
 	@set -e; for c in tt slow_cold fast_hot; do \
 	  signoff sim signoff/dolma.toml startup --corner $$c --samples 16 | tee build/seeds/$$c.txt; done
+
+# doc/plots/*.png from typical-corner runs (needs matplotlib)
+plots: rtl
+	signoff sim signoff/dolma.toml loop --corner tt
+	signoff sim signoff/dolma.toml noise --corner tt
+	signoff sim signoff/dolma.toml startup --corner tt
+	$(PYTHON) scripts/plots.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

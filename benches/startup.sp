@@ -47,6 +47,9 @@ XDUT vbat vdig 0 vref ibias vout run trim5 trim4 trim3 trim2 trim1 trim0 rst_cmp
 set num_threads=1
 save v(vout) v(vbat) v(en) v(run) v(dec) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done) v(xdut.xcore.cmp) v(xdut.xcore.dside) v(xdut.gate)
 tran 20n 160u 0 100n
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vout) v(vbat) v(run) v(xdut.gate)
 let err = abs(v(vout) - 1.2)
 meas tran vout_avg avg v(vout) from=150u to=160u
 meas tran vout_peak_v max v(vout)

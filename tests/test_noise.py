@@ -140,18 +140,18 @@ def test_cli_fails(case, message):
 
 def test_post_script(tmp_path):
     shutil.copy(CASES / "noise_white.txt", tmp_path / "noise_spectrum.txt")
-    r = run(["benches/noise_post.py"], {"SIGNOFF_DIR": str(tmp_path)})
+    r = run(["benches/post.py", "noise", "noise_spectrum.txt"], {"SIGNOFF_DIR": str(tmp_path)})
     assert r.returncode == 0, r.stderr
     assert uvrms(r.stdout) == pytest.approx(31.62, rel=0.005)
 
 
 def test_post_script_fails(tmp_path):
-    r = run(["benches/noise_post.py"])
+    r = run(["benches/post.py", "noise", "noise_spectrum.txt"])
     assert r.returncode != 0 and "SIGNOFF_DIR" in r.stderr
-    r = run(["benches/noise_post.py"], {"SIGNOFF_DIR": str(tmp_path)})
+    r = run(["benches/post.py", "noise", "noise_spectrum.txt"], {"SIGNOFF_DIR": str(tmp_path)})
     assert r.returncode != 0 and "no such spectrum file" in r.stderr
     shutil.copy(CASES / "noise_garbled.txt", tmp_path / "noise_spectrum.txt")
-    r = run(["benches/noise_post.py"], {"SIGNOFF_DIR": str(tmp_path)})
+    r = run(["benches/post.py", "noise", "noise_spectrum.txt"], {"SIGNOFF_DIR": str(tmp_path)})
     assert r.returncode != 0 and "not a number" in r.stderr
     assert r.stdout == ""
 

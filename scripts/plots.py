@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Draws doc/plots/*.png from the typical-corner runs that `make plots` leaves in build/signoff.
+
+Generated files: the PNGs in doc/plots are written by this script; rerun it, do not edit them."""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "signoff"
+OUT = ROOT / "doc" / "plots"
+
+
+def table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def loop_plot():
+    fig, (mag, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for load, style in (("0.0001", "-"), ("0.02", "--")):
+        t = table(RUNS / "dolma.sim.loop" / "spec" / "loop" / f"tt_iload_{load}" / "loop_gain.txt")
+        f = t["frequency"]
+        for probe, color in (("f", "C0"), ("g", "C1")):
+            label = f"{'fb' if probe == 'f' else 'gate'}, {float(load) * 1e3:g} mA"
+            mag.semilogx(f, t[f"db_{probe}"], style, color=color, label=label)
+            phase.semilogx(f, t[f"ph_{probe}"], style, color=color)
+    mag.axhline(0, color="grey", lw=0.5)
+    phase.axhline(-180, color="grey", lw=0.5)
+    mag.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    mag.set_ylim(-60, 100)
+    phase.set_ylim(-270, 30)
+    mag.legend(fontsize=7)
+    mag.set_title("Loop gain at tt, schematic (loop bench)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "loop_gain_tt.png", dpi=90)
+
+
+def noise_plot():
+    path = RUNS / "dolma.sim.noise" / "spec" / "noise" / "tt" / "noise_spectrum.txt"
+    data = np.loadtxt(path)
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    ax.loglog(data[:, 0], data[:, 1] * 1e9)
+    ax.axvspan(10, 1e5, color="grey", alpha=0.1)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output noise (nV/rtHz)")
+    ax.set_title("Output noise at 10 mA, tt, schematic (noise bench)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "noise_tt.png", dpi=90)
+
+
+def startup_plot():
+    t = table(RUNS / "dolma.sim.startup" / "spec" / "startup" / "tt" / "startup_wave.txt")
+    time = t["time"] * 1e6
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    ax.plot(time, t["v(vbat)"], label="vbat")
+    ax.plot(time, t["v(xdut.gate)"], label="pass gate")
+    ax.plot(time, t["v(vout)"], label="vout")
+    ax.plot(time, t["v(run)"], label="run")
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("V")
+    ax.legend(fontsize=7, loc="center right")
+    ax.set_title("Start-up: ramp, calibration, release, 120 Ohm load, tt, schematic", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "startup_tt.png", dpi=90)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    try:
+        loop_plot()
+        noise_plot()
+        startup_plot()
+    except (OSError, KeyError, ValueError) as e:
+        print(f"plots: {e}; run `make plots` for the runs it reads", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,6 +51,15 @@ mismatch seeds at each corner. No layout exists yet, so no figure is from an ext
 | level shifter delay, corners and the two crossings (project rows) | ≤ 30 ns | 4.8 | 11.0 | 3.4 | met (5.1 ns at ss, -40 C, 3.3 V; 8.7 ns at ff, 85 C, 1.6 V) |
 | latch wrong decisions on 2 mV (project rows) | 0 | 0 | 0 | 0 | met, also at both crossings |
 
+![Loop gain at tt](doc/plots/loop_gain_tt.png)
+![Output noise at tt](doc/plots/noise_tt.png)
+![Start-up at tt](doc/plots/startup_tt.png)
+
+The plots are drawn by `make plots` (scripts/plots.py) from the loop, noise and start-up benches at
+tt. The noise is flicker noise up to about 30 kHz, most of it from the multiplier's sense diodes.
+Over 16 mismatch seeds a corner, the full transient calibration leaves at most 1.53 mV at vout
+(`make calibration-seeds`, doc/calibration_seeds.md).
+
 The Python model, the logic's own bench and reset test, and its OpenROAD flow are not built yet;
 their rows stand in `signoff/pending`, with the undershoot row, the error amplifier's layout and the
 planted faults that wait for those parts.
@@ -96,7 +105,7 @@ controller sees neither and would otherwise calibrate on a dead rail.
 | benches/ | ngspice decks, one a figure group, and their Python post scripts |
 | rtl/ | dolma_ctrl and its d_cosim wrapper |
 | dolma/ | the noise integrator, the loop-margin reader and the gm/ID lookup |
-| scripts/ | gm/ID tables (`make gmid`), the DAC netlist, the fault patch |
+| scripts/ | gm/ID tables (`make gmid`), the DAC netlist, the fault patch, the plots |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | pytest tests, their cases, and the planted fault |
 | doc/ | design failures, review tables |
