@@ -13,7 +13,6 @@ import sys
 from pathlib import Path
 
 BITS = 6
-MID = 1 << (BITS - 1)
 STEP_US = 1.0          # one controller clock
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 

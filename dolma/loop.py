@@ -52,7 +52,7 @@ def read_sweep(path):
     return freq, loops
 
 
-def _crossings(x, y, level, logf):
+def _crossings(logf, y, level):
     """Interpolated log-frequencies where y crosses level, with the index before each."""
     out = []
     for i in range(len(y) - 1):
@@ -79,7 +79,7 @@ def margins(freq, gain_db, phase_deg):
     if gain_db[0] <= 0:
         raise LoopError(f"loop gain at {freq[0]:g} Hz is {gain_db[0]:.1f} dB: no loop to judge")
     logf = np.log10(freq)
-    cross = _crossings(logf, gain_db, 0.0, logf)
+    cross = _crossings(logf, gain_db, 0.0)
     if not cross:
         raise LoopError("the loop gain never crosses 0 dB inside the sweep")
     worst_pm, worst_f = math.inf, None
@@ -90,7 +90,7 @@ def margins(freq, gain_db, phase_deg):
             worst_pm, worst_f = pm, 10 ** lf
     gm = math.inf
     for k in range(0, 4):
-        for lf, i, t in _crossings(logf, phase_deg, -180.0 - 360.0 * k, logf):
+        for lf, i, t in _crossings(logf, phase_deg, -180.0 - 360.0 * k):
             g = gain_db[i] + t * (gain_db[i + 1] - gain_db[i])
             gm = min(gm, -g)
     return worst_pm, worst_f, gm, len(cross)
