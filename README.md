@@ -74,8 +74,8 @@ scipy, gdstk, pytest) are installed by `.ci/run`.
   the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
   into 120 Ω. It prints the output error, the peak, the settling time and the trim code found.
 - `make test` runs the Python tests, then `signoff run` on every configuration in `signoff/`, then
-  prints `signoff/pending`. `.ci/run` calls it; a whole run took 9 minutes on 8 cores
-  (`signoff run` alone, 2026-12-24).
+  prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty HOME it took 9 min
+  20 s on 8 cores (2026-12-24), and ended `SIGNOFF OPEN`.
 
 `signoff` ends with one line, and only `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the run ends `SIGNOFF OPEN`.
