@@ -1,13 +1,8 @@
 * loop: loop gain at {iload}, 200 pF; Middlebrook double injection at fb and at the pass gate
 * The fb loop is the outer one; the gate probe also opens the multiplier's and Cm's local loops.
 .include $ROOT/spice/dolma.spice
-.param iload=10m
-Vbat vbat 0 {vdd}
-Vdig vdig 0 {vdig}
-Vrefs vrefs 0 1.0
-Rref vrefs vref 1k
-Ibias vbat ibias 2.5u
-Rbias vbat ibias 20meg
+.param iload=10m vbat_ac=0 vref_ac=0 vbat_sweep=0
+.include $ROOT/benches/sources.inc
 Rload vout 0 {1.2/iload}
 .nodeset v(vout)=1.2
 XCORE vbat vdig 0 vref ibias vout vbat 0 0 vbat 0

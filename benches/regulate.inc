@@ -2,14 +2,7 @@
 * standard cells on vdig (run = 1, trim = 100000, no reset)
 * One latch clock pulse at 1 us settles the latch, which the operating point leaves metastable.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-Vbat0 vb0 0 {vdd}
-Vbat vbat vb0 dc 0 ac {vbat_ac} pwl(0 0 5u 0 125u {-vbat_sweep})
-* Vbat: the swept part of the supply (dropout) and its AC (psrr)
-Vdig vdig 0 {vdig}
-Vrefs vrefs 0 dc 1.0 ac {vref_ac}
-Rref vrefs vref 1k
-Ibias vbat ibias 2.5u
-Rbias vbat ibias 20meg
+.include $ROOT/benches/sources.inc
 Vhi hi 0 {vdig}
 XB0 run hi vdig 0 sg13g2_buf_1
 XB1 rst_cmp 0 vdig 0 sg13g2_buf_1
