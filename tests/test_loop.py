@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from dolma.loop import LoopError, margins, read_sweep, report  # noqa: E402
 
-FREQ = np.logspace(2, 9, 561)
+FREQ = np.logspace(-1, 9, 801)
 
 
 def two_pole(a0, p1, p2, freq=FREQ):
@@ -62,7 +62,7 @@ def test_every_crossing_counts():
     w0, zeta = 2 * np.pi * 2e7, 0.02
     t = 1e3 / (1 + s / (2 * np.pi * 1e3)) / (1 + 2 * zeta * s / w0 + (s / w0) ** 2)
     db, ph = 20 * np.log10(abs(t)), np.degrees(np.unwrap(np.angle(t)))
-    pm, f, gm, n = margins(FREQ, db, ph)
+    pm, f, gm, n = margins(FREQ, db, ph, stable=False)
     assert n == 3
     assert pm < 0                    # the crossings at the peak are past -180 degrees
     assert f > 1e7
@@ -72,15 +72,13 @@ def test_gain_margin_three_poles():
     s = 2j * np.pi * FREQ
     t = 100 / (1 + s / (2 * np.pi * 1e5)) ** 3
     db, ph = 20 * np.log10(abs(t)), np.degrees(np.unwrap(np.angle(t)))
-    pm, f, gm, n = margins(FREQ, db, ph)
+    pm, f, gm, n = margins(FREQ, db, ph, stable=False)
     # phase -180 at w = sqrt(3) * p, where |T| = 100 / 8
     assert gm == pytest.approx(-20 * math.log10(100 / 8), abs=0.05)
-
-
-def test_wrong_sign_fails():
-    db, ph = two_pole(1e4, 100.0, 2e6)
-    with pytest.raises(LoopError, match="sign"):
-        margins(FREQ, db, ph + 180)
+    t = 5 / (1 + s / (2 * np.pi * 1e5)) ** 3
+    db, ph = 20 * np.log10(abs(t)), np.degrees(np.unwrap(np.angle(t)))
+    pm, f, gm, n = margins(FREQ, db, ph)
+    assert gm == pytest.approx(20 * math.log10(8 / 5), abs=0.05)
 
 
 def test_missing_file_fails(tmp_path):
@@ -108,19 +106,78 @@ def test_cli_exits_nonzero_on_missing(tmp_path):
     assert "no such" in result.stderr
 
 
-def test_inverted_break_is_left_out(tmp_path):
-    # a break that leaves a positive-feedback loop closed starts at -180 degrees
+def test_reading_that_needs_wrapping(tmp_path):
+    # the same loop with its phase written 360 deg up, as a continuous phase can come out
+    db, ph = two_pole(1e4, 100.0, 2e6)
+    path = tmp_path / "loop.txt"
+    write(path, {"f": (db, ph + 360)})
+    figures = report(path)
+    assert figures["pm_deg"] == pytest.approx(exact_pm(1e4, 100.0, 2e6), abs=0.3)
+    assert figures["rhp_closed"] == 0
+
+
+def rhp_at_dc(k, p1, p2, freq=FREQ):
+    """A local positive-feedback loop left closed: K / ((s/p1 - 1)(1 + s/p2)), stable closed."""
+    s = 2j * np.pi * freq
+    t = k / ((s / (2 * np.pi * p1) - 1) * (1 + s / (2 * np.pi * p2)))
+    return 20 * np.log10(abs(t)), np.degrees(np.unwrap(np.angle(t)))
+
+
+def distance_margin(t_db, t_ph):
+    i = np.argmin(abs(t_db))
+    return 180 - abs((t_ph[i] + 180) % 360 - 180)
+
+
+def test_rhp_pole_at_dc_is_judged(tmp_path):
+    # starts at -180 deg and leads: one RHP pole, one encirclement, a stable closed loop
+    f = np.logspace(0, 9, 900001)
+    exact = distance_margin(*rhp_at_dc(1e4, 40.0, 2e6, f))
+    path = tmp_path / "loop.txt"
+    write(path, {"f": rhp_at_dc(1e4, 40.0, 2e6)})
+    figures = report(path)
+    assert figures["rhp_f"] == 1 and figures["rhp_closed"] == 0
+    assert figures["pm_deg"] == pytest.approx(exact, abs=0.3)
+    assert 75 < figures["pm_deg"] < 85
+
+
+def test_rhp_poles_counted_from_the_other_break(tmp_path):
+    # the second break leads past +180 deg above 0 dB (two RHP poles, as Cm closes around a gate
+    # probe); the first break is clean, so the closed loop is stable and the second is judged
+    s = 2j * np.pi * FREQ
+    t = 1e4 * (1 + s / (2 * np.pi * 100)) / (1 - s / (2 * np.pi * 10)) ** 2 / (1 + s / (2 * np.pi * 1e8))
+    lead = 20 * np.log10(abs(t)), np.degrees(np.unwrap(np.angle(t)))
+    clean = two_pole(1e4, 100.0, 1e7)
+    path = tmp_path / "loop.txt"
+    write(path, {"f": clean, "g": lead})
+    figures = report(path)
+    assert figures["rhp_g"] == 2 and figures["rhp_closed"] == 0
+    assert figures["pm_g_deg"] == pytest.approx(distance_margin(*lead), abs=0.5)
+    assert 80 < figures["pm_g_deg"] < 100
+    assert figures["pm_deg"] == min(figures["pm_f_deg"], figures["pm_g_deg"])
+    write(path, {"g": lead})
+    with pytest.raises(LoopError, match="no break can be judged"):
+        report(path)
+
+
+def test_sign_swapped_probe_fails(tmp_path):
     good = two_pole(1e4, 100.0, 1e7)
     db, ph = two_pole(1e4, 100.0, 1e6)
     path = tmp_path / "loop.txt"
-    write(path, {"f": (db, ph - 180), "g": good})
+    for loops in ({"f": (db, ph - 180), "g": good}, {"f": good, "g": (db, ph + 180)}):
+        write(path, loops)
+        with pytest.raises(LoopError, match="sign is wrong"):
+            report(path)
+
+
+def test_unstable_closed_loop_reads_negative(tmp_path):
+    # K / (1 + s/p)^3 with K = 100: -180 deg at sqrt(3) p where |T| = 12.5, unstable
+    s = 2j * np.pi * FREQ
+    t = 100 / (1 + s / (2 * np.pi * 1e5)) ** 3
+    path = tmp_path / "loop.txt"
+    write(path, {"f": (20 * np.log10(abs(t)), np.degrees(np.unwrap(np.angle(t))))})
     figures = report(path)
-    assert figures["rhp_f"] == 1 and figures["rhp_g"] == 0
-    assert "pm_f_deg" not in figures
-    assert figures["pm_deg"] == figures["pm_g_deg"]
-    write(path, {"f": (db, ph - 180)})
-    with pytest.raises(LoopError, match="opens cleanly"):
-        report(path)
+    assert figures["rhp_closed"] == 2
+    assert figures["pm_deg"] < 0
 
 
 def test_ambiguous_start_fails(tmp_path):
