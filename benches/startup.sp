@@ -55,12 +55,14 @@ meas tran vout_avg avg v(vout) from=150u to=160u
 meas tran vout_peak_v max v(vout)
 let vout_error_mv = 1000*abs(vout_avg - 1.2)
 * settle: the last time |vout - 1.2 V| exceeds 1% after en rises (vectors, so that a run without
-* an enable or without regulation still prints its figures)
+* an enable or without regulation still prints its figures). Without an enable there is no
+* settling to time, so the figure is the whole run, 160 us, which fails the 100 us row.
 let en_hi = v(en) gt 0.5
+let en_seen = vecmax(en_hi)
 let t_en = vecmin(time + 1*(1 - en_hi))
 let out_band = err gt 0.012
 let t_settle = vecmax(time*out_band)
-let settle_us = (t_settle - t_en)*1e6
+let settle_us = en_seen*(t_settle - t_en)*1e6 + (1 - en_seen)*160
 meas tran code_bit5 find v(trim5) at=159u
 meas tran code_bit4 find v(trim4) at=159u
 meas tran code_bit3 find v(trim3) at=159u
