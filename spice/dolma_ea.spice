@@ -18,10 +18,19 @@ XMPB4 vbnc vbp vbat vbat sg13_hv_pmos w=14u l=2u as=4.2p ad=4.2p ps=28.6u pd=28.
 * half unit, 1.25 uA for the NMOS cascode line
 XMNC vbnc vbnc gnd gnd sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * gm/ID 6 diode: vbnc near 0.9 V = Vgs(cascode) + Vds(mirror)
-XMNBS vbs ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMNBS vbsd ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * 1 uA for the sense-bias line
-XMPSD vbs vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
-* sense-bias diode, same as XMPSA and XMPSB: its noise reaches both folding nodes alike and cancels
+XMPSD vbsd vbsd vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+* sense-bias diode, same unit as XMPSA
+
+* sense-bias filter
+XRBS vbsd vbs gnd rhigh w=0.5u l=500u
+* 1.4 MOhm
+XCBS vbs vbat cap_cmim w=81.65u l=81.65u
+* 10 pF to vbat, so vbs rides on supply ripple and XMPSA's Vsg stays still (to gnd it would pass the ripple)
+XSBN vbsd run_hb vbs gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XSBP vbsd run_h vbs vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The filter is shorted while run = 0: a slow vbs would still be settling at the first trim trial.
 
 * input switches, bodies on inm (own well): Ssh shorts inm to vref in calibration, Sfb closes the loop
 XSSH inm run_h vref inm sg13_hv_pmos w=40u l=0.45u ng=4 as=6p ad=6p ps=50u pd=50u
@@ -59,33 +68,39 @@ XMPSA sa vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
 XMSA sa sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 * sense diode: 1 uA at gm/ID 19, gm_s = 19 uS; its flicker, times kx, is the largest noise term, so gm_s is the least
 * that keeps the flat part of the loop gain above the sense pole below -3 dB; 11 units of 24 um2 make C_d near 0.8 pF
-XKA0 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKA1 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKA2 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKA3 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKA4 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKA5 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKA6 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKA7 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKA8 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKA9 trim_a sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA0 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA1 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA2 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA3 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA4 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA5 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA6 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA7 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA8 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XKA9 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 * ten units of the sense diode, separate instances so each draws its own mismatch
+XKAC trim_a vc ka gnd sg13_hv_nmos w=40u l=1u as=12p ad=12p ps=80.6u pd=80.6u
+* cascode, 10 uA in weak inversion: holds the copies' Vds as vbat moves, so A's current drifts no more than B's
 
-* twin multiplier on node B, never fed by Cc: balances the DC and cancels the bias lines' noise
-XMPSB sb vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
-XMSB sb sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB0 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB1 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB2 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB3 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB4 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB5 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB6 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB7 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB8 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XKB9 trim_b sb gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XCSB sb gnd cap_cmim w=18.3u l=18.3u
-* dummy Cc to ground, so both sense nodes see the same capacitance
+* node B sink: balances A's 10 uA copy and copies nothing from the sense diode
+XMPSB0 sbd vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+XMPSB1 sbd vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+XMPSB2 sbd vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+XMPSB3 sbd vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+XMPSB4 sbd vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+* five units of XMPSA: 5 uA that track A's sense bias with vbat
+XMSB sbd sbd gnd gnd sg13_hv_nmos w=18u l=8u as=5.4p ad=5.4p ps=36.6u pd=36.6u
+* 5 uA at gm/ID 8: low gm and 144 um2 keep the copied noise small
+XKB0 kb sbd gnd gnd sg13_hv_nmos w=18u l=8u as=5.4p ad=5.4p ps=36.6u pd=36.6u
+XKB1 kb sbd gnd gnd sg13_hv_nmos w=18u l=8u as=5.4p ad=5.4p ps=36.6u pd=36.6u
+* two units of XMSB, 10 uA
+XKBC trim_b vc kb gnd sg13_hv_nmos w=40u l=1u as=12p ad=12p ps=80.6u pd=80.6u
+* cascode, same as XKAC
+
+* cascode line of the sink and the copies
+XMPSK vc vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
+XMNK vc vc gnd gnd sg13_hv_nmos w=1.1u l=8u as=0.33p ad=0.33p ps=2.8u pd=2.8u
+* 1 uA at gm/ID 5: vc near 1.0 V leaves 0.4 V across XKB0/1 and XKA0..9 under their cascodes
 
 * folding nodes trim_a (A) and trim_b (B) also take the DAC currents
 * folded cascodes: A feeds the mirror diode, B the output leg (regulation) or the cal leg
