@@ -32,21 +32,24 @@ Schematic simulations: every figure is from `signoff run signoff/dolma.toml` of 
 sources of commit "Level shifter and complementary double-tail latch". The corners are tt (2.5 V,
 27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot (ff, 3.3 V, 85 C). The offset rows are over 16 fixed
 mismatch seeds at each corner. No layout exists yet, so no figure is from an extracted layout.
+After node B's twin multiplier gave way to a quiet sink, the start-up, noise, loop, PSRR, dropout and
+Iq rows were rerun bench by bench with `signoff sim` on those sources; the offset, undershoot, level
+shifter and latch rows are still from the whole run.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.44 | 0.13 | 0.68 | met |
-| peak vout from ramp to regulation | ≤ 1.32 V | 1.2004 | 1.2001 | 1.2007 | met |
-| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 27.5 | 28.1 | 27.1 | met |
-| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 35.7 | 30.0 | 40.0 | met; the 30 µV stretch row is missed |
+| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.68 | 0.027 | 0.78 | met |
+| peak vout from ramp to regulation | ≤ 1.32 V | 1.2007 | 1.2000 | 1.2008 | met |
+| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 27.4 | 28.1 | 27.0 | met |
+| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 25.8 | 22.0 | 28.8 | met; the 30 µV stretch row is met too |
 | input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.73 | 0.42 | 0.85 | met |
 | input offset before trim, worst of 16 seeds | reported | 6.18 | 5.95 | 6.30 | |
-| phase margin, worst of 0.1, 1, 5, 20 mA and of the fb and gate probes | ≥ 45° | 52.7 | 53.0 | 52.2 | met |
-| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 27.0 | 26.2 | 27.0 | met |
-| dropout at 20 mA | ≤ 250 mV | 132 | 150 | 123 | met |
+| phase margin, worst of 0.1, 1, 5, 20 mA and of the fb and gate probes | ≥ 45° | 52.8 | 53.0 | 52.3 | met |
+| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 27.0 | 26.2 | 27.1 | met |
+| dropout at 20 mA | ≤ 250 mV | 133 | 151 | 124 | met |
 | undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 168 | 146 | 192 | missed, pending |
-| quiescent current, no load (typical only) | ≤ 120 µA | 78.0 | | | met |
-| vdig 5 µs after vbat: output error (project row) | ≤ 12 mV | 0.44 | 0.13 | 0.68 | met |
+| quiescent current, no load (typical only) | ≤ 120 µA | 82.9 | | | met |
+| vdig 5 µs after vbat: output error (project row) | ≤ 12 mV | 0.68 | 0.027 | 0.78 | met |
 | vdig absent: highest vout (project row) | ≤ 0.1 V | 0.004 | 0.002 | 0.008 | met |
 | level shifter delay, corners and the two crossings (project rows) | ≤ 30 ns | 4.8 | 11.0 | 3.4 | met (5.1 ns at ss, -40 C, 3.3 V; 8.7 ns at ff, 85 C, 1.6 V) |
 | latch wrong decisions on 2 mV (project rows) | 0 | 0 | 0 | 0 | met, also at both crossings |

@@ -12,11 +12,29 @@ kx·gm_s and, with the output pole at light load, forms a pole pair with a dampi
 Fix: a smaller Cc and a larger direct Miller capacitor Cm, so that the multiplier's share of the
 compensation ends below its sense pole and Cm damps the pair at every load.
 
-**Output noise 71 µVrms.** The same cut's `.noise` run (10 mA) put the two sense diodes at 42 µV each
-and their PMOS bias sources at 28 µV each: every noise current at a sense node is copied ten times
-into a folding node. Fix: the sense bias comes from its own strong-inversion line, shared by the A and
-B multipliers so that its noise cancels; the sense current was halved to 1 µA and Cc cut to 0.5 pF.
-The noise bench now reads 37.8 µVrms (noise bench, tt).
+**Output noise 71 µVrms.** The first cut's sense diodes and their PMOS bias sources were the largest
+terms, because every noise current at a sense node is copied ten times into a folding node. Fix: the
+sense current was halved to 1 µA, Cc cut to 0.5 pF, and the sense bias given its own line (37.8 µVrms,
+noise bench, tt).
+
+**Output noise 35.7 µVrms with a twin multiplier on node B.** The twin (its own diode, copied ten times
+into node B to balance A's DC current) copied its diode's noise as well: 47.7% of the noise power at
+tt, beside 48.7% from the multiplier on node A (noise bench: 35.7, 30.0 and 40.0 µVrms at tt,
+slow_cold and fast_hot). Fix: node B gets a sink that copies nothing from a sense diode. Five units of
+XMPSA feed a long-L diode at gm/ID 8 that two equal units copy into B, so B's 10 µA tracks A's with the
+sense bias, and its copied noise is small because its gm is low and its area large. The sense-bias
+line vbs gets a 1.4 MΩ rhigh and a 10 pF cap_cmim to vbat, shorted by a transmission gate while
+run = 0. Noise bench: 25.8, 22.0 and 28.8 µVrms at tt, slow_cold and fast_hot. Iq rose from 78.0 to
+82.9 µA (iq bench, tt). Start-up bench: 0.68, 0.027 and 0.78 mV of output error at tt, slow_cold and
+fast_hot, codes 33, 36 and 32, peak 1.2008 V, so the filter does not hold the search on a rail code.
+
+**A's copy drifted with vbat once the twin was gone.** The ten copies under node A (L = 2 µm) see the
+whole supply change on their drains, and nothing on node B changes alike any longer: about 1.4 µA
+more from 1.6 to 3.3 V by the gm/ID tables' output conductance, an estimated 12 mV of input offset
+after calibration.
+Fix: a weak-inversion cascode under each folding node (XKAC, XKBC) on the line vc, biased from vbs
+through one more unit. Over 1.6 to 3.3 V the input offset moves 0.49 mV at tt and 0.45 mV at slow_cold
+(DC operating points of the noise bench's fixture with vbat stepped), against 0.24 mV with the twin.
 
 **Gate-loop margin at 0.1 mA of 35° to 46°.** Measured with the Middlebrook probe at the pass gate,
 which opens the multiplier's and Cm's local loop as well as the main one. At 0.1 mA the pass
@@ -43,6 +61,25 @@ system then has a right-half-plane pole near 40 Hz, and its margins mean nothing
 a 10 mV reference step at the same point regulates. Fix in the measurement: the gate probe opens
 every loop, so the loop bench reports the fb margin only where the fb break opens cleanly (rhp_f = 0)
 and pm_deg is the worst of the clean ones. The local loop itself stays; XMAL bounds where it can go.
+
+## Compensation split (attempts recorded)
+
+With the twin gone, the aim was to move the compensation into the multiplier (kx·Cc > Cm) and keep
+45° (aim 55°) at 0.1, 1, 5 and 20 mA at the fb and gate probes. Kept: Cc = 0.5 pF, Cm = 11.5 pF
+(kx·Cc = 5 pF). Its worst margins are 52.8, 53.0 and 52.3° at tt, slow_cold and fast_hot, all at the
+gate probe at 0.1 mA (loop bench; the main loop read from loop_gain.txt). Every attempt below was run at
+tt only, because each failed there.
+
+| attempt | kx·Cc | Cm | noise, tt | worst margin, tt | cause |
+|---|---|---|---|---|---|
+| 1: Cc 0.8 pF | 8 pF | 8.5 pF | not run | 43.4° (gate, 0.1 mA) | the sense pole gm_s/(Cc + C_d), 19 µS over 1.45 pF, falls to 2.1 MHz, next to the gate loop's 2.3 MHz crossing |
+| 2: as 1, sense diode and copies 6 µm by 1 µm | 8 pF | 8.5 pF | 37.7 µVrms | 48.2° (gate, 0.1 mA) | a quarter of the gate area quadruples the flicker of the diode and its ten copies |
+| 3: as 1 with Cc 0.9 pF, a common-gate PMOS (1 µA, gm/ID 22) between Cc and the diode, diode and copies 1.8 µm by 4 µm at gm/ID 8 | 9 pF | 7.5 pF | 23.0 µVrms | 31.6° (gate, 0.1 mA) | at the diode's own 1 µA the buffer's gm (about 25 µS) is no larger than the old diode's, so the Cc node and the diode node make two poles near 4 MHz |
+
+The limit is the sense current: the buffer's pole needs several µA in the buffer, and without a
+bleed at the sense node every µA of it is copied ten times into A and again into B's sink, beyond
+the quiescent-current budget. Attempt 3 shows that the long, low-gm diode lowers the noise
+(23.0 against 25.8 µVrms), so a buffer with its own current and a quiet bleed is the next step.
 
 ## Load step (undershoot row, attempts recorded)
 
