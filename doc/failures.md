@@ -44,25 +44,44 @@ a 10 mV reference step at the same point regulates. Fix in the measurement: the 
 every loop, so the loop bench reports the fb margin only where the fb break opens cleanly (rhp_f = 0)
 and pm_deg is the worst of the clean ones. The local loop itself stays; XMAL bounds where it can go.
 
-## Load step (undershoot row, attempts recorded)
+## Load step, release and no load (gate driver, attempts recorded)
 
-The 0.1 to 20 mA step in 1 µs gives 168.5 mV of undershoot at tt (load_step bench), against a
-limit of 150 mV. The droop forms in the first 130 ns, while the load is still under 3 mA: the pass,
-in weak inversion at 0.1 mA, needs about 0.1 V more gate drive, and the amplifier's pull-down at
-that moment is about 10 µA (5 µA from the input pair at 10 µA of tail, 6 µA from the multiplier).
-From a 1 mA start the same step gives 83 mV.
+Figures are from the schematic (load_step and loop benches, corner named). Before the gate driver the
+0.1 to 20 mA step in 1 us undershot by 168 mV at tt and 192 mV at fast_hot, the release peaked at
+1.379 V (tt) and 1.402 V (fast_hot), and at no load the fb margin was 19 to 22 deg. The amplifier pulls
+the gate with 10 to 20 uA, and the pass must follow within about 55 ns. More idle bias costs noise.
 
-1. Pass width 4 mm to 3 mm (less gate capacitance): 167 mV to 168.5 mV. The gate's capacitance
-   does not set the droop; the amplifier's current does.
-2. An unbiased PMOS sense diode on a second 2 pF capacitor from vout, copied 50 times into node A,
-   as an edge-triggered pull-down with no idle current: no change. Idle, the diode sits near vbat
-   and needs about 0.4 V of droop before it conducts; biased to remove that dead zone, its copied
-   shot noise exceeds the input pair's by a factor of about 30.
-3. Input pair at gm/ID 11 with a 20 µA fixed tail: see above; the operating point of the load-step
-   bench also failed to converge with it.
+**Single-ended gain stage too slow.** An NMOS common-source stage (0.5 uA PMOS load, 2 MOhm to its
+replica, gain near 25) ahead of the gate pull-down gave 133 mV at tt. Its output rose only 0.13 V in
+the first 50 ns, limited by the 0.5 uA load, so the pull-down arrived late, overshot, and vout rang
+at 2.5 MHz after the release. Fix: a class-AB inverter, both input gates coupled from vout.
 
-The row stays pending with its figure. What remains: a class-AB input stage or a slew booster keyed
-to the input error, whose idle current and noise are zero.
+**Class-AB stage with 0.5 um inputs shifted the regulated level.** Undershoot 64 mV and release peak
+1.279 V at tt, but vout rested at 1.2057 V against 1.2006 V. The stage devices sit at 1.9 V of drain
+voltage against 0.55 V in their replicas, so DIBL moved the pull-down's gate 86 mV up and the
+pull-up's gate 145 mV down: the pull-up idled above 1 uA, an offset calibration never sees (vbat
+held on the gate), and the no-load crossover fell to 64 kHz. Fix: 2 um inputs and replicas.
+
+**Driver strength against rest current.** With 2 um inputs and driver devices at 1/20 of the replicas
+(25 nA each at rest): 131 mV and 1.344 V at tt. At 3/20 (75 nA each): 121.6 mV and 1.322 V at tt,
+149.5 mV and 1.362 V at fast_hot, 99.4 mV and 1.287 V at slow_cold, vout at rest within 0.1 mV of
+the driverless level at tt. Doubling the stage's output resistors to 600 kOhm for more gain drove
+vout to 2.08 V at tt (876 mV overshoot), so they stay at 300 kOhm. The release peak at tt and
+fast_hot is still above 1.32 V: the pull-up on the gate is the weaker half, because at 20 mA the
+gate must rise about 0.5 V across 6 pF and the 11.5 pF Miller capacitor.
+
+**Minimum pass current.** A plain 30 uA load at tt left the gate-probe margin at 40 deg, and 50 uA
+was needed for 45 deg (loop bench, iload swept), beyond the Iq budget. An ideal conductance of
+0.3 mS coupled from vout above 0.2 MHz beside 20 uA gave 52 deg (fb) and 49 deg (gate) at tt. The
+bleeder is therefore a 20 uA NMOS from vout whose gate is also coupled to vout (1.5 pF). With the
+driver in, no load reads 58.8/42.7 deg at tt, 57.0/44.7 deg at fast_hot and 56.8/39.7 deg at
+slow_cold (fb/gate): the gate-probe row is still short. Iq at tt is 102.2 uA (iq bench).
+
+**Step from 0 mA, fast edge and line step not met.** From 0 mA the 1 us step reaches 1.040 V and
+1.336 V at tt. A 0 to 20 mA edge in 100 ns draws 1 nC while the pass is still turning on. A 1.6 to
+3.3 V vbat step in 1 us leaves the gate behind the rail by over a volt, so vout reached 1.885 V at
+20 mA and 2.320 V at no load (line bench, tt); the driver's pull-up sits on vbat but rests through
+its replica, which follows vbat through a 1 MOhm coupling. Open: a gate follower on vbat edges.
 
 ## Benches and simulation
 
