@@ -83,6 +83,12 @@ slow_cold (fb/gate): the gate-probe row is still short. Iq at tt is 102.2 uA (iq
 20 mA and 2.320 V at no load (line bench, tt); the driver's pull-up sits on vbat but rests through
 its replica, which follows vbat through a 1 MOhm coupling. Open: a gate follower on vbat edges.
 
+**Supply rejection lost with the driver in.** PSRR at 100 kHz and 20 mA fell from 27.0 dB to
+21.95 dB at tt (psrr bench). The PMOS inputs of both stages have their sources on vbat and their
+gates coupled to vout, so supply ripple above the 70 kHz coupling corner reaches the driver's gates
+as input. A 1.5 pF capacitor from the PMOS input node to vbat gave 23.6 dB at tt. Open: the PMOS
+inputs' gates must follow vbat as closely as their sources do.
+
 ## Benches and simulation
 
 **Iq read 111.6 µA.** The operating point left the latch's SR stage metastable, drawing 38 µA, and a
