@@ -1,12 +1,13 @@
-* load_step: istart to ihigh with an edge of {edge}, held, then back; 200 pF; undershoot below the istart level
+* load_step: istart to ihigh with an edge of {edge}, held, then back; 200 pF; undershoot below the istart level; a VCO core's bias comes up over about 1 us (edge = 1u), a prescaler enabled at once draws its few mA within tens of ns (edge = 20n)
 .include $ROOT/spice/dolma.spice
 .param vbat_ac=0 vref_ac=0 vbat_sweep=0 istart=0.1m ihigh=20m edge=1u
 .param trise={edge}
+.csparam tmax={min(20n, edge/4)}
 .include $ROOT/benches/core.inc
 Iload vout 0 pwl(0 {istart} 5u {istart} {5u+trise} {ihigh} 30u {ihigh} {30u+trise} {istart})
 .control
 set num_threads=1
-tran 5n 45u 0 20n
+tran 5n 45u 0 $&tmax
 meas tran v_before avg v(vout) from=3u to=5u
 meas tran v_min min v(vout) from=5u to=30u
 meas tran v_high avg v(vout) from=25u to=30u

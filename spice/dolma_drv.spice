@@ -1,33 +1,34 @@
 * dolma_drv: class-AB gate driver keyed to vout's edges, and the pass's minimum current
 .subckt dolma_drv vbat gnd vout gate ibias run_h run_hb
 
-* bias lines, 0.5 uA each from the ibias line
+* bias lines from the ibias line
 XMB1 vbpd ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 1/5 of the ibias diode
 XMB2 vbpd vbpd vbat vbat sg13_hv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; PMOS diode
-XMB3 rp ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; feeds the PMOS replica
-XMRP rp rp vbat vbat sg13_hv_pmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; replica of the PMOS inputs
+XMB3 rp ibias gnd gnd sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 2 uA: feeds the PMOS replica
+XMRP rp rp vbat vbat sg13_hv_pmos w=160u l=2u as=48p ad=48p ps=320.6u pd=320.6u ; four PMOS inputs' worth: low impedance to vbat
 XMB4 rn vbpd vbat vbat sg13_hv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; feeds the NMOS replica
 XMRN rn rn gnd gnd sg13_hv_nmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; replica of the NMOS inputs
 
-* input: vout coupled onto both input gates, each held at its replica below 150 kHz
+* input: vout coupled onto both input gates, each held at its replica
 XCN vout xn cap_cmim w=32u l=32u ; 1.5 pF, four times the two gates on xn
-XRN rn xn gnd rhigh w=0.5u l=340u ; 1 MOhm
+XRN rn xn gnd rhigh w=0.5u l=340u ; 1 MOhm: 106 kHz corner
 XCP vout xp cap_cmim w=32u l=32u ; 1.5 pF
-XRP rp xp gnd rhigh w=0.5u l=340u ; 1 MOhm
+XRP rp xp gnd rhigh w=0.5u l=10.2u ; 30 kOhm: 3.5 MHz corner
+* The PMOS gates must follow vbat at 100 kHz, as their sources do, or supply ripple becomes input.
 
 * pull-down stage: class-AB inverter, output z rests at rn
 XMGN1 z xn gnd gnd sg13_hv_nmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; as XMRN, 0.5 uA at rest
-XMGP1 z xp vbat vbat sg13_hv_pmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; as XMRP: on a dip its current grows exponentially
+XMGP1 z xp vbat vbat sg13_hv_pmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; a quarter of XMRP: on a dip its current grows exponentially
 XRZ rn z gnd rhigh w=0.5u l=102u ; 300 kOhm: gain near 8, carries only the stage's mismatch at rest
 XPKZ z run_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parked low in calibration
-XMPD gate z gnd gnd sg13_hv_nmos w=6u l=2u as=1.8p ad=1.8p ps=12.6u pd=12.6u ; 3/20 of XMRN: 75 nA at rest
+XMPD gate z gnd gnd sg13_hv_nmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u ; 1/4 of XMRN: 125 nA at rest
 
 * pull-up stage: the same inverter, output y rests at rp
 XMGN2 y xn gnd gnd sg13_hv_nmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; as XMGN1: on a rise its current grows
 XMGP2 y xp vbat vbat sg13_hv_pmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; as XMGP1
 XRY rp y gnd rhigh w=0.5u l=102u ; 300 kOhm
 XPKY y dl vbat vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parked high until dl rises
-XMPU gate y vbat vbat sg13_hv_pmos w=6u l=2u as=1.8p ad=1.8p ps=12.6u pd=12.6u ; 3/20 of XMRP: 75 nA at rest, as XMPD
+XMPU gate y vbat vbat sg13_hv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u ; 1/16 of XMRP: 125 nA at rest, as XMPD
 
 * pull-up release delay: dl follows run_h about 5 us late, after the soft start has ended
 XRD run_h dl gnd rhigh w=0.5u l=680u ; 2 MOhm

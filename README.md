@@ -38,14 +38,14 @@ mismatch seeds at each corner. No layout exists yet, so no figure is from an ext
 | output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.44 | 0.13 | 0.68 | met |
 | peak vout from ramp to regulation | ≤ 1.32 V | 1.2004 | 1.2001 | 1.2007 | met |
 | calibration and settling within 1% after en (stretch) | ≤ 100 µs | 27.5 | 28.1 | 27.1 | met |
-| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 35.7 | 30.0 | 40.0 | met; the 30 µV stretch row is missed |
+| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 35.6 | 30.0 | 40.0 | met; the 30 µV stretch row is missed |
 | input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.73 | 0.42 | 0.85 | met |
 | input offset before trim, worst of 16 seeds | reported | 6.18 | 5.95 | 6.30 | |
 | phase margin, worst of 0.1, 1, 5, 20 mA and of the fb and gate probes | ≥ 45° | 52.7 | 53.0 | 52.2 | met |
-| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 27.0 | 26.2 | 27.0 | met |
-| dropout at 20 mA | ≤ 250 mV | 132 | 150 | 123 | met |
-| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 168 | 146 | 192 | missed, pending |
-| quiescent current, no load (typical only) | ≤ 120 µA | 78.0 | | | met |
+| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 26.6 | 25.4 | 26.9 | met |
+| dropout at 20 mA | ≤ 250 mV | 131 | 149 | 123 | met |
+| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 125.6 | 100.7 | 157.5 | missed at fast_hot, pending |
+| quiescent current, no load (typical only) | ≤ 120 µA | 103.8 | | | met |
 | vdig 5 µs after vbat: output error (project row) | ≤ 12 mV | 0.44 | 0.13 | 0.68 | met |
 | vdig absent: highest vout (project row) | ≤ 0.1 V | 0.004 | 0.002 | 0.008 | met |
 | level shifter delay, corners and the two crossings (project rows) | ≤ 30 ns | 4.8 | 11.0 | 3.4 | met (5.1 ns at ss, -40 C, 3.3 V; 8.7 ns at ff, 85 C, 1.6 V) |

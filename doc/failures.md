@@ -85,9 +85,45 @@ its replica, which follows vbat through a 1 MOhm coupling. Open: a gate follower
 
 **Supply rejection lost with the driver in.** PSRR at 100 kHz and 20 mA fell from 27.0 dB to
 21.95 dB at tt (psrr bench). The PMOS inputs of both stages have their sources on vbat and their
-gates coupled to vout, so supply ripple above the 70 kHz coupling corner reaches the driver's gates
-as input. A 1.5 pF capacitor from the PMOS input node to vbat gave 23.6 dB at tt. Open: the PMOS
-inputs' gates must follow vbat as closely as their sources do.
+gates coupled to vout, so supply ripple above the coupling corner reaches the driver's gates as
+input. A 1.5 pF capacitor from the PMOS input node to vbat gave 23.6 dB at tt. The fix has two
+parts. The PMOS inputs' gate resistor went from 1 MOhm to 30 kOhm, so their coupling corner is
+3.5 MHz and at 100 kHz the gate follows its replica (25.7 dB at 100 kOhm, 26.36 dB at 30 kOhm, tt).
+The replica then carries 2 uA in four times the width, because its 67 kOhm at 0.5 uA still let
+the 1.5 pF coupling pull the gate off vbat. PSRR now reads 26.77 dB (tt), 25.71 dB (slow_cold) and
+26.94 dB (fast_hot), schematic. The NMOS inputs keep 1 MOhm, being ground-referenced. The 1 us
+step lost a little of the PMOS half: 121.6 to 128.8 mV of undershoot at tt.
+
+**Release peak, attempt 1 of the second round.** With the supply fix in, the 20 to 0.1 mA release
+peaked at 1.3297 V at tt (load_step bench, limit 1.32), the pull-up being the weaker half. Both
+driver devices went from 6 um to 10 um (75 nA to 125 nA at rest each, equal so that their
+difference stays a mismatch term): 1.3197 V at tt, the 0.1 to 20 mA undershoot 125.6 mV and the
+no-load margin 47.2 deg (loop bench, tt), schematic. At fast_hot the release still peaks at
+1.361 V, and the 0.1 to 20 mA undershoot is 157.5 mV, above the specification's 150 mV that the
+first round met (149.5 mV): the 3.5 MHz corner of the PMOS inputs costs their share of the dip.
+
+**Release peak and undershoot, attempt 2.** Both driver devices at 16 um (200 nA at rest each):
+154.7 mV and 1.353 V at fast_hot, but the no-load margin fell to 41.4 deg and PSRR to 25.1 dB at
+slow_cold (loop and psrr benches). More idle current in the driver lowers the gate's impedance at
+no load and adds supply coupling. Back to 10 um.
+
+**Undershoot at fast_hot, attempt 3.** The PMOS inputs' resistor at 60 kOhm (1.8 MHz corner) with
+10 um driver devices: 153.5 mV and 1.360 V at fast_hot, PSRR 24.2 dB and no-load margin 42.7 deg
+at slow_cold. The PMOS half's share of the dip and the supply rejection trade one for one through
+this corner, so it stays at 30 kOhm, where PSRR holds. Open: a second-order coupling on the PMOS
+inputs (rejecting 100 kHz while passing the 100 ns dip), or a common-gate NMOS input mirrored to
+the pull-down, whose signal is ground-referenced.
+
+
+**Bench stimuli chosen for the user.** The line bench no longer steps vbat 1.7 V in 1 us, which no
+battery does. It applies a 0.5 V droop and recovery with 10 us edges (a PA burst pulling the cell
+through its source resistance), from the corner's rail or from 2.1 V where that would take vbat
+below 1.6 V, and a charger ramp from 1.6 to 3.3 V over 1 ms and back, each at 20 mA and at no load.
+The fast load edge is a prescaler or divider of about 5 mA enabled at once, 0.1 to 5 mA in 20 ns
+and back, taken in an otherwise idle domain because the pass is slowest there. At tt the droop
+case at 20 mA stays within 1.196 to 1.204 V. The fast edge misses at tt: 0.913 V and 1.430 V
+against the 1.08 to 1.32 V band, because 5 mA for 20 ns is 50 pC, a quarter of a volt on 200 pF,
+before the pass has moved.
 
 ## Benches and simulation
 
