@@ -41,7 +41,7 @@ mismatch seeds at each corner. No layout exists yet, so no figure is from an ext
 | output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 35.6 | 30.0 | 40.0 | met; the 30 µV stretch row is missed |
 | input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.73 | 0.42 | 0.85 | met |
 | input offset before trim, worst of 16 seeds | reported | 6.18 | 5.95 | 6.30 | |
-| phase margin, worst of 0.1, 1, 5, 20 mA and of the fb and gate probes | ≥ 45° | 52.7 | 53.0 | 52.2 | met |
+| phase margin, worst of 0.1, 1, 5, 20 mA and of the fb and gate probes | ≥ 45° | 55.9 | 51.6 | 57.4 | met |
 | PSRR at 100 kHz, 20 mA | ≥ 25 dB | 26.6 | 25.4 | 26.9 | met |
 | dropout at 20 mA | ≤ 250 mV | 131 | 149 | 123 | met |
 | undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 125.6 | 100.7 | 157.5 | missed at fast_hot, pending |
