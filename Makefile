@@ -6,7 +6,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all gmid rtl sim test pytest signoff pending calibration-seeds plots clean
+.PHONY: all gmid rtl layout sim test pytest signoff pending calibration-seeds crossings plots clean
 
 all: rtl
 
@@ -27,6 +27,12 @@ build/dolma_ctrl_cosim.so: rtl/dolma_ctrl.sv rtl/dolma_ctrl_cosim.sv
 	cd build/vlnggen && ngspice vlnggen dolma_ctrl_cosim.v ../../rtl/dolma_ctrl.sv
 	cp build/vlnggen/dolma_ctrl_cosim.so $@
 
+# dolma_ea drawn from its schematic by scripts/layout_ea.py (the GDS stays in build/)
+layout: build/gds/dolma_ea.gds
+
+build/gds/dolma_ea.gds: scripts/layout_ea.py spice/dolma_ea.spice
+	$(PYTHON) scripts/layout_ea.py --gds $@ --png doc/plots/dolma_ea_layout.png
+
 # start-up bench at the typical corner: ramp, calibrate, regulate
 sim: rtl
 	signoff sim signoff/dolma.toml startup --corner tt
@@ -38,6 +44,11 @@ calibration-seeds: rtl
 	@set -e; for c in tt slow_cold fast_hot; do \
 	  signoff sim signoff/dolma.toml startup --corner $$c --samples 16 | tee build/seeds/$$c.txt; done
 
+# each block's shortest bench and the whole start-up at the crossings; too long for CI, recorded in
+# doc/crossings.md
+crossings: rtl layout
+	$(PYTHON) scripts/crossings.py
+
 # doc/plots/*.png from typical-corner runs (needs matplotlib)
 plots: rtl
 	signoff sim signoff/dolma.toml loop --corner tt
@@ -48,7 +59,7 @@ plots: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(RUNS); do signoff run $$c; done
 
 pending:

@@ -24,10 +24,11 @@ XMPSD vbsd vbsd vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
 * sense-bias diode, same unit as XMPSA
 
 * sense-bias filter
-XRBS vbsd vbs gnd rhigh w=0.5u l=500u
-* 1.4 MOhm
-XCBS vbs vbat cap_cmim w=81.65u l=81.65u
-* 10 pF to vbat, so vbs rides on supply ripple and XMPSA's Vsg stays still (to gnd it would pass the ripple)
+XRBS vbsd vbs gnd rhigh w=0.5u l=50u b=9
+* 1.4 MOhm: ten 50 um segments, drawn folded by the kit's PCell
+XCBS0 vbs vbat cap_cmim w=57.7u l=57.7u
+XCBS1 vbs vbat cap_cmim w=57.7u l=57.7u
+* 10 pF to vbat in two units (one MIM may not exceed 5625 um2), so vbs rides on supply ripple and XMPSA's Vsg stays still (to gnd it would pass the ripple)
 XSBN vbsd run_hb vbs gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSBP vbsd run_h vbs vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * The filter is shorted while run = 0: a slow vbs would still be settling at the first trim trial.
@@ -124,8 +125,9 @@ XMN6C cmp gn6c no gnd sg13_hv_nmos w=20u l=1u as=6p ad=6p ps=40.6u pd=40.6u
 * calibration cascode
 
 * direct Miller capacitor
-XCM vout out cap_cmim w=87.6u l=87.6u
-* 11.5 pF: kx*Cc + Cm = 16.5 pF sets GBW at 0.9 to 1.3 MHz with gm1; Cm damps the multiplier's
+XCM0 vout out cap_cmim w=62u l=62u
+XCM1 vout out cap_cmim w=62u l=62u
+* 11.5 pF in two units (MIM.g): kx*Cc + Cm = 16.5 pF sets GBW at 0.9 to 1.3 MHz with gm1; Cm damps the multiplier's
 * local loop at high load and gives the pass-gate loop its margin at 0.1 mA
 
 * cascode gate switches (DC lines only): regulation when run = 1, calibration when run = 0
