@@ -4,6 +4,7 @@
 .include $ROOT/spice/dolma_pass.spice
 .include $ROOT/spice/dolma_dac.spice
 .include $ROOT/spice/dolma_latch.spice
+.include $ROOT/spice/dolma_drv.spice
 .include $ROOT/spice/dolma.spice
 .param iload=10m vbat_ac=0 vref_ac=0 vbat_sweep=0
 .include $ROOT/benches/sources.inc
