@@ -3,9 +3,12 @@
 
 The SAR runs inside one ngspice session, so the sample keeps its draw: for each bit a short
 transient in calibration (reset cmp to dside, integrate, clock the latch) decides keep or clear.
-Then two operating points in regulation at 10 mA give |v(inm) - v(vref)| at code 100000 and at
-the code found. Prints offset_before_mv, offset_after_mv and trim_code.
+Then operating points in regulation give |v(inm) - v(vref)| at code 100000 and, with the code
+found, at 10 mA, 0.1 mA and 20 mA, and at 10 mA with the chip taken to the other end of the
+temperature range. Last, the offset at codes 0 and 63 at 0.1 mA, where the tail is the fixed one
+that calibration uses, gives the DAC's span.
 """
+import math
 import os
 import re
 import subprocess
@@ -14,6 +17,8 @@ from pathlib import Path
 
 BITS = 6
 STEP_US = 1.0          # one controller clock
+COLD, HOT = -40.0, 85.0
+LOADS = {"after": 120, "light": 12e3, "heavy": 60}     # 10, 0.1 and 20 mA at 1.2 V
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -21,7 +26,16 @@ class TrimError(RuntimeError):
     pass
 
 
-def deck(header, netlist, top, vdd, vdig):
+def held_temperatures(temp):
+    """Where a code found at temp is held: the far end of -40 to 85 C, or both ends from 27 C."""
+    if temp >= HOT - 10:
+        return [COLD]
+    if temp <= COLD + 10:
+        return [HOT]
+    return [COLD, HOT]
+
+
+def deck(header, netlist, top, vdd, vdig, temp):
     """The ngspice deck for one sample: dolma_core in calibration, the SAR in .control."""
     t_rst = STEP_US
     t_clk = 2 * STEP_US
@@ -32,14 +46,14 @@ def deck(header, netlist, top, vdd, vdig):
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
-        f".param {bits} run=0",
+        f".param {bits} run=0 rload={LOADS['after']}",
         f"Vbat vbat 0 {vdd}",
         f"Vdig vdig 0 {vdig}",
         "Vrefs vrefs 0 1.0",
         "Rref vrefs vref 1k",
         "Ibias vbat ibias 2.5u",
         "Rbias vbat ibias 20meg",
-        "Rload vout 0 120",
+        "Rload vout 0 {rload}",
         "* controls at vbat level, as the level shifters give them",
         f"Vrun run_h 0 {{run*{vdd}}}",
         f"Vrunb run_hb 0 {{(1-run)*{vdd}}}",
@@ -68,46 +82,84 @@ def deck(header, netlist, top, vdd, vdig):
             f"* bit {b}",
             f"alterparam b{b}=1",
             "reset",
+            f"let dec{b} = -1",
             f"tran 5n {t_end}u",
             f"meas tran dec{b} find v(dec) at={t_end - 0.05}u",
+            # a transient that stops on 'timestep too small' at the latch edge is run once more
+            # with a finer step (seen on one seed in twenty at tt); a second failure stays -1
+            f"if dec{b} < -0.5",
+            f"  tran 2n {t_end}u",
+            f"  meas tran dec{b} find v(dec) at={t_end - 0.05}u",
+            "end",
             f"echo \"dec{b} = $&dec{b}\"",
             f"if dec{b} < {vdig / 2}",
             f"  alterparam b{b}=0",
             "end",
         ]
-    lines += [
-        "* offset after trim",
-        "alterparam run=1",
-        "reset",
-        "op",
-        "let after = v(xcore.xea.inm) - v(vref)",
-        "echo \"offset_after_v = $&after\"",
-        ".endc",
-        ".end",
-    ]
+    lines += ["* the code found, in regulation", "alterparam run=1"]
+    for name in ("after", "light", "heavy"):
+        lines += [f"alterparam rload={LOADS[name]}", "reset", "op",
+                  "let offset = v(xcore.xea.inm) - v(vref)",
+                  f"echo \"offset_{name}_v = $&offset\""]
+    # reset puts the deck's own temperature back, so every held temperature comes after the last
+    # reset that keeps the code, and the span (which changes the code) comes last
+    lines += ["* the code held at the other temperatures, 10 mA", f"alterparam rload={LOADS['after']}", "reset"]
+    for held in held_temperatures(temp):
+        lines += [f"option temp={held}", "op",
+                  "let offset = v(xcore.xea.inm) - v(vref)",
+                  f"echo \"offset_held_{_tag(held)}_v = $&offset\""]
+    lines += ["* span: codes 0 and 63 at 0.1 mA", f"alterparam rload={LOADS['light']}"]
+    for code in (0, (1 << BITS) - 1):
+        lines += [f"alterparam b{b}={(code >> b) & 1}" for b in range(BITS)]
+        lines += ["reset", "op", "let offset = v(xcore.xea.inm) - v(vref)",
+                  f"echo \"span_code{code}_v = $&offset\""]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse(text, vdig):
-    """Values the deck printed: the offsets in V and each bit's latch output, as floats."""
+def _tag(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def parse(text, vdig, temp):
+    """Figures from what the deck printed: offsets in mV, the code found and the DAC's span."""
     values = {}
     for line in text.splitlines():
         match = VALUE.match(line)
         if match:
             try:
-                values[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise TrimError(f"unreadable value in line: {line.strip()!r}") from None
-    needed = ["offset_before_v", "offset_after_v"] + [f"dec{b}" for b in range(BITS)]
+            if not math.isfinite(value):
+                raise TrimError(f"unreadable value in line: {line.strip()!r}")
+            values[match.group(1)] = value
+    held = [f"offset_held_{_tag(t)}_v" for t in held_temperatures(temp)]
+    needed = (["offset_before_v", "offset_after_v", "offset_light_v", "offset_heavy_v"] + held
+              + ["span_code0_v", "span_code63_v"] + [f"dec{b}" for b in range(BITS)])
     missing = [name for name in needed if name not in values]
     if missing:
         raise TrimError("ngspice printed no " + ", ".join(missing))
+    failed = [f"dec{b}" for b in range(BITS) if values[f"dec{b}"] < -0.5]
+    if failed:
+        raise TrimError("the latch transient failed twice for " + ", ".join(failed))
     code = sum(1 << b for b in range(BITS) if values[f"dec{b}"] >= vdig / 2)
-    return {
+    low, high = values["span_code0_v"], values["span_code63_v"]
+    figures = {
         "offset_before_mv": 1e3 * abs(values["offset_before_v"]),
         "offset_after_mv": 1e3 * abs(values["offset_after_v"]),
-        "trim_code": code,
+        "offset_light_mv": 1e3 * abs(values["offset_light_v"]),
+        "offset_heavy_mv": 1e3 * abs(values["offset_heavy_v"]),
     }
+    for name in held:
+        figures[name[:-2] + "_mv"] = 1e3 * abs(values[name])
+    figures["offset_held_mv"] = max(1e3 * abs(values[name]) for name in held)
+    figures["trim_code"] = code
+    figures["span_code0_mv"] = 1e3 * low
+    figures["span_code63_mv"] = 1e3 * high
+    # half the DAC's full range, input-referred; code 0 must sit above code 63
+    figures["trim_span_mv"] = 1e3 * (low - high) / 2
+    return figures
 
 
 def main():
@@ -117,11 +169,12 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         vdig = float(os.environ["SIGNOFF_VDIG"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as e:
         print(f"trim: environment incomplete: {e}", file=sys.stderr)
         return 1
     top = Path(__file__).resolve().parents[1] / "spice" / "dolma.spice"
-    (run / "trim.sp").write_text(deck(header, netlist, top, vdd, vdig))
+    (run / "trim.sp").write_text(deck(header, netlist, top, vdd, vdig, temp))
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, env=env,
                             capture_output=True, text=True, timeout=1800)
@@ -130,7 +183,7 @@ def main():
         print(f"trim: ngspice exited {result.returncode}; see {run / 'trim.log'}", file=sys.stderr)
         return 1
     try:
-        figures = parse(result.stdout, vdig)
+        figures = parse(result.stdout, vdig, temp)
     except TrimError as e:
         print(f"trim: {e}; see {run / 'trim.log'}", file=sys.stderr)
         return 1

@@ -23,14 +23,18 @@ done, and the run or row that covers it. The first review's findings (R1 to R15)
        follows the bias current, so its input-referred step scales with absolute temperature
        while the threshold mismatch it cancels does not.
      - high
-     - Still open. The DAC still copies the ibias line, and the trim bench calibrates and measures
-       at one corner. Listed in signoff/pending as trim_across_temperature.
-     - signoff/pending
+     - The DAC's reference is a replica of the input pair at a tenth of the fixed tail with vref/50
+       across its gates, so its step follows gm1 over temperature and process. The adaptive tail's
+       current is returned to both folding nodes, so only the pair's gm follows the load. The trim
+       bench holds the code found at the other end of -40 to 85 C and at 0.1 and 20 mA.
+     - rows offset_trimmed_held, offset_trimmed_light, offset_trimmed_heavy (largest 0.75 mV over
+       48 samples), trim_span_cold
    * - Keep-or-clear ends below the target, so the residual spans a whole LSB.
      - medium
-     - The DAC sinks a half unit from trim_b in calibration only and steers it to vbat in
-       regulation, so the search rounds to the nearest code.
-     - row offset_trimmed (largest 0.98 mV over 48 samples)
+     - The DAC sinks two units from trim_b in calibration only and steers them to vbat in
+       regulation: one rounds the search to the nearest code (a code is two units of difference),
+       the other takes out the calibration leg's own half code.
+     - row offset_trimmed (largest 0.67 mV over 48 samples)
    * - With vdig and en up before vbat, the controller calibrates on a dead rail and releases the
        loop before vbat arrives.
      - high

@@ -4,9 +4,9 @@
 .subckt dolma_core vbat vdig gnd vref ibias vout run_h run_hb rst_h rst_hb clk_h
 + b5h b4h b3h b2h b1h b0h b5hb b4hb b3hb b2hb b1hb b0hb dec ea_out gate fb_div fb_ea
 
-XEA vbat gnd vref fb_ea vout ibias iadp run_h run_hb rst_h rst_hb ea_out cmp dside trim_a trim_b dolma_ea
+XEA vbat gnd vref fb_ea vout ibias iadp run_h run_hb rst_h rst_hb ea_out cmp dside trim_a trim_b idac dolma_ea
 XPASS vbat gnd gate vout fb_div iadp run_h run_hb dolma_pass
-XDAC vbat gnd ibias run_h run_hb b5h b4h b3h b2h b1h b0h b5hb b4hb b3hb b2hb b1hb b0hb trim_a trim_b dolma_dac
+XDAC vbat gnd idac run_h run_hb b5h b4h b3h b2h b1h b0h b5hb b4hb b3hb b2hb b1hb b0hb trim_a trim_b dolma_dac
 XLATCH vbat vdig gnd dside cmp clk_h dec dolma_latch
 * dec = 1 (keep the trial bit) when cmp has fallen below dside: the trial code is still too low
 

@@ -1,7 +1,7 @@
 * dolma_ea: NMOS-input folded-cascode error amplifier with the current-mode capacitor multiplier
 * Sizes from the sg13_hv gm/ID tables (make gmid), tt, 27 C, |VDS| = 0.6 V.
 * Single-finger junctions: as/ad = W*0.3u, ps/pd = 2*(W+0.3u); fingered: per the finger count.
-.subckt dolma_ea vbat gnd vref fb vout ibias iadp run_h run_hb rst_h rst_hb out cmp dside trim_a trim_b
+.subckt dolma_ea vbat gnd vref fb vout ibias iadp run_h run_hb rst_h rst_hb out cmp dside trim_a trim_b idac
 
 * bias lines from ibias (2.5 uA in)
 XMNB ibias ibias gnd gnd sg13_hv_nmos w=5u l=4u as=1.5p ad=1.5p ps=10.6u pd=10.6u
@@ -16,8 +16,10 @@ XMPC vbpc vbpc vbat vbat sg13_hv_pmos w=8u l=8u as=2.4p ad=2.4p ps=16.6u pd=16.6
 * gm/ID 6 diode: vbat - vbpc near 0.95 V = Vsg(cascode) + Vsd(top source)
 XMPB4 vbnc vbp vbat vbat sg13_hv_pmos w=14u l=2u as=4.2p ad=4.2p ps=28.6u pd=28.6u
 * half unit, 1.25 uA for the NMOS cascode line
-XMNC vbnc vbnc gnd gnd sg13_hv_nmos w=2u l=8u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* gm/ID 6 diode: vbnc near 0.9 V = Vgs(cascode) + Vds(mirror)
+XMNC vbnc vbnc gnd gnd sg13_hv_nmos w=2u l=18u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* gm/ID 4 diode: vbnc near 1.05 V = Vgs(cascode) + Vds(mirror), which puts XMN3 and XMN4 at 0.32 V, 0.09 V
+* above saturation. At L = 8 um they sat at 0.19 V, in triode: 80 kOhm each, a gain near 60 dB and an
+* offset that moved 1 mV between calibration and 0.1 mA
 XMNBS vbs ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * 1 uA for the sense-bias line
 XMPSD vbs vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
@@ -38,11 +40,49 @@ XMT tail ibias gnd gnd sg13_hv_nmos w=20u l=4u ng=2 as=6p ad=6p ps=25u pd=25u
 * fixed 10 uA of tail, four times the ibias diode
 XMAD iadp iadp gnd gnd sg13_hv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 XMAT adl iadp gnd gnd sg13_hv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
-XMAL tail vbnc adl gnd sg13_hv_nmos w=24u l=4u ng=2 as=3.6p ad=3.6p ps=27u pd=27u
+XMAL tail vbnc adl gnd sg13_hv_nmos w=10u l=4u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 * adaptive tail: the pass current / 1500 from dolma_pass, 0 to 12 uA; GBW follows the load so that
 * 0.1 mA, where the pass gm puts the output pole pair near 2.5 MHz, runs at half the 20 mA GBW.
-* XMAL, on the vbnc line, caps the adaptive part near 12 uA: without it a fully-on pass starves the
+* XMAL, on the vbnc line, caps the adaptive part near 12 uA (w = 10 um with vbnc at 1.05 V): without it a fully-on pass starves the
 * folding nodes and holds itself on, a second operating point.
+XMAR arl iadp gnd gnd sg13_hv_nmos w=10u l=4u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+XMALR arp vbnc arl gnd sg13_hv_nmos w=10u l=4u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
+* copy of the adaptive part with the same cap, for its return
+XMRD0 arp arp vbat vbat sg13_hv_pmos w=96u l=3u ng=4 as=10.8p ad=10.8p ps=105.6u pd=105.6u
+XMRD1 arp arp vbat vbat sg13_hv_pmos w=96u l=3u ng=4 as=10.8p ad=10.8p ps=105.6u pd=105.6u
+XMRA trim_a arp vbat vbat sg13_hv_pmos w=96u l=3u ng=4 as=10.8p ad=10.8p ps=105.6u pd=105.6u
+XMRB trim_b arp vbat vbat sg13_hv_pmos w=96u l=3u ng=4 as=10.8p ad=10.8p ps=105.6u pd=105.6u
+* return: half of the adaptive part back into each folding node, so the folded legs and the output
+* mirror carry the same current at every load and only the pair's gm follows the load. Same density
+* as XMP1 (Vsd near 0.14 V at A and B); 288 um2 each for 0.5% matching, 0.1 mV at 20 mA
+
+* DAC reference: a replica of the input pair at a tenth of the fixed tail with vref/50 across its
+* gates; I1 - I2 = gm_r * 20 mV follows gm1 over temperature and process, and feeds the DAC's diode
+XRDT vref vrd gnd rppd w=0.5u l=80u
+* 42 kOhm over 2.04 MOhm: 0.5 uA from vref, 0.5 mV across the reference's 1 kOhm source
+XRDB0 vrd rdb1 gnd rppd w=0.5u l=560u
+XRDB1 rdb1 rdb2 gnd rppd w=0.5u l=560u
+XRDB2 rdb2 rdb3 gnd rppd w=0.5u l=560u
+XRDB3 rdb3 rdb4 gnd rppd w=0.5u l=560u
+XRDB4 rdb4 rdb5 gnd rppd w=0.5u l=560u
+XRDB5 rdb5 rdb6 gnd rppd w=0.5u l=560u
+XRDB6 rdb6 gnd gnd rppd w=0.5u l=560u
+* seven sevenfold units: the 1:49 ratio holds over temperature and the rppd corners
+XMTR rtail ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* 1 uA, a tenth of XMT
+XMR1 rp1 vref rtail gnd sg13_hv_nmos w=28u l=4u ng=2 as=4.2p ad=4.2p ps=33u pd=33u
+XMR2 rp2 vrd rtail gnd sg13_hv_nmos w=28u l=4u ng=2 as=4.2p ad=4.2p ps=33u pd=33u
+* W/L 7 at 0.5 uA: the input pair's current density, so the same inversion level at every corner;
+* 112 um2 each, replica offset about 5% of the 20 mV
+XMRP1 rp1 rp1 vbat vbat sg13_hv_pmos w=20u l=4u as=6p ad=6p ps=40.6u pd=40.6u
+XMRQ1 idac rp1 vbat vbat sg13_hv_pmos w=20u l=4u as=6p ad=6p ps=40.6u pd=40.6u
+XMRP2 rp2 rp2 vbat vbat sg13_hv_pmos w=20u l=4u as=6p ad=6p ps=40.6u pd=40.6u
+XMRQ2 rn2 rp2 vbat vbat sg13_hv_pmos w=20u l=4u as=6p ad=6p ps=40.6u pd=40.6u
+* I1 to idac, I2 to the NMOS mirror: weak inversion, so that Vsg stays near 0.85 V at ss, -40 C and
+* the replica keeps 0.4 V across it at 1.6 V (L = 20 um left it 0.03 V); 80 um2 for 1.5% copies
+XMRN2 rn2 rn2 gnd gnd sg13_hv_nmos w=2u l=20u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMRM2 idac rn2 gnd gnd sg13_hv_nmos w=2u l=20u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* idac sinks I2, so I1 - I2 (0.25 uA at tt) flows on into the DAC's diode
 
 * top current sources: 27.5 uA each = tail half (5 to 10) + multiplier (10.5) + DAC half (1.5) + cascode leg (5 to 10)
 XMP1 trim_a vbp vbat vbat sg13_hv_pmos w=308u l=2u ng=11 as=46p ad=46p ps=344u pd=344u

@@ -39,13 +39,17 @@ mismatch seeds at each corner. No layout exists yet, so no figure is from an ext
 | peak vout from ramp to regulation | ≤ 1.32 V | 1.2004 | 1.2001 | 1.2007 | met |
 | calibration and settling within 1% after en (stretch) | ≤ 100 µs | 27.5 | 28.1 | 27.1 | met |
 | output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 35.7 | 30.0 | 40.0 | met; the 30 µV stretch row is missed |
-| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.73 | 0.42 | 0.85 | met |
-| input offset before trim, worst of 16 seeds | reported | 6.18 | 5.95 | 6.30 | |
+| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.50 | 0.67 | 0.37 | met |
+| input offset before trim, worst of 16 seeds | reported | 3.43 | 3.20 | 3.61 | |
+| offset with the code held at 0.1 mA (project row) | ≤ 1.5 mV | 0.51 | 0.72 | 0.75 | met |
+| offset with the code held at 20 mA (project row) | ≤ 1.5 mV | 0.49 | 0.63 | 0.38 | met |
+| offset with the code held at the other end of -40 to 85 C (project row) | ≤ 1.5 mV | 0.57 | 0.70 | 0.54 | met |
+| trim span, half the DAC's range, least of 16 seeds (project row at slow_cold) | ≥ 20 mV | | 20.6 | 21.3 | met |
 | phase margin, worst of 0.1, 1, 5, 20 mA and of the fb and gate probes | ≥ 45° | 52.7 | 53.0 | 52.2 | met |
 | PSRR at 100 kHz, 20 mA | ≥ 25 dB | 27.0 | 26.2 | 27.0 | met |
 | dropout at 20 mA | ≤ 250 mV | 132 | 150 | 123 | met |
 | undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 168 | 146 | 192 | missed, pending |
-| quiescent current, no load (typical only) | ≤ 120 µA | 78.0 | | | met |
+| quiescent current, no load (typical only) | ≤ 120 µA | 80.0 | | | met |
 | vdig 5 µs after vbat: output error (project row) | ≤ 12 mV | 0.44 | 0.13 | 0.68 | met |
 | vdig absent: highest vout (project row) | ≤ 0.1 V | 0.004 | 0.002 | 0.008 | met |
 | level shifter delay, corners and the two crossings (project rows) | ≤ 30 ns | 4.8 | 11.0 | 3.4 | met (5.1 ns at ss, -40 C, 3.3 V; 8.7 ns at ff, 85 C, 1.6 V) |

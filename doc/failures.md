@@ -84,6 +84,54 @@ run the whole top.
 which fails without an enable. Fix: the settle time is taken from vectors (the last sample outside
 ±1% after en), so every case prints its figures.
 
+## Trim DAC, tail and trim bench
+
+**A code held across temperature lost 35 to 40% of the trim.** On seed 3 at tt a code found at
+27 C left +2.24 mV at 85 C, and one found at 85 C left -1.83 mV at -40 C (trim bench, first cut).
+The DAC units copied ibias, which is fixed over temperature, while gm1 of the weak-inversion pair
+falls as 1/T, so the DAC's input-referred step grew with T. The mismatch it cancels (mostly the
+multiplier's weak-inversion mirrors) is a gm times a threshold step, which does not. Fix: the DAC
+takes its reference from a replica of the input pair at a tenth of the fixed tail with vref/50
+(rppd ratio) across its gates; I1 - I2 = gm_r * 20 mV. Held at the other end of -40 to 85 C the
+offset is now at most 0.57 mV at tt and 0.70 mV at slow_cold over 16 seeds (trim bench).
+
+**A wide reference diode drifted against the DAC units.** With one 3 um wide diode the unit current
+over gm1 still moved -7.7% and +6.1% from 27 C to -40 C and 85 C (operating points, tt, no
+mismatch), because the 0.6 um units have their own narrow-width threshold. Fix: the diode is five
+unit devices; the ratio now moves -1.7% and +1.2%.
+
+**The replica starved at slow_cold.** Its PMOS mirrors at L = 20 um needed 1.32 V of Vsg at ss,
+-40 C, which left the replica pair 0.03 V across it at 1.6 V, and the DAC span fell to +-5.6 mV
+(trim bench deck, slow_cold, no mismatch). Fix: W = 20 um, L = 4 um in weak inversion; the span is
+now +-23 mV at all three corners without mismatch, and at least 20.6 mV over 16 seeds at slow_cold.
+
+**The adaptive tail shifted the offset with load.** With no mismatch at code 32 the offset was
++0.53, -0.09 and -0.15 mV at 0.1, 10 and 20 mA (tt). The adaptive part, split by the pair, took
+I_ad/2 out of each folded leg, so the legs and the output mirror ran at a current that followed
+the load, and the mirror's error current with them. Fix: a copy of the adaptive part, capped like
+XMAL, returns I_ad/2 into each folding node through matched PMOS devices, so only the pair's gm
+follows the load. Same case: +0.55, +0.19 and +0.11 mV, the rest now from finite gain.
+
+**The amplifier's gain was near 60 dB.** The output mirror XMN3/XMN4 sat at Vds = 0.19 V against
+a Vdsat of 0.23 V (80 kOhm each), so the offset at the gate's 1.5 to 2 V in regulation differed
+from the offset at the calibration leg's 0.84 V: the null moved by 1.1 codes (0.7 mV) between
+calibration and 0.1 mA (tt, no mismatch). Fix: vbnc up to about 1.05 V (XMNC at L = 18 um), which
+puts the mirror at 0.32 V. The null now moves 0.1 code from 0.1 to 20 mA. XMAL, on the same line,
+went to w = 10 um to keep its cap near 12 uA.
+
+**The half unit rounded by 0.04 code.** The 0.3 um half-width unit carries far less than half a
+unit's current, and one unit on trim_b is only half a code, since a code moves one unit from B to
+A. With no mismatch at tt the search ended at code 31 where 32 is nearest, with one full unit as
+well. Fix: two full units on trim_b in calibration; the search ends at 32 at all three corners.
+
+**One trim transient stopped on 'timestep too small'** at the latch edge (seed 13, tt, node vref),
+and the bench failed on the missing bit. Fix: a failed latch transient is run once more with a
+2 ns step, and a second failure still fails the bench.
+
+**ngspice and temperature within one run.** `reset` restores the deck's own .temp, so a held
+temperature is set with `option temp` after the last reset; the offset of seed 3 at 85 C then
+agreed with a fresh run at 85 C to 0.1 uV, so the run keeps its draw.
+
 ## Level shifter and latch
 
 **A plain cross-coupled shifter never flipped** at ss, -40 C, vbat 3.3 V, vdig 1.08 V (review finding

@@ -6,9 +6,9 @@ last result. Results are from the schematic; the run is named in the last column
 
 | id | how DOLMA handles it | shown by | last result |
 |---|---|---|---|
-| R1 | Multiplier current is its own Iq line (2 µA of sense bias, 2 × 10 µA of copies). The load step is budgeted by charge. | rows iq, undershoot, offset_untrimmed | Iq 78 µA at tt. Undershoot 146 to 192 mV over the corners, against 150: missed, pending with three attempts in doc/failures.md. Offset before trim up to 6.3 mV over 48 samples. The trim span at slow_cold has no bench of its own yet. |
+| R1 | Multiplier current is its own Iq line (2 µA of sense bias, 2 × 10 µA of copies). The load step is budgeted by charge. | rows iq, undershoot, offset_untrimmed | Iq 80 µA at tt. Undershoot 146 to 192 mV over the corners, against 150: missed, pending with three attempts in doc/failures.md. Offset before trim up to 3.6 mV over 48 samples. The trim bench prints the span; at slow_cold it is at least 20.6 mV over 16 seeds. |
 | R2 | No switch in the gate path; GBW at 0.1 mA is 0.87 MHz, set by the adaptive tail. | row phase_margin at 0.1 mA | 52° to 53° at the gate probe, 66° at fb, every corner. |
-| R3 | cmp is reset to dside while each trial bit is set, then integrates for a cycle before the latch fires. | trim bench, row offset_trimmed; startup bench | Largest offset after trim 0.85 mV over 16 seeds at each of 3 corners; the full transient calibration on 16 seeds a corner is in calibration_seeds.md. |
+| R3 | cmp is reset to dside while each trial bit is set, then integrates for a cycle before the latch fires. | trim bench, row offset_trimmed; startup bench | Largest offset after trim 0.67 mV over 16 seeds at each of 3 corners; the full transient calibration on 16 seeds a corner is in calibration_seeds.md. |
 | R4 | ea_out is wired to the pass gate. In calibration the regulating cascodes are cut at their gates and the cal leg drives cmp. | loop and load_step benches at slow_cold | see R2; load step at slow_cold 146 mV. |
 | R5 | Noise budget with the multiplier as the largest term; Cc = 0.5 pF, sense current 1 µA, sense bias in strong inversion. | row noise; noise bench writes every device's share to noise_shares.txt | 30.0 to 40.0 µVrms over the corners (limit 60; the 30 µV stretch row is missed). |
 | R6 | Controls safe at 0; a vbat-side detector holds run_h low while vdig is absent; shifters default to 0. | rows startup_vdig_late, startup_vdig_late_peak, startup_vdig_absent | vdig 5 µs late: regulation within 0.68 mV. vdig absent: vout stays under 8.2 mV. |
