@@ -68,15 +68,15 @@ XMRB trim_b arp vbat vbat sg13_hv_pmos w=96u l=3u ng=4 as=10.8p ad=10.8p ps=105.
 
 * DAC reference: a replica of the input pair at a tenth of the fixed tail with vref/50 across its
 * gates; I1 - I2 = gm_r * 20 mV follows gm1 over temperature and process, and feeds the DAC's diode
-XRDT vref vrd gnd rppd w=0.5u l=80u
-* 42 kOhm over 2.04 MOhm: 0.5 uA from vref, 0.5 mV across the reference's 1 kOhm source
-XRDB0 vrd rdb1 gnd rppd w=0.5u l=560u
-XRDB1 rdb1 rdb2 gnd rppd w=0.5u l=560u
-XRDB2 rdb2 rdb3 gnd rppd w=0.5u l=560u
-XRDB3 rdb3 rdb4 gnd rppd w=0.5u l=560u
-XRDB4 rdb4 rdb5 gnd rppd w=0.5u l=560u
-XRDB5 rdb5 rdb6 gnd rppd w=0.5u l=560u
-XRDB6 rdb6 gnd gnd rppd w=0.5u l=560u
+XRDT vref vrd gnd rppd w=0.5u l=40u b=1
+* 42 kOhm over 2.04 MOhm, every unit folded by the kit's PCell in 40 um segments: 0.5 uA from vref, 0.5 mV across the reference's 1 kOhm source
+XRDB0 vrd rdb1 gnd rppd w=0.5u l=40u b=13
+XRDB1 rdb1 rdb2 gnd rppd w=0.5u l=40u b=13
+XRDB2 rdb2 rdb3 gnd rppd w=0.5u l=40u b=13
+XRDB3 rdb3 rdb4 gnd rppd w=0.5u l=40u b=13
+XRDB4 rdb4 rdb5 gnd rppd w=0.5u l=40u b=13
+XRDB5 rdb5 rdb6 gnd rppd w=0.5u l=40u b=13
+XRDB6 rdb6 gnd gnd rppd w=0.5u l=40u b=13
 * seven sevenfold units: the 1:49 ratio holds over temperature and the rppd corners
 XMTR rtail ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * 1 uA, a tenth of XMT
