@@ -16,7 +16,7 @@ fi
   printf 'Deliberate test bug: the drains of the two cascodes are swapped, so the x10 copy of the Cc\n'
   printf 'current (XKA0..9 under XKAC) lands on folding node B and the quiet sink (XKB0/1 under XKBC)\n'
   printf 'on node A. The DC currents stay balanced, but the multiplier becomes a negative capacitance.\n'
-  printf 'The phase_margin row must fail with this patch applied.\n'
+  printf 'The phase_margin_no_load row must fail with this patch applied (29 to 33 deg against 45).\n'
   printf 'Written by scripts/make_fault_patch.sh from spice/dolma_ea.spice.\n\n'
   (cd "$work" && diff -u a/spice/dolma_ea.spice b/spice/dolma_ea.spice | sed -e '1s/\t.*//' -e '2s/\t.*//') || true
 } > tests/faults/multiplier_on_node_b.patch
