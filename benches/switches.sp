@@ -5,7 +5,8 @@
 * both switches on at once (run_h and run_hb low): fb, Sfb, inm, Ssh, vref in series, 1 mV across
 Vfb fb vref_t 1m
 Vt vref_t vref 0
-XEA vbat 0 vref fb vout ibias iadp 0 0 0 vbat out cmp dside trim_a trim_b dolma_ea
+XEA vbat 0 vref fb vout ibias iadp 0 0 0 vbat out cmp dside trim_a trim_b idac dolma_ea
+Rdac idac 0 100k
 Vout vout 0 1.2
 Vadp iadp 0 0
 Rout out 0 1g

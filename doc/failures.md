@@ -162,6 +162,41 @@ case at 20 mA stays within 1.196 to 1.204 V. The fast edge misses at tt: 0.913 V
 against the 1.08 to 1.32 V band, because 5 mA for 20 ns is 50 pC, a quarter of a volt on 200 pF,
 before the pass has moved.
 
+## Layout of the error amplifier
+
+Each entry is from the kit's DRC or LVS as `signoff run signoff/dolma_ea.toml` reported it on the GDS
+that scripts/layout_ea.py wrote.
+
+**Via pads under the minimum area.** 0.29 um square pads broke M1.d (0.09 um2) and M2.d and M3.d
+(0.144 um2) wherever a pad stood alone, as in the via stacks of the PMOS row. Fix: lone pads are
+0.31 by 0.52 um; pads that join a strap or a track stay square.
+
+**Pads on neighbouring tracks too close.** Tall pads at the track vias left 0.08 um to a pad on the
+next track (M3.b). Fix: the track vias keep square pads, which the track itself carries.
+
+**P+ too far from an n-well tie.** 28 um PMOS fingers with a tie only on the far side broke LU.a
+(20 um). Fix: an ntap strip on both sides of the PMOS row.
+
+**N-well islands too close.** The switches' well (body inm) stood 1.2 um from the main well, against
+NW.b1 (1.8 um) and the ntap cells' buried layer rules NBL.c and NBL.d. Fix: 6 um between islands.
+
+**A MIM above 5625 um2.** The 11.5 pF Miller capacitor and the 10 pF sense-bias filter were one MIM
+each (MIM.g). Fix: each is two equal units in the schematic, so LVS compares like with like.
+
+**Off-grid fingers.** NMOS fingers were split so that none exceeds 15 um (the tie strip's reach), and
+40 um over three fingers is not on the 5 nm grid. Fix: the finger count rises until the finger is a
+multiple of 10 nm.
+
+**Straight resistors.** The 500 um rhigh and the 560 um rppd units would have stood as straight bars.
+Fix: they are drawn by the kit's PCell with bends (segment length l, b bends), and the schematic
+gives the same l and b, so the model's length, (b + 1) l plus the bends, is what is drawn.
+
+**The multiplier fault stopped failing the phase-margin row.** With the twin gone and Cm at 11.5 pF,
+the x10 copy landing on node B takes only 5 pF from the compensation, and the margins from 0.1 to
+20 mA stayed above 45 deg (50.6 deg at tt, 0.1 mA; the fault run of `signoff run`). At no load the
+same slip leaves 29 to 33 deg (loop bench with the patch applied, three corners), so the fault is now
+judged by the no-load margin row.
+
 ## Benches and simulation
 
 **Iq read 111.6 µA.** The operating point left the latch's SR stage metastable, drawing 38 µA, and a
