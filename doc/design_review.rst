@@ -1,43 +1,175 @@
 Design review
 =============
 
-A second review of the plan worked four cases by hand. Each is listed with its severity, what was
-done, and the run or row that covers it. The first review's findings (R1 to R15) are in review.md.
+DOLMA's plan was reviewed before any circuit existed (findings R1 to R15), four further cases were
+worked by hand against the first landing, and the first landing itself was reviewed by rerunning its
+benches off their locked points (R16 to R21, measured) and by reading the revised plan (R22 to R26,
+hand estimates). This table is the project's one record of those findings. "Run" is the whole
+``make test`` on a clean clone named in the README's results section unless a row names another;
+every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 8 40 24
+   :widths: 6 30 8 32 24
 
-   * - Failing case
+   * - Id
+     - Failing case
      - Severity
      - Fix, or the reason for none
-     - Covered by
-   * - The loop broken at fb leaves the multiplier's local loop (vout, Cc, mirror, gate) closed, so
-       a poorly damped or unstable local loop can pass a phase margin read at fb.
+     - Covered by, and the last result
+   * - R1
+     - A 0.1 to 20 mA step needs the gate to slew 3 to 5 V/us; the multiplier's current is an Iq
+       line of its own and adds to the untrimmed offset; a gm-tracking span shrinks when cold.
      - high
-     - The loop bench measures by double injection (Middlebrook) at fb and at the pass gate, where
-       every loop passes, and pm_deg is the worst of the breaks that open cleanly. A 11.5 pF direct
-       Miller capacitor damps the local loop.
-     - row phase_margin; tests/test_loop.py
-   * - A code found at one temperature leaves more than 1.5 mV at the other: the DAC current
-       follows the bias current, so its input-referred step scales with absolute temperature
-       while the threshold mismatch it cancels does not.
+     - Load step budgeted by charge; the multiplier's current counted in Iq; the DAC span is
+       printed at slow_cold.
+     - rows iq (110.8 uA at tt), undershoot (missed at fast_hot, pending), offset_untrimmed (up to
+       3.9 mV over 48 samples), trim_span_cold (19.8 to 26.0 mV, one sample under 20, pending)
+   * - R2
+     - At 0.1 mA the output pole sits near the unity-gain frequency; a switch in the gate path adds
+       a pole.
      - high
-     - The DAC's reference is a replica of the input pair at a tenth of the fixed tail with vref/50
-       across its gates, so its step follows gm1 over temperature and process. The adaptive tail's
-       current is returned to both folding nodes, so only the pair's gm follows the load. The trim
-       bench holds the code found at the other end of -40 to 85 C and at 0.1 and 20 mA.
-     - rows offset_trimmed_held, offset_trimmed_light, offset_trimmed_heavy (largest 0.75 mV over
-       48 samples), trim_span_cold
-   * - Keep-or-clear ends below the target, so the residual spans a whole LSB.
+     - No switch in the gate path; the amplifier's tail follows the load.
+     - row phase_margin: worst 52.3 deg (slow_cold, 0.1 mA)
+   * - R3, R9
+     - ea_out on a rail moves too slowly for one cycle a bit, and latch kickback disturbs it.
+     - high
+     - A comparison node cmp, reset to dside while each trial bit is set, integrates for a cycle.
+     - row offset_trimmed (at most 0.97 mV over 48 samples); startup rows
+   * - R4
+     - A transmission gate in series with the pass gate is off at slow_cold over part of the range.
+     - high
+     - ea_out is wired to the gate; calibration switches only DC cascode lines.
+     - rows phase_margin and undershoot at slow_cold
+   * - R5, R14
+     - The multiplier is the largest noise term, and the budget counted it too low.
+     - high
+     - Node B's twin replaced by a sink that copies nothing; the sense-bias line filtered to vbat.
+     - rows noise and noise_stretch: 22.9 to 29.0 uVrms (stretch met at every corner)
+   * - R6
+     - With vdig absent the shifters' states are random and the pass can turn on.
+     - high
+     - Controls safe at 0, a vbat-side detector holds run_h low while vdig is absent.
+     - rows startup_vdig_late (at most 0.96 mV), startup_vdig_absent (at most 8.0 mV at vout)
+   * - R7
+     - Sfb passes 1.0 V from a 1.6 V rail through a high resistance.
      - medium
-     - The DAC sinks two units from trim_b in calibration only and steers them to vbat in
-       regulation: one rounds the search to the nearest code (a code is two units of difference),
-       the other takes out the calibration leg's own half code.
-     - row offset_trimmed (largest 0.67 mV over 48 samples)
-   * - With vdig and en up before vbat, the controller calibrates on a dead rail and releases the
-       loop before vbat arrives.
+     - Body-tied hv PMOS switches, 40 um wide.
+     - row input_switch_resistance: 0.52 to 0.83 kOhm (limit 2), ``signoff sim`` of the switches
+       bench at the three corners
+   * - R8
+     - A plain shifter never flips at ss, -40 C, vbat 3.3 V, vdig 1.08 V.
      - high
-     - Stated as a rule of use: en must stay low until vbat is at least 1.6 V and vref and ibias
-       have settled (README, "Using DOLMA"). The macro has no vbat detector on en.
-     - rule only; no bench drives en before vbat
+     - Input-gated limiters in series with the cross-coupled pull-ups.
+     - rows lvlsh_cold_high_rail (5.1 ns), latch_cold_high_rail (no wrong decision); doc/crossings.md
+   * - R10
+     - Recalibration at light load: Cc feeds the sense diode while vout decays, an offset the SAR
+       trims in.
+     - medium
+     - Sdis discharges vout in calibration. Recalibration itself waits for the logic.
+     - pending (recalibration)
+   * - R11
+     - A current-sink load drives vout negative with the pass held off.
+     - high
+     - The start-up bench loads vout with 120 Ohm.
+     - rows regulation_tt (0.75 mV), regulation (at most 3.3 mV)
+   * - R12
+     - Undershoot budgeted from the average gate swing.
+     - high
+     - As R16.
+     - as R16
+   * - R13
+     - At 20 mA the non-dominant poles pair up and the loop gain can peak above 0 dB again.
+     - high
+     - Loop gain by double injection at fb and at the gate; every 0 dB crossing counts.
+     - loop bench, tests/test_loop.py
+   * - R15
+     - Sixteen seeds of transient calibration at three corners exceed the CI time.
+     - medium
+     - The trim bench searches by short transients per bit; the full transient calibration over
+       seeds is ``make calibration-seeds``.
+     - README (CI time); doc/calibration_seeds.md (an earlier run, before the node-B sink and the
+       driver)
+   * - case 1
+     - The loop broken at fb leaves local loops closed, so a poorly damped local loop can pass.
+     - high
+     - Double injection at fb and at the gate; the reader counts encirclements and right-half-plane
+       poles over both breaks, and pm_deg is the worst of both.
+     - rows phase_margin, phase_margin_no_load; tests/test_loop.py
+   * - case 2
+     - A code found at one temperature leaves more than 1.5 mV at the other.
+     - high
+     - The DAC's reference is a replica of the input pair with vref/50 across its gates.
+     - row offset_trimmed_held: 4 of 48 samples over 1.5 mV (worst 2.25 mV, slow_cold), pending
+   * - case 3
+     - Keep-or-clear ends below the target, so the residual spans a whole LSB.
+     - medium
+     - Two units sink from trim_b in calibration only.
+     - row offset_trimmed
+   * - case 4
+     - With en up before vbat the controller calibrates on a dead rail.
+     - high
+     - A rule of use: en stays low until vbat is at least 1.6 V and vref and ibias have settled.
+     - rule only (README, "Using DOLMA")
+   * - R16
+     - Undershoot 192 mV at fast_hot: the amplifier pulls the gate with about 20 uA.
+     - high
+     - dolma_drv: capacitively coupled class-AB gain stages ahead of a pull-down and a pull-up on
+       the gate, each idling near 125 nA.
+     - row undershoot: 99.8 to 158.6 mV, missed at fast_hot after three attempts, pending
+   * - R17
+     - Release 20 to 0.1 mA: vout peaks at 1.402 V.
+     - high
+     - The driver's pull-up half.
+     - row release_peak: 1.291 to 1.364 V, missed at fast_hot after three attempts, pending
+   * - R18
+     - At no load the fb margin is 19 to 22 deg; the loop reader passed a 378 deg reading, dropped
+       inverted breaks and judged a local crossing.
+     - high
+     - A coupled 20 uA minimum pass current; dolma/loop.py mended (wrapped phase, Nyquist count,
+       sign errors fail).
+     - rows phase_margin_no_load (45.6 to 47.7 deg), no_load_step_rebound (0.32 at slow_cold,
+       pending); tests/test_loop.py
+   * - R19
+     - The trimmed offset moves with load and with temperature.
+     - high
+     - gm-tracking DAC reference; the adaptive tail's current returned to both folding nodes; the
+       output mirror out of triode.
+     - rows offset_trimmed_light (at most 0.91 mV), offset_trimmed_heavy (at most 1.07 mV),
+       offset_trimmed_held (pending, as case 2)
+   * - R20
+     - Node B's twin doubles the largest noise term.
+     - high
+     - A low-gm sink on node B; the vbs line filtered to vbat.
+     - as R5
+   * - R21
+     - 70% of the compensation is a plain Miller capacitor.
+     - medium
+     - Three attempts to move it into the multiplier (doc/failures.md) each lost margin at 0.1 mA;
+       the split stays kx*Cc = 5 pF beside Cm = 11.5 pF.
+     - doc/failures.md, "Compensation split"
+   * - R22
+     - A slow vbs filter still settles at the first trim trial and the search ends on a rail code.
+     - high
+     - The filter resistor is shorted while run = 0.
+     - rows regulation and startup_peak at three corners
+   * - R23
+     - A driver keyed to the dip alone gives too little current.
+     - high
+     - A gain stage of about 8 ahead of the driver devices.
+     - as R16
+   * - R24
+     - A common-gate buffer leaves the diode node's pole.
+     - medium
+     - Tried as attempt 3 of the compensation split; not kept.
+     - doc/failures.md
+   * - R25
+     - From 0 mA the gate starts further from conduction.
+     - high
+     - Minimum pass current and driver chosen together.
+     - rows step_from_zero_low and step_from_zero_peak: missed, pending
+   * - R26
+     - The driver's idle currents meet at the gate, an offset calibration never sees.
+     - high
+     - Both halves idle near 125 nA and are kept equal.
+     - offset rows over 48 samples (offset_trimmed met; offset_trimmed_held pending)

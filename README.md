@@ -3,13 +3,14 @@
 DOLMA is a capless low-noise LDO hard macro on IHP SG13G2. It makes 1.2 V for the VCO and PLL domain
 of a sub-GHz transceiver from a 1.6 to 3.3 V battery rail, for loads of 0 to 20 mA, with 200 pF of
 on-chip output capacitance. The loop is compensated by an active capacitor multiplier (kx = 10) with
-a direct Miller capacitor beside it, and the error amplifier nulls its own offset at enable through
-a 6-bit trim DAC, a clocked regenerative latch and a SystemVerilog SAR state machine. The
-specification names a StrongARM latch; dolma_latch is a complementary double-tail latch instead,
-because a StrongARM with one input pair cannot decide over the 0.55 to 1.1 V that cmp and dside span
-at a 1.6 V rail (doc/failures.md). Integrated output
-noise is its main figure, and the calibration leaves nothing running that adds to it: after release
-the code is static and the latch and level shifters draw no current.
+a direct Miller capacitor beside it, a class-AB gate driver keyed to vout's edges helps the pass
+follow load steps, and the error amplifier nulls its own offset at enable through a 6-bit trim DAC
+whose step follows the input pair's gm, a clocked regenerative latch and a SystemVerilog SAR state
+machine. The specification names a StrongARM latch; dolma_latch is a complementary double-tail latch
+instead, because a StrongARM with one input pair cannot decide over the 0.55 to 1.1 V that cmp and
+dside span at a 1.6 V rail (doc/failures.md). Integrated output noise is its main figure, and the
+calibration leaves nothing running that adds to it: after release the code is static and the latch
+and level shifters draw no current.
 
 ```
  vref ──┬──[Ssh]──┐                                                  vbat
@@ -18,9 +19,10 @@ the code is static and the latch and level shifters draw no current.
  ibias ────────────────► │ folded cascode,  │          │             ▼             │
  iadp (load/1500) ─────► │ adaptive tail,   │◄─ Cm ────┤  ┌─► pass PMOS (3 mm) ────┴─► vout
                          │ Cc → ×10 → node A│◄─ Cc ────┘  │   dolma_pass   Sdis (cal),  ├─ 200 pF
- trim_a, trim_b ───────► │ cal leg → cmp    ├──► cmp, dside   rppd 1:5 divider → fb  └─ load
+ trim_a, trim_b, idac ─► │ quiet sink on B, │     gate ◄──┴── dolma_drv ◄── vout edges  ├─ load
+                         │ cal leg → cmp    ├──► cmp, dside   rppd 1:5 divider → fb
           ▲              └──────────────────┘        │
-   dolma_dac (6 b, +½ LSB in cal)          dolma_latch (cmp vs dside) ──► dec (vdig)
+   dolma_dac (6 b, gm-tracking step)       dolma_latch (cmp vs dside) ──► dec (vdig)
           ▲                                          ▲
    dolma_lvlsh ×9 ◄── run, trim[5:0], rst_cmp, latch_clk ◄── dolma_ctrl (rtl, on vdig)
    vdig detector: holds run_h low while vdig is absent
@@ -28,57 +30,93 @@ the code is static and the latch and level shifters draw no current.
 
 ## Results
 
-Schematic simulations: every figure is from `signoff run signoff/dolma.toml` of 2026-12-24 on the
-sources of commit "Level shifter and complementary double-tail latch". The corners are tt (2.5 V,
-27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot (ff, 3.3 V, 85 C). The offset rows are over 16 fixed
-mismatch seeds at each corner. No layout exists yet, so no figure is from an extracted layout.
-After node B's twin multiplier gave way to a quiet sink, the start-up, noise, loop, PSRR, dropout and
-Iq rows were rerun bench by bench with `signoff sim` on those sources; the offset, undershoot, level
-shifter and latch rows are still from the whole run.
+Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit ca5b23a,
+2026-12-24, which ended `SIGNOFF OPEN` for signoff/dolma.toml and `SIGNOFF PASS` for
+signoff/dolma_ea.toml. The corners are tt (2.5 V, 27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot
+(ff, 3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. The regulator's rows
+are from the schematic: the error amplifier is drawn and its extracted netlist passes its own
+configuration, but signoff/dolma.toml does not simulate it yet (signoff/pending, ea_layout). The
+amplifier's own row is from the extracted layout.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.68 | 0.027 | 0.78 | met |
-| peak vout from ramp to regulation | ≤ 1.32 V | 1.2007 | 1.2000 | 1.2008 | met |
-| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 27.4 | 28.1 | 27.0 | met |
-| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 25.8 | 22.0 | 28.8 | met; the 30 µV stretch row is met too |
-| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.73 | 0.42 | 0.85 | met |
-| input offset before trim, worst of 16 seeds | reported | 6.18 | 5.95 | 6.30 | |
-| phase margin, worst of 0.1, 1, 5, 20 mA and of the fb and gate probes | ≥ 45° | 52.8 | 53.0 | 52.3 | met |
-| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 27.0 | 26.2 | 27.1 | met |
-| dropout at 20 mA | ≤ 250 mV | 133 | 151 | 124 | met |
-| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 168 | 146 | 192 | missed, pending |
-| quiescent current, no load (typical only) | ≤ 120 µA | 82.9 | | | met |
-| vdig 5 µs after vbat: output error (project row) | ≤ 12 mV | 0.68 | 0.027 | 0.78 | met |
-| vdig absent: highest vout (project row) | ≤ 0.1 V | 0.004 | 0.002 | 0.008 | met |
+| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.75 | 3.32 | 0.76 | met |
+| peak vout from ramp to regulation | ≤ 1.32 V | 1.2007 | 1.1969 | 1.2004 | met |
+| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 28.2 | 32.4 | 26.9 | met |
+| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 26.3 | 22.9 | 29.0 | met; the 30 µV stretch row is met too |
+| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.93 | 0.97 | 0.54 | met |
+| input offset before trim, worst of 16 seeds | reported | 3.44 | 3.45 | 3.93 | |
+| phase margin, worst of 0.1, 1, 5, 20 mA over both breaks | ≥ 45° | 57.3 | 52.3 | 59.4 | met |
+| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 26.3 | 25.2 | 26.6 | met |
+| dropout at 20 mA | ≤ 250 mV | 152 | 173 | 141 | met |
+| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 125.6 | 99.8 | 158.6 | missed at fast_hot, pending after three attempts |
+| quiescent current, no load (typical only) | ≤ 120 µA | 110.8 | | | met |
+| release peak, 20 to 0.1 mA in 1 µs (project row) | ≤ 1.32 V | 1.322 | 1.291 | 1.364 | missed, pending after three attempts |
+| step from 0 to 20 mA in 1 µs, lowest and highest vout (project rows) | 1.08 to 1.32 V | 1.034, 1.335 | 1.073, 1.298 | 0.987, 1.381 | missed, pending |
+| 0.1 to 5 mA in 20 ns, lowest and highest vout (project rows) | 1.08 to 1.32 V | 0.914, 1.425 | 0.957, 1.578 | 0.867, 1.443 | missed, pending |
+| battery droop of 0.5 V in 10 µs and a 1 ms charger ramp, 20 mA and no load (project rows) | 1.08 to 1.32 V | 1.194 to 1.209 | 1.195 to 1.210 | 1.193 to 1.208 | met |
+| phase margin at no load (project row) | ≥ 45° | 47.7 | 45.6 | 46.7 | met |
+| rebound of a 0 to 100 µA step in 100 ns (project row) | ≤ 0.25 | 0.05 | 0.32 | 0.00 | missed at slow_cold, pending |
+| offset after trim held at 0.1 mA and at 20 mA, worst of 16 seeds (project rows) | ≤ 1.5 mV | 0.84, 1.07 | 0.91, 1.03 | 0.72, 0.70 | met |
+| offset after trim with the code held at the other temperature extreme (project row) | ≤ 1.5 mV | 1.34 | 2.25 | 1.49 | missed at slow_cold (4 of 48 samples), pending |
+| DAC span at slow_cold, least of 16 seeds (project row) | ≥ 20 mV | | 19.8 | | missed on one seed, pending |
+| input switch on-resistance (project row) | ≤ 2 kΩ | 0.63 | 0.83 | 0.52 | met |
+| vdig 5 µs after vbat: output error (project row) | ≤ 12 mV | 0.75 | 0.96 | 0.76 | met |
+| vdig absent: highest vout (project row) | ≤ 0.1 V | 0.004 | 0.001 | 0.008 | met |
 | level shifter delay, corners and the two crossings (project rows) | ≤ 30 ns | 4.8 | 11.0 | 3.4 | met (5.1 ns at ss, -40 C, 3.3 V; 8.7 ns at ff, 85 C, 1.6 V) |
-| latch wrong decisions on 2 mV (project rows) | 0 | 0 | 0 | 0 | met, also at both crossings |
+| latch wrong decisions on 2 mV of a pseudo-random sign (project rows) | 0 | 0 | 0 | 0 | met, also at both crossings |
+| amplifier gain at 1 Hz with its real load, extracted layout (dolma_ea.toml) | ≥ 40 dB | 56.8 | 51.8 | 61.9 | met |
+
+The compensation split stays at kx·Cc = 5 pF beside Cm = 11.5 pF: three attempts to move it into the
+multiplier each lost the gate-probe margin at 0.1 mA (doc/failures.md, "Compensation split"). The
+planted faults are caught: the multiplier's copy on node B takes the no-load margin to 29 to 33°, and
+a multiplier copy's drain strapped to node A in the layout script fails LVS.
+
+Not built yet, and listed in signoff/pending with every missed row and its figure: the Python model,
+the logic's own bench, reset test and OpenROAD flow, their planted faults, recalibration, the
+datasheet, and the regulator's locked rows simulated on the extracted amplifier.
 
 ![Loop gain at tt](doc/plots/loop_gain_tt.png)
 ![Output noise at tt](doc/plots/noise_tt.png)
 ![Start-up at tt](doc/plots/startup_tt.png)
+![dolma_ea layout](doc/plots/dolma_ea_layout.png)
 
-The plots are drawn by `make plots` (scripts/plots.py) from the loop, noise and start-up benches at
-tt. The noise is flicker noise up to about 30 kHz, most of it from the multiplier's sense diodes.
-Over 16 mismatch seeds a corner, the full transient calibration leaves at most 1.53 mV at vout
-(`make calibration-seeds`, doc/calibration_seeds.md).
+The loop, noise and start-up plots are drawn by `make plots` (scripts/plots.py) from an earlier
+design (before the gate driver, the node-B sink and the gm-tracking DAC) and were not redrawn for
+this one. The layout plot is written by `make layout`. The full transient calibration over seeds in
+doc/calibration_seeds.md is also from that earlier design.
 
-The Python model, the logic's own bench and reset test, and its OpenROAD flow are not built yet;
-their rows stand in `signoff/pending`, with the undershoot row, the error amplifier's layout and the
-planted faults that wait for those parts.
+## The error amplifier's layout
+
+scripts/layout_ea.py draws dolma_ea from spice/dolma_ea.spice with the kit's PCells, made through the
+klayout module one at a time and placed with gdstk. Every MOS finger is a unit: NMOS units in one
+row over a substrate-tie strip, PMOS units in a row above, one n-well island for each body net with
+ties on both sides, the MIM capacitors and the folded resistors beside them. A channel between the
+rows carries one Metal3 track a net, and each terminal reaches its track by a straight strap (Metal2
+from below, Metal4 from above). The input pair is interleaved ABBA, the top current sources ABAB,
+and the sense diode stands in the middle of its ten copies, each group with a dummy at both ends.
+The script prints the two rules it keeps by construction: the largest distance from an N+ area
+outside a well to a substrate tie is 15.2 µm (LU.b, 20 µm), and the smallest space beside a wide
+line is 0.220 µm on Metal1 and 1.6 µm on Metal5 (no wide line on Metal2 to 4 has a neighbour within
+5 µm). The kit's DRC deck and LVS run in signoff/dolma_ea.toml.
 
 ## Set-up and commands
 
-The project needs the machine image's ngspice 45 (with d_cosim), Verilator, Icarus Verilog, the IHP
-SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Python packages (numpy,
-scipy, gdstk, pytest) are installed by `.ci/run`.
+The project needs the machine image's ngspice 45 (with d_cosim), Verilator, Icarus Verilog, Magic
+and netgen (through signoff), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. Python packages (numpy, scipy, gdstk, klayout, matplotlib, pytest) are installed
+by `.ci/run`.
 
 - `make sim` builds the control logic for d_cosim and runs the start-up bench at the typical corner:
   the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
   into 120 Ω. It prints the output error, the peak, the settling time and the trim code found.
-- `make test` runs the Python tests, then `signoff run` on every configuration in `signoff/`, then
-  prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty HOME it took 9 min
-  20 s on 8 cores (2026-12-24), and ended `SIGNOFF OPEN`.
+- `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
+  in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
+  HOME it took 9 min 26 s on 8 cores (commit ca5b23a, 2026-12-24).
+- `make layout` writes build/gds/dolma_ea.gds and doc/plots/dolma_ea_layout.png.
+- `make crossings` runs each block's shortest bench and the whole start-up at the crossings of
+  crossings/dolma_crossings.toml and writes doc/crossings.md; `make calibration-seeds` runs the
+  full transient calibration on 16 seeds a corner. Both are too long for CI.
 
 `signoff` ends with one line, and only `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the run ends `SIGNOFF OPEN`.
@@ -108,7 +146,8 @@ controller sees neither and would otherwise calibrate on a dead rail.
 | benches/ | ngspice decks, one a figure group, and their Python post scripts |
 | rtl/ | dolma_ctrl and its d_cosim wrapper |
 | dolma/ | the noise integrator, the loop-margin reader and the gm/ID lookup |
-| scripts/ | gm/ID tables (`make gmid`), the DAC netlist, the fault patch, the plots |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | pytest tests, their cases, and the planted fault |
-| doc/ | design failures, review tables |
+| scripts/ | gm/ID tables (`make gmid`), the DAC netlist, the amplifier's layout, the fault patches, the crossings, the plots |
+| signoff/ | the locked limits, the regulator's and the drawn amplifier's configurations, the pending list |
+| crossings/ | the crossing corners, for `make crossings` |
+| tests/ | pytest tests, their cases, and the planted faults |
+| doc/ | design failures, the review table, recorded runs, plots |
