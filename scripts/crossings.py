@@ -18,7 +18,7 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            text=True, capture_output=True).stdout.strip()
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS),
-               "--samples", "0", "-j", "4", "--out", "build/crossings"]
+               "--samples", "0", "-j", "6", "--out", "build/crossings"]
     result = subprocess.run(command, cwd=ROOT, text=True, capture_output=True)
     output = result.stdout + result.stderr
     (ROOT / "build").mkdir(exist_ok=True)
