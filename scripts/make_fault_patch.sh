@@ -1,23 +1,39 @@
 #!/bin/sh
-# Writes tests/faults/multiplier_on_node_b.patch from the current spice/dolma_ea.spice.
+# Writes the planted faults' patches: tests/faults/multiplier_on_node_b.patch from
+# spice/dolma_ea.spice and tests/faults/layout_copy_drain.patch from scripts/layout_ea.py.
 set -e
 cd "$(dirname "$0")/.."
-work=$(mktemp -d)
-mkdir -p "$work/a/spice" "$work/b/spice"
-cp spice/dolma_ea.spice "$work/a/spice/"
-sed -e 's/^XKAC trim_a /XKAC trim_b /' -e 's/^XKBC trim_b /XKBC trim_a /' \
-  spice/dolma_ea.spice > "$work/b/spice/dolma_ea.spice"
-if cmp -s "$work/a/spice/dolma_ea.spice" "$work/b/spice/dolma_ea.spice"; then
-  echo "make_fault_patch: XKAC or XKBC not found in spice/dolma_ea.spice" >&2
+
+# plant SOURCE SED_SCRIPT PATCH, with the patch's header lines on standard input
+plant() {
+  work=$(mktemp -d)
+  mkdir -p "$work/a/$(dirname "$1")" "$work/b/$(dirname "$1")"
+  cp "$1" "$work/a/$1"
+  sed -e "$2" "$1" > "$work/b/$1"
+  if cmp -s "$work/a/$1" "$work/b/$1"; then
+    echo "make_fault_patch: nothing to change in $1" >&2
+    rm -rf "$work"
+    exit 1
+  fi
+  {
+    cat
+    printf 'Written by scripts/make_fault_patch.sh from %s.\n\n' "$1"
+    (cd "$work" && diff -u "a/$1" "b/$1" | sed -e '1s/\t.*//' -e '2s/\t.*//') || true
+  } > "$3"
   rm -rf "$work"
-  exit 1
-fi
-{
-  printf 'Deliberate test bug: the drains of the two cascodes are swapped, so the x10 copy of the Cc\n'
-  printf 'current (XKA0..9 under XKAC) lands on folding node B and the quiet sink (XKB0/1 under XKBC)\n'
-  printf 'on node A. The DC currents stay balanced, but the multiplier becomes a negative capacitance.\n'
-  printf 'The phase_margin_no_load row must fail with this patch applied (29 to 33 deg against 45).\n'
-  printf 'Written by scripts/make_fault_patch.sh from spice/dolma_ea.spice.\n\n'
-  (cd "$work" && diff -u a/spice/dolma_ea.spice b/spice/dolma_ea.spice | sed -e '1s/\t.*//' -e '2s/\t.*//') || true
-} > tests/faults/multiplier_on_node_b.patch
-rm -rf "$work"
+}
+
+plant spice/dolma_ea.spice 's/^XKAC trim_a /XKAC trim_b /; s/^XKBC trim_b /XKBC trim_a /' \
+  tests/faults/multiplier_on_node_b.patch <<'TEXT'
+Deliberate test bug: the drains of the two cascodes are swapped, so the x10 copy of the Cc
+current (XKA0..9 under XKAC) lands on folding node B and the quiet sink (XKB0/1 under XKBC)
+on node A. The DC currents stay balanced, but the multiplier becomes a negative capacitance.
+The phase_margin_no_load row must fail with this patch applied (29 to 33 deg against 45).
+TEXT
+
+plant scripts/layout_ea.py 's/^    d, g, s = unit.nets\[:3\]$/    d, g, s = unit.nets[:3]\n    if unit.device == "XKA0":\n        d = "trim_a"/' \
+  tests/faults/layout_copy_drain.patch <<'TEXT'
+Deliberate test bug: the drain strap of the first multiplier copy (XKA0) runs to the track of
+folding node A (trim_a) instead of the drain net that the copies share under their cascode (ka).
+The lvs check of signoff/dolma_ea.toml must fail with this patch applied.
+TEXT
