@@ -72,6 +72,10 @@ multiplier each lost the gate-probe margin at 0.1 mA (doc/failures.md, "Compensa
 planted faults are caught: the multiplier's copy on node B takes the no-load margin to 29 to 33°, and
 a multiplier copy's drain strapped to node A in the layout script fails LVS.
 
+`make crossings` ran each block's shortest bench and the whole start-up at four crossings
+(doc/crossings.md): the start-up calibrates and regulates within 1.6 mV at every one, but at ss,
+-40 C, vbat 3.3 V a release from 20 mA leaves vout at 2.44 V, listed in signoff/pending.
+
 Not built yet, and listed in signoff/pending with every missed row and its figure: the Python model,
 the logic's own bench, reset test and OpenROAD flow, their planted faults, recalibration, the
 datasheet, and the regulator's locked rows simulated on the extracted amplifier.
