@@ -237,7 +237,7 @@ def draw_unit(top, kit, unit, y_base, flip):
     yg = edge + sign * GATE_REACH
     gx0, gx1 = unit.x + 0.34, unit.x + 0.34 + unit.l
     rect(top, GATPOLY, gx0, edge, gx1, yg)
-    p = max(POLY_PAD / 2, 0)
+    p = POLY_PAD / 2
     rect(top, GATPOLY, xg - p, yg - p, xg + p, yg + p)
     c = CONT_SIZE / 2
     rect(top, CONT, xg - c, yg - c, xg + c, yg + c)
@@ -247,12 +247,11 @@ def draw_unit(top, kit, unit, y_base, flip):
 
 
 def tap_strip(top, kit, kind, x0, x1, y):
-    """A row of kit tap cells from x0 to x1 at height y; returns their Metal1 span."""
+    """A kit tap cell from x0 to x1 at height y."""
     pcell = "ptap1" if kind == "p" else "ntap1"
     length = x1 - x0
     cell = kit.cell(pcell, w=f"{round(length, 2)}u", l=f"{TAP_HEIGHT[kind]}u")
     top.add(gdstk.Reference(cell, (x0, y)))
-    return (x0, y, x1, y + TAP_HEIGHT[kind])
 
 
 def build(netlist, out_gds, out_png=None):
@@ -418,11 +417,10 @@ def rule_figures(top):
     ties = gdstk.boolean(gdstk.boolean(activ, psd, "and"), nwell, "not")
     if not ties:
         raise LayoutError("no substrate tie")
-    tie_pts = np.vstack([p.points for p in ties])
     reach = 0.0
     for poly in nplus:
         for corner in poly.points:
-            reach = max(reach, _distance_to_polygons(corner, ties, tie_pts))
+            reach = max(reach, _distance_to_polygons(corner, ties))
     spaces = {}
     for level in (1, 2, 3, 4, 5):
         limit = WIDE_M1 if level == 1 else WIDE_MX
@@ -431,7 +429,7 @@ def rule_figures(top):
     return reach, spaces
 
 
-def _distance_to_polygons(point, polys, pts):
+def _distance_to_polygons(point, polys):
     for p in polys:
         if p.contain(point):
             return 0.0
@@ -464,9 +462,9 @@ def _wide_space(merged, limit):
                     ob[0][1] > box[1][1] + NEAR or ob[1][1] < box[0][1] - NEAR):
                 continue
             for corner in other.points:
-                best = min(best, _distance_to_polygons(corner, [w], None))
+                best = min(best, _distance_to_polygons(corner, [w]))
             for corner in w.points:
-                best = min(best, _distance_to_polygons(corner, [other], None))
+                best = min(best, _distance_to_polygons(corner, [other]))
     return best
 
 
