@@ -35,6 +35,11 @@ def held_temperatures(temp):
     return [COLD, HOT]
 
 
+def offset_op(name):
+    """Deck lines: an operating point, then the input offset printed under name."""
+    return ["op", "let offset = v(xcore.xea.inm) - v(vref)", f"echo \"{name} = $&offset\""]
+
+
 def deck(header, netlist, top, vdd, vdig, temp):
     """The ngspice deck for one sample: dolma_core in calibration, the SAR in .control."""
     t_rst = STEP_US
@@ -71,9 +76,7 @@ def deck(header, netlist, top, vdd, vdig, temp):
         "* offset before trim, code 100000",
         "alterparam run=1",
         "reset",
-        "op",
-        "let before = v(xcore.xea.inm) - v(vref)",
-        "echo \"offset_before_v = $&before\"",
+        *offset_op("offset_before_v"),
         "alterparam run=0",
     ]
     for b in reversed(range(BITS)):
@@ -98,21 +101,16 @@ def deck(header, netlist, top, vdd, vdig, temp):
         ]
     lines += ["* the code found, in regulation", "alterparam run=1"]
     for name in ("after", "light", "heavy"):
-        lines += [f"alterparam rload={LOADS[name]}", "reset", "op",
-                  "let offset = v(xcore.xea.inm) - v(vref)",
-                  f"echo \"offset_{name}_v = $&offset\""]
+        lines += [f"alterparam rload={LOADS[name]}", "reset", *offset_op(f"offset_{name}_v")]
     # reset puts the deck's own temperature back, so every held temperature comes after the last
     # reset that keeps the code, and the span (which changes the code) comes last
     lines += ["* the code held at the other temperatures, 10 mA", f"alterparam rload={LOADS['after']}", "reset"]
     for held in held_temperatures(temp):
-        lines += [f"option temp={held}", "op",
-                  "let offset = v(xcore.xea.inm) - v(vref)",
-                  f"echo \"offset_held_{_tag(held)}_v = $&offset\""]
+        lines += [f"option temp={held}", *offset_op(f"offset_held_{_tag(held)}_v")]
     lines += ["* span: codes 0 and 63 at 0.1 mA", f"alterparam rload={LOADS['light']}"]
     for code in (0, (1 << BITS) - 1):
         lines += [f"alterparam b{b}={(code >> b) & 1}" for b in range(BITS)]
-        lines += ["reset", "op", "let offset = v(xcore.xea.inm) - v(vref)",
-                  f"echo \"span_code{code}_v = $&offset\""]
+        lines += ["reset", *offset_op(f"span_code{code}_v")]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
