@@ -30,7 +30,7 @@ and level shifters draw no current.
 
 ## Results
 
-Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit ca5b23a,
+Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit bd29412,
 2026-12-24, which ended `SIGNOFF OPEN` for signoff/dolma.toml and `SIGNOFF PASS` for
 signoff/dolma_ea.toml. The corners are tt (2.5 V, 27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot
 (ff, 3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. The regulator's rows
@@ -116,7 +116,7 @@ by `.ci/run`.
   into 120 Ω. It prints the output error, the peak, the settling time and the trim code found.
 - `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
-  HOME it took 9 min 26 s on 8 cores (commit ca5b23a, 2026-12-24).
+  HOME it took 9 min 5 s on 8 cores (commit bd29412, 2026-12-24).
 - `make layout` writes build/gds/dolma_ea.gds and doc/plots/dolma_ea_layout.png.
 - `make crossings` runs each block's shortest bench and the whole start-up at the crossings of
   crossings/dolma_crossings.toml and writes doc/crossings.md; `make calibration-seeds` runs the
