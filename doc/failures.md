@@ -152,6 +152,46 @@ inputs (rejecting 100 kHz while passing the 100 ns dip), or a common-gate NMOS i
 the pull-down, whose signal is ground-referenced.
 
 
+**Release latched vout high at ss, -40 C, vbat 3.3 V.** At that crossing the 20 to 0.1 mA release
+left vout at 2.44 V and the release of the 20 ns, 5 mA edge at 3.30 V (load_step, schematic). The
+gate was not stuck. The driver relaxed at about 2.5 MHz: y fell to ground, the pull-up with 3.3 V
+of gate drive turned the pass fully off in tens of ns, vout then fell at 0.65 V/us under the 0.1 mA
+load, the stages read that as a dip, z rose to 1.5 V and the pull-down pulsed the pass to several mA.
+The stage outputs also dragged their return node: z at ground pulled rn from 0.64 V to 0.40 V
+through its 300 kOhm, and rn sets xn's bias through 1 MOhm, so every rise of vout later read as a
+dip and the mean of vout ratcheted up. On a 1.6 V rail the pull-up has half the drive and neither
+happens. Fix in two parts. z returns to its own replica (rz, 0.5 uA), which left vout relaxing between
+1.1 and 1.6 V. The pull-up then got 10 kOhm in its source (1.3 mV at rest), which ends the relaxation:
+the release peaks at 1.290 V at that crossing. 20 kOhm also worked there (1.297 V, with y on its own replica too) but cost the
+release at tt (1.328 V). A clamp holding y above rp less one NMOS threshold did not stop it (1.62 V).
+A separate replica for y as well cost 2 deg of the no-load margin at tt (44.1 deg), so y stays on rp,
+whose 2 uA in 160 um was only moved 70 mV. The new row release_cold_high_rail holds this case.
+
+**Step from 0 mA, fast edge and no-load rebound: analysis.** For a load ramp of slope S the output
+capacitor alone carries the load until the pass follows, and a pass that lags by t_d leaves a dip of
+S·t_d²/(2C). With 200 pF and the 1 us ramp to 20 mA (S = 20 mA/us) the 120 mV band allows t_d = 49 ns.
+From 0.1 mA at fast_hot the driver already lags about 56 ns (undershoot 159 mV). From 0 mA the pass
+carries only the divider's 10 uA and the bleeder's 20 uA, about 0.75 mS of gm at 85 C in weak
+inversion, so the gate must first travel n·Ut·ln(100 uA/30 uA), about 47 mV, on 6 pF of gate and
+11.5 pF of Cm before the pass gives even 0.1 mA: 0.8 pC more for the same driver, about 10 ns more lag,
+which gives the 215 mV from 0 mA. The release to 0 mA ends at the same 30 uA, so its peak lies above
+the release to 0.1 mA (1.368 against 1.351 V at fast_hot). Both rows move only with the undershoot and
+release rows, whose three attempts are recorded above. For the 20 ns edge to 5 mA, S = 0.25 mA/ns,
+the band allows t_d = 14 ns, and 50 pC is drawn during the edge itself: a quarter of a volt on
+200 pF unless the pass has followed within the edge. The gate must move about 0.2 V on 17.5 pF
+(3.5 pC) in those 14 ns, 250 uA from a driver whose stages rest at 0.5 uA and take 10 to 20 ns to
+swing. We take both fast-edge rows to be out of reach for a capless 200 pF output with this pass,
+unless a separate fast sink and source act on vout itself. The no-load rebound measures the
+damping of the small-signal loop at no load; it tracks the gate-probe margin at no load, which sits
+at 46.1 deg at tt (loop, schematic).
+
+**Fast edge and from-zero rows, attempt 1.** The release fix above (with y on its own replica too), measured on those rows
+(load_step, schematic): at fast_hot fast_edge_low 0.865 V, fast_edge_peak 1.454 V, step_from_zero_low
+0.986 V, step_from_zero_peak 1.368 V, no-load rebound 0.025; at ss, -40 C, 3.3 V with the final
+driver fast_edge_low 0.962 V and fast_edge_peak 1.536 V against 0.848 and 3.296 V before, rebound 0.48.
+The fast-edge figures at the other corners are the edge's charge, as analysed; the rebound at
+slow_cold is still the no-load loop's damping.
+
 **Bench stimuli chosen for the user.** The line bench no longer steps vbat 1.7 V in 1 us, which no
 battery does. It applies a 0.5 V droop and recovery with 10 us edges (a PA burst pulling the cell
 through its source resistance), from the corner's rail or from 2.1 V where that would take vbat
