@@ -106,7 +106,7 @@ XCC vout sa cap_cmim w=18.3u l=18.3u
 * gm_s/(Cc + C_d) near 2 MHz bounds how much of the compensation it can carry; XCM carries the rest
 XMPSA sa vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
 * 1 uA sense bias at gm/ID 5: its noise is multiplied by kx, so low gm and 80 um2 of gate
-XMSA sa sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
+XMSA sd sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 * sense diode: 1 uA at gm/ID 19, gm_s = 19 uS; its flicker, times kx, is the largest noise term, so gm_s is the least
 * that keeps the flat part of the loop gain above the sense pole below -3 dB; 11 units of 24 um2 make C_d near 0.8 pF
 XKA0 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
@@ -120,6 +120,10 @@ XKA7 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 XKA8 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 XKA9 ka sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u
 * ten units of the sense diode, separate instances so each draws its own mismatch
+XSAC sa vc sd gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* diode cascode at XKAC's density (1 uA): the diode's drain sits at ka, as its copies' do. With the
+* diode at Vds = Vgs (0.70 V) and the copies at 0.26 V, DIBL at L = 2 um in weak inversion took 5.4%
+* off the copy at -40 C and 2.3% at 85 C, and the trimmed offset moved 1.1 mV over temperature
 XKAC trim_a vc ka gnd sg13_hv_nmos w=40u l=1u as=12p ad=12p ps=80.6u pd=80.6u
 * cascode, 10 uA in weak inversion: holds the copies' Vds as vbat moves, so A's current drifts no more than B's
 
@@ -130,8 +134,10 @@ XMPSB2 sbd vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
 XMPSB3 sbd vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
 XMPSB4 sbd vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
 * five units of XMPSA: 5 uA that track A's sense bias with vbat
-XMSB sbd sbd gnd gnd sg13_hv_nmos w=18u l=8u as=5.4p ad=5.4p ps=36.6u pd=36.6u
+XMSB sbc sbd gnd gnd sg13_hv_nmos w=18u l=8u as=5.4p ad=5.4p ps=36.6u pd=36.6u
 * 5 uA at gm/ID 8: low gm and 144 um2 keep the copied noise small
+XSBC sbd vc sbc gnd sg13_hv_nmos w=20u l=1u as=6p ad=6p ps=40.6u pd=40.6u
+* diode cascode at XKBC's density (5 uA): the diode's drain sits at kb, as its copies' do
 XKB0 kb sbd gnd gnd sg13_hv_nmos w=18u l=8u as=5.4p ad=5.4p ps=36.6u pd=36.6u
 XKB1 kb sbd gnd gnd sg13_hv_nmos w=18u l=8u as=5.4p ad=5.4p ps=36.6u pd=36.6u
 * two units of XMSB, 10 uA
@@ -141,7 +147,7 @@ XKBC trim_b vc kb gnd sg13_hv_nmos w=40u l=1u as=12p ad=12p ps=80.6u pd=80.6u
 * cascode line of the sink and the copies
 XMPSK vc vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
 XMNK vc vc gnd gnd sg13_hv_nmos w=1.1u l=8u as=0.33p ad=0.33p ps=2.8u pd=2.8u
-* 1 uA at gm/ID 5: vc near 1.0 V leaves 0.4 V across XKB0/1 and XKA0..9 under their cascodes
+* 1 uA at gm/ID 5: vc near 1.0 V leaves 0.25 to 0.4 V across XKB0/1, XKA0..9 and both diodes under their cascodes
 
 * folding nodes trim_a (A) and trim_b (B) also take the DAC currents
 * folded cascodes: A feeds the mirror diode, B the output leg (regulation) or the cal leg
