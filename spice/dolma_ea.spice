@@ -66,24 +66,24 @@ XMRB trim_b arp vbat vbat sg13_hv_pmos w=96u l=3u ng=4 as=10.8p ad=10.8p ps=105.
 * mirror carry the same current at every load and only the pair's gm follows the load. Same density
 * as XMP1 (Vsd near 0.14 V at A and B); 288 um2 each for 0.5% matching, 0.1 mV at 20 mA
 
-* DAC reference: a replica of the input pair at a tenth of the fixed tail with vref/50 across its
-* gates; I1 - I2 = gm_r * 20 mV follows gm1 over temperature and process, and feeds the DAC's diode
+* DAC reference: a replica of the input pair at a tenth of the fixed tail with vref/43 across its
+* gates; I1 - I2 = gm_r * 23 mV follows gm1 over temperature and process, and feeds the DAC's diode
 XRDT vref vrd gnd rppd w=0.5u l=40u b=1
-* 42 kOhm over 2.04 MOhm, every unit folded by the kit's PCell in 40 um segments: 0.5 uA from vref, 0.5 mV across the reference's 1 kOhm source
+* 42 kOhm over 1.75 MOhm, every unit folded by the kit's PCell in 40 um segments: 0.56 uA from vref, 0.56 mV across the reference's 1 kOhm source
 XRDB0 vrd rdb1 gnd rppd w=0.5u l=40u b=13
 XRDB1 rdb1 rdb2 gnd rppd w=0.5u l=40u b=13
 XRDB2 rdb2 rdb3 gnd rppd w=0.5u l=40u b=13
 XRDB3 rdb3 rdb4 gnd rppd w=0.5u l=40u b=13
 XRDB4 rdb4 rdb5 gnd rppd w=0.5u l=40u b=13
-XRDB5 rdb5 rdb6 gnd rppd w=0.5u l=40u b=13
-XRDB6 rdb6 gnd gnd rppd w=0.5u l=40u b=13
-* seven sevenfold units: the 1:49 ratio holds over temperature and the rppd corners
+XRDB5 rdb5 gnd gnd rppd w=0.5u l=40u b=13
+* six sevenfold units: the 1:42 ratio holds over temperature and the rppd corners. At 1:49 (20 mV)
+* the replica's offset and its mirrors' spread the span over 20.7 to 24.4 mV at slow_cold (16 seeds)
 XMTR rtail ibias gnd gnd sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * 1 uA, a tenth of XMT
 XMR1 rp1 vref rtail gnd sg13_hv_nmos w=28u l=4u ng=2 as=4.2p ad=4.2p ps=33u pd=33u
 XMR2 rp2 vrd rtail gnd sg13_hv_nmos w=28u l=4u ng=2 as=4.2p ad=4.2p ps=33u pd=33u
 * W/L 7 at 0.5 uA: the input pair's current density, so the same inversion level at every corner;
-* 112 um2 each, replica offset about 5% of the 20 mV
+* 112 um2 each, replica offset about 4% of the 23 mV
 XMRP1 rp1 rp1 vbat vbat sg13_hv_pmos w=20u l=4u as=6p ad=6p ps=40.6u pd=40.6u
 XMRQ1 idac rp1 vbat vbat sg13_hv_pmos w=20u l=4u as=6p ad=6p ps=40.6u pd=40.6u
 XMRP2 rp2 rp2 vbat vbat sg13_hv_pmos w=20u l=4u as=6p ad=6p ps=40.6u pd=40.6u
@@ -92,7 +92,7 @@ XMRQ2 rn2 rp2 vbat vbat sg13_hv_pmos w=20u l=4u as=6p ad=6p ps=40.6u pd=40.6u
 * the replica keeps 0.4 V across it at 1.6 V (L = 20 um left it 0.03 V); 80 um2 for 1.5% copies
 XMRN2 rn2 rn2 gnd gnd sg13_hv_nmos w=2u l=20u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMRM2 idac rn2 gnd gnd sg13_hv_nmos w=2u l=20u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* idac sinks I2, so I1 - I2 (0.25 uA at tt) flows on into the DAC's diode
+* idac sinks I2, so I1 - I2 (0.29 uA at tt) flows on into the DAC's diode
 
 * top current sources: 27.5 uA each = tail half (5 to 10) + multiplier (10.5) + DAC half (1.5) + cascode leg (5 to 10)
 XMP1 trim_a vbp vbat vbat sg13_hv_pmos w=308u l=2u ng=11 as=46p ad=46p ps=344u pd=344u
