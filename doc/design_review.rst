@@ -24,7 +24,8 @@ every figure is from the schematic.
      - Load step budgeted by charge; the multiplier's current counted in Iq; the DAC span is
        printed at slow_cold.
      - rows iq (110.8 uA at tt), undershoot (missed at fast_hot, pending), offset_untrimmed (up to
-       3.9 mV over 48 samples), trim_span_cold (19.8 to 26.0 mV, one sample under 20, pending)
+       3.9 mV over 48 samples), trim_span_cold (24.7 to 29.1 mV at slow_cold, trim bench with the
+       extracted amplifier)
    * - R2
      - At 0.1 mA the output pole sits near the unity-gain frequency; a switch in the gate path adds
        a pole.
@@ -99,8 +100,11 @@ every figure is from the schematic.
    * - case 2
      - A code found at one temperature leaves more than 1.5 mV at the other.
      - high
-     - The DAC's reference is a replica of the input pair with vref/50 across its gates.
-     - row offset_trimmed_held: 4 of 48 samples over 1.5 mV (worst 2.25 mV, slow_cold), pending
+     - The DAC's reference is a replica of the input pair with vref/43 across its gates; the
+       multiplier's sense diode and node B's sink diode sit under cascodes at their copies' drain
+       voltage, so their copy ratios hold over temperature.
+     - row offset_trimmed_held: at most 0.72, 0.59 and 0.84 mV at tt, slow_cold and fast_hot (16
+       seeds each, trim bench, extracted amplifier)
    * - case 3
      - Keep-or-clear ends below the target, so the residual spans a whole LSB.
      - medium
@@ -136,7 +140,7 @@ every figure is from the schematic.
      - gm-tracking DAC reference; the adaptive tail's current returned to both folding nodes; the
        output mirror out of triode.
      - rows offset_trimmed_light (at most 0.91 mV), offset_trimmed_heavy (at most 1.07 mV),
-       offset_trimmed_held (pending, as case 2)
+       offset_trimmed_held (as case 2)
    * - R20
      - Node B's twin doubles the largest noise term.
      - high
@@ -172,4 +176,4 @@ every figure is from the schematic.
      - The driver's idle currents meet at the gate, an offset calibration never sees.
      - high
      - Both halves idle near 125 nA and are kept equal.
-     - offset rows over 48 samples (offset_trimmed met; offset_trimmed_held pending)
+     - offset rows over 48 samples (offset_trimmed and offset_trimmed_held met)

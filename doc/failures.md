@@ -265,6 +265,28 @@ and the bench failed on the missing bit. Fix: a failed latch transient is run on
 temperature is set with `option temp` after the last reset; the offset of seed 3 at 85 C then
 agreed with a fresh run at 85 C to 0.1 uV, so the run keeps its draw.
 
+**A held code moved the offset 1.1 mV on every seed** (offset_trimmed_held 2.22 mV at slow_cold
+sample 5, 2 of 16 over 1.5 mV; trim bench, extracted amplifier; the code found at -40 C held at 85 C
+moved every seed by -0.9 to -1.2 mV). The branch currents into nodes A and B of that seed, each over
+gm1, moved from -40 to 85 C by: multiplier copies against the node-B sink -1.04 mV, top sources
+-0.04, everything else (DAC, output mirror, pair, adaptive return, the driver at the gate) under 0.02;
+with no mismatch the first term alone still moved -1.06 mV (+1.70 to +0.64 mV). So the drift was
+systematic, not a mismatch term. Cause: the sense diode XMSA sat at Vds = Vgs (0.70 V at -40 C) and
+its ten copies at 0.26 V under their cascode; at L = 2 um in weak inversion DIBL took 5.4% off the
+copies at -40 C and 2.3% at 85 C (ratio 9.46 and 9.77 against 10). Fix: the sense diode and the
+node-B sink's diode each get a cascode on the vc line at their copies' density, so each diode's drain
+sits at its copies' drain voltage; the ratios read 9.997 and 10.000, and that term 0.006 and 0.031 mV.
+Held code now at most 0.59 mV at slow_cold, 0.72 mV at tt (16 seeds each, trim bench).
+
+**The DAC span had 3% of margin on its worst seed** (trim_span_cold 20.67 mV at slow_cold sample 12,
+16 seeds 20.7 to 24.4 mV; trim bench, extracted amplifier; 19.80 mV on the schematic). Cause: the
+replica's offset (112 um2 a side) and its mirrors' errors are fixed in millivolts and in percent of
+I1 and I2, and against 20 mV across the replica they spread the span by a sigma of 5%. Fix: the
+replica's divider goes from 1:49 to 1:42 (one sevenfold rppd unit fewer), 23 mV across the replica:
+the span rises 17% and each of those errors shrinks against it. Now 24.7 to 29.1 mV at slow_cold
+and 25.2 to 29.6 mV at tt (16 seeds); the LSB grows with it to about 0.9 mV, and the trimmed offset
+rows stay at most 0.74 mV at both corners.
+
 ## Level shifter and latch
 
 **A plain cross-coupled shifter never flipped** at ss, -40 C, vbat 3.3 V, vdig 1.08 V (review finding
