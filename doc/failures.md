@@ -197,6 +197,14 @@ the x10 copy landing on node B takes only 5 pF from the compensation, and the ma
 same slip leaves 29 to 33 deg (loop bench with the patch applied, three corners), so the fault is now
 judged by the no-load margin row.
 
+**The extracted amplifier left 44.8 deg at no load, slow_cold** (phase_margin_no_load; loop bench,
+iload 1e-9, on 358c759 where the benches first simulate the extracted amplifier; 44.77 deg with the
+diode cascodes and the 1:42 divider; tt 46.98, fast_hot 45.97; the schematic read 45.6). Attempt 1:
+Cm from 11.5 to 13 pF (two 66 um MIM units) gave 47.3 deg there and at least 48.0 deg at every
+corner and load, but PSRR at 100 kHz fell by about 1 dB at every corner, to 24.46 dB at slow_cold
+(limit 25; psrr bench). Cause: more compensation lowers the loop gain at 100 kHz as much as it helps
+the gate break. Not kept; the row stays pending.
+
 ## Benches and simulation
 
 **Iq read 111.6 µA.** The operating point left the latch's SR stage metastable, drawing 38 µA, and a
