@@ -284,7 +284,7 @@ its ten copies at 0.26 V under their cascode; at L = 2 um in weak inversion DIBL
 copies at -40 C and 2.3% at 85 C (ratio 9.46 and 9.77 against 10). Fix: the sense diode and the
 node-B sink's diode each get a cascode on the vc line at their copies' density, so each diode's drain
 sits at its copies' drain voltage; the ratios read 9.997 and 10.000, and that term 0.006 and 0.031 mV.
-Held code now at most 0.59 mV at slow_cold, 0.72 mV at tt (16 seeds each, trim bench).
+Held code now at most 0.59, 0.72 and 0.84 mV at slow_cold, tt and fast_hot (16 seeds each, trim bench).
 
 **The DAC span had 3% of margin on its worst seed** (trim_span_cold 20.67 mV at slow_cold sample 12,
 16 seeds 20.7 to 24.4 mV; trim bench, extracted amplifier; 19.80 mV on the schematic). Cause: the
