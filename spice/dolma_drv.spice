@@ -25,7 +25,9 @@ XRP rp xp gnd rhigh w=0.5u l=10.2u ; 30 kOhm: 3.5 MHz corner
 * pull-down stage: class-AB inverter, output z rests at rz
 XMGN1 z xn gnd gnd sg13_hv_nmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; as XMRN, 0.5 uA at rest
 XMGP1 z xp vbat vbat sg13_hv_pmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; a quarter of XMRP: on a dip its current grows exponentially
-XRZ rz z gnd rhigh w=0.5u l=102u ; 300 kOhm: gain near 8, carries only the stage's mismatch at rest
+XRZ rz z gnd rhigh w=0.5u l=68u ; 200 kOhm: gain near 5, carries only the stage's mismatch at rest
+* At 300 kOhm the pull-down overshot the gate on a small dip at ss, -40 C (no-load rebound 0.34); a
+* large dip still swings z to the rail, the exponential current outrunning the resistor.
 XPKZ z run_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parked low in calibration
 XMPD gate z gnd gnd sg13_hv_nmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u ; 1/4 of XMRN: 125 nA at rest
 
@@ -43,8 +45,8 @@ XRPU vbat spu gnd rhigh w=0.5u l=3.4u ; 10 kOhm: 1.3 mV at rest, bounds the pull
 XRD run_h dl gnd rhigh w=0.5u l=680u ; 2 MOhm
 XCD dl gnd cap_cmim w=50u l=50u ; 3.7 pF
 
-* minimum pass current: 20 uA from vout, its gate also coupled to vout
-XCB vout xb cap_cmim w=32u l=32u ; 1.5 pF: about 0.8 of a vout edge reaches xb
+* minimum pass current: 24 uA from vout, its gate also coupled to vout
+XCB vout xb cap_cmim w=55u l=55u ; 4.4 pF: about 0.9 of a vout edge reaches xb
 XRB ibias xb gnd rhigh w=0.5u l=340u ; 1 MOhm from the ibias line
-XMBL vout xb gnd gnd sg13_hv_nmos w=40u l=4u as=12p ad=12p ps=80.6u pd=80.6u ; 8 times the ibias diode, 20 uA
+XMBL vout xb gnd gnd sg13_hv_nmos w=48u l=4u as=14.4p ad=14.4p ps=96.6u pd=96.6u ; 9.6 times the ibias diode, 24 uA: no-load margin
 .ends dolma_drv

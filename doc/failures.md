@@ -192,6 +192,38 @@ driver fast_edge_low 0.962 V and fast_edge_peak 1.536 V against 0.848 and 3.296 
 The fast-edge figures at the other corners are the edge's charge, as analysed; the rebound at
 slow_cold is still the no-load loop's damping.
 
+**No-load margin and rebound at slow_cold.** With the extracted amplifier the gate-probe margin at
+no load read 44.1 deg at slow_cold (46.1 tt, 45.2 fast_hot; loop, schematic driver), and the 0 to
+100 uA step in 100 ns rebounded 0.372 at slow_cold (load_step). With the driver's output devices cut
+to 1 um the rebound fell to 0.012: the pull-down stage, at a gain near 8 (more at -40 C, where Ut is
+smaller), drove the gate past its new level on a 26 mV dip and the pull-up had to bring it back.
+The bleeder sets the rest: with 3 pF of coupling, 20 to 26 uA moved the margin from 44.9 to 47.2 deg
+at slow_cold, the coupling from 1.5 to 3 pF alone 0.8 deg; the driver's output devices at 6 um 0.4 deg.
+Fix: z's resistor at 200 kOhm (gain near 5), the bleeder at 24 uA with 4.4 pF of coupling. No-load
+margin 49.4, 48.2 and 48.7 deg, rebound 0.15 at slow_cold (loop, load_step, schematic). At 150 kOhm
+the rebound was 0.07, but the 0.1 to 20 mA undershoot at fast_hot rose from 160.5 to 170.3 mV
+against 165.8 mV at 200 kOhm; both resistors at 150 kOhm took the 0 to 20 mA step's peak at slow_cold
+to 1.326 V, over its limit, so y keeps 300 kOhm.
+
+**Fast edge, attempt 2: a fast source and sink on vout.** A 200 um PMOS from vbat to vout whose gate
+(200 kOhm to vbat) was pulled down by a copy of the pull-down device on z, and a 100 um NMOS sink
+whose gate (200 kOhm to ground) was pulled up by a copy of the pull-up device on y, both off at rest
+(25 to 50 mV of drive). At slow_cold the 20 ns edge reached 0.949 V low and 1.448 V peak against
+0.955 and 1.407 V without them (load_step, schematic, z at 150 kOhm). Cause: z only starts to
+move when vout has already fallen 175 mV, 20 ns into the edge, so the source arrives after the low;
+then source and sink, each slow to let go through 200 kOhm, took turns and vout rang from 1.10 to
+1.42 V at about 12 MHz. Removed.
+
+**Fast edge, attempt 3: vout's edge fed onto the pass gate.** A capacitor from vout to the gate makes
+a dip pull the gate down at once, with no stage in between. 5 pF: 0.962 and 1.403 V at slow_cold;
+15 pF: 0.969 and 1.401 V (load_step, schematic, z at 150 kOhm), while the no-load margin rose to
+76 deg. Cause: against the gate's 17.5 pF the gate takes less than half the dip, which buys 7 to
+14 mV of the 250 mV the edge's charge makes. It also lowers the crossover (0.66 MHz at no load),
+and the 0.1 to 20 mA step in 1 us at tt then undershot by 149.9 mV and peaked at 1.365 V on
+release, against 135.7 mV and 1.324 V without it. Removed. The fast-edge
+rows stay open: within 14 ns a source beside the pass must give mA from a sub-uA rest, which needs
+a gain stage faster than any that idles below 1 uA here.
+
 **Bench stimuli chosen for the user.** The line bench no longer steps vbat 1.7 V in 1 us, which no
 battery does. It applies a 0.5 V droop and recovery with 10 us edges (a PA burst pulling the cell
 through its source resistance), from the corner's rail or from 2.1 V where that would take vbat
