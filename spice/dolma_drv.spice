@@ -41,8 +41,8 @@ XRPU vbat spu gnd rhigh w=0.5u l=3.4u ; 10 kOhm: 1.3 mV at rest, bounds the pull
 * Without XRPU a pull-up with y at ground on a 3.3 V rail turned the pass fully off within tens of ns,
 * and at ss, -40 C the driver then relaxed at 2 MHz after a release.
 
-* pull-up release delay: dl follows run_h about 5 us late, after the soft start has ended
-XRD run_h dl gnd rhigh w=0.5u l=680u ; 2 MOhm
+* pull-up release delay: dl follows run_h with a 37 us time constant, so the pull-up joins after the start-up ramp
+XRD run_h dl gnd rhigh w=0.5u l=3400u ; 10 MOhm
 XCD dl gnd cap_cmim w=50u l=50u ; 3.7 pF
 
 * minimum pass current: 24 uA from vout, its gate also coupled to vout

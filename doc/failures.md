@@ -224,6 +224,15 @@ release, against 135.7 mV and 1.324 V without it. Removed. The fast-edge
 rows stay open: within 14 ns a source beside the pass must give mA from a sub-uA rest, which needs
 a gain stage faster than any that idles below 1 uA here.
 
+**The pull-up fought the start-up ramp at slow_cold.** After the pull-down stage got its own replica,
+settling after en took 78 to 80 us at slow_cold against 32.4 us before (startup bench, extracted
+amplifier; 32.6 us on 358c759, 78.1 us on 26bd55a). A slow ramp of vout reads through the NMOS
+inputs' 1 MOhm coupling as a standing rise, y falls and the pull-up holds the gate against the
+amplifier; z no longer drags rn down and so no longer weakens it. With the pull-up parked for the
+whole run the figure is 35.9 us, which confirmed the cause. Fix: the park's delay resistor from 2 to
+10 MOhm (37 us time constant); settling 39.1 us at slow_cold, 37.6 us at the ss, fast-passive
+crossing with 6 MOhm (startup bench).
+
 **Bench stimuli chosen for the user.** The line bench no longer steps vbat 1.7 V in 1 us, which no
 battery does. It applies a 0.5 V droop and recovery with 10 us edges (a PA burst pulling the cell
 through its source resistance), from the corner's rail or from 2.1 V where that would take vbat
