@@ -40,7 +40,7 @@ def loop_plot():
     mag.set_ylim(-60, 100)
     phase.set_ylim(-270, 30)
     mag.legend(fontsize=7)
-    mag.set_title("Loop gain at tt, schematic (loop bench)", fontsize=9)
+    mag.set_title("Loop gain at tt, extracted amplifier (loop bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "loop_gain_tt.png", dpi=90)
 
@@ -53,7 +53,7 @@ def noise_plot():
     ax.axvspan(10, 1e5, color="grey", alpha=0.1)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (nV/rtHz)")
-    ax.set_title("Output noise at 10 mA, tt, schematic (noise bench)", fontsize=9)
+    ax.set_title("Output noise at 10 mA, tt, extracted amplifier (noise bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "noise_tt.png", dpi=90)
 
@@ -69,7 +69,7 @@ def startup_plot():
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
     ax.legend(fontsize=7, loc="center right")
-    ax.set_title("Start-up: ramp, calibration, release, 120 Ohm load, tt, schematic", fontsize=9)
+    ax.set_title("Start-up: ramp, calibration, release, 120 Ohm load, tt, extracted amplifier", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "startup_tt.png", dpi=90)
 
