@@ -4,9 +4,10 @@ Design review
 DOLMA's plan was reviewed before any circuit existed (findings R1 to R15), four further cases were
 worked by hand against the first landing, and the first landing itself was reviewed by rerunning its
 benches off their locked points (R16 to R21, measured) and by reading the revised plan (R22 to R26,
-hand estimates). This table is the project's one record of those findings. "Run" is the whole
-``make test`` on a clean clone named in the README's results section unless a row names another;
-every figure is from the schematic.
+hand estimates); R27 and R28 were found while the corners were closed on the extracted amplifier.
+This table is the project's one record of those findings. "Run" is the whole ``make test`` on a clean clone named in the README's results section (commit 73efe5a) unless a row
+names another; every figure is from the benches of signoff/dolma.toml, which simulate the error
+amplifier's extracted layout and the other blocks' schematics.
 
 .. list-table::
    :header-rows: 1
@@ -23,20 +24,19 @@ every figure is from the schematic.
      - high
      - Load step budgeted by charge; the multiplier's current counted in Iq; the DAC span is
        printed at slow_cold.
-     - rows iq (110.8 uA at tt), undershoot (missed at fast_hot, pending), offset_untrimmed (up to
-       3.9 mV over 48 samples), trim_span_cold (24.7 to 29.1 mV at slow_cold, trim bench with the
-       extracted amplifier)
+     - rows iq (115.6 uA at tt), undershoot (missed at fast_hot, pending), offset_untrimmed (up to
+       3.8 mV over 48 samples), trim_span_cold (24.6 to 29.1 mV at slow_cold)
    * - R2
      - At 0.1 mA the output pole sits near the unity-gain frequency; a switch in the gate path adds
        a pole.
      - high
      - No switch in the gate path; the amplifier's tail follows the load.
-     - row phase_margin: worst 52.3 deg (slow_cold, 0.1 mA)
+     - row phase_margin: worst 54.3 deg (slow_cold, 0.1 mA)
    * - R3, R9
      - ea_out on a rail moves too slowly for one cycle a bit, and latch kickback disturbs it.
      - high
      - A comparison node cmp, reset to dside while each trial bit is set, integrates for a cycle.
-     - row offset_trimmed (at most 0.97 mV over 48 samples); startup rows
+     - row offset_trimmed (at most 0.98 mV over 48 samples); startup rows
    * - R4
      - A transmission gate in series with the pass gate is off at slow_cold over part of the range.
      - high
@@ -46,12 +46,12 @@ every figure is from the schematic.
      - The multiplier is the largest noise term, and the budget counted it too low.
      - high
      - Node B's twin replaced by a sink that copies nothing; the sense-bias line filtered to vbat.
-     - rows noise and noise_stretch: 22.9 to 29.0 uVrms (stretch met at every corner)
+     - rows noise and noise_stretch: 23.9 to 29.4 uVrms (stretch met at every corner)
    * - R6
      - With vdig absent the shifters' states are random and the pass can turn on.
      - high
      - Controls safe at 0, a vbat-side detector holds run_h low while vdig is absent.
-     - rows startup_vdig_late (at most 0.96 mV), startup_vdig_absent (at most 8.0 mV at vout)
+     - rows startup_vdig_late (at most 0.71 mV), startup_vdig_absent (at most 9.4 mV at vout)
    * - R7
      - Sfb passes 1.0 V from a 1.6 V rail through a high resistance.
      - medium
@@ -73,7 +73,7 @@ every figure is from the schematic.
      - A current-sink load drives vout negative with the pass held off.
      - high
      - The start-up bench loads vout with 120 Ohm.
-     - rows regulation_tt (0.75 mV), regulation (at most 3.3 mV)
+     - rows regulation_tt (0.74 mV), regulation (at most 0.74 mV)
    * - R12
      - Undershoot budgeted from the average gate swing.
      - high
@@ -89,8 +89,8 @@ every figure is from the schematic.
      - medium
      - The trim bench searches by short transients per bit; the full transient calibration over
        seeds is ``make calibration-seeds``.
-     - README (CI time); doc/calibration_seeds.md (an earlier run, before the node-B sink and the
-       driver)
+     - README (CI time); doc/calibration_seeds.md (16 seeds a corner on e7cf160, every seed within
+       1.82 mV)
    * - case 1
      - The loop broken at fb leaves local loops closed, so a poorly damped local loop can pass.
      - high
@@ -103,8 +103,8 @@ every figure is from the schematic.
      - The DAC's reference is a replica of the input pair with vref/43 across its gates; the
        multiplier's sense diode and node B's sink diode sit under cascodes at their copies' drain
        voltage, so their copy ratios hold over temperature.
-     - row offset_trimmed_held: at most 0.72, 0.59 and 0.84 mV at tt, slow_cold and fast_hot (16
-       seeds each, trim bench, extracted amplifier)
+     - row offset_trimmed_held: at most 0.88, 0.68 and 0.88 mV at tt, slow_cold and fast_hot (16
+       seeds each)
    * - case 3
      - Keep-or-clear ends below the target, so the residual spans a whole LSB.
      - medium
@@ -120,26 +120,28 @@ every figure is from the schematic.
      - high
      - dolma_drv: capacitively coupled class-AB gain stages ahead of a pull-down and a pull-up on
        the gate, each idling near 125 nA.
-     - row undershoot: 99.8 to 158.6 mV, missed at fast_hot after three attempts, pending
+     - row undershoot: 102.1 to 165.3 mV, missed at fast_hot after three attempts, pending
    * - R17
      - Release 20 to 0.1 mA: vout peaks at 1.402 V.
      - high
-     - The driver's pull-up half.
-     - row release_peak: 1.291 to 1.364 V, missed at fast_hot after three attempts, pending
+     - The driver's pull-up half; at ss, -40 C, 3.3 V the driver relaxed and latched vout at 2.44 V,
+       mended by a replica for the pull-down stage and 10 kOhm in the pull-up's source.
+     - row release_peak: 1.297 to 1.357 V, missed at tt and fast_hot after three attempts, pending;
+       row release_cold_high_rail: 1.286 V
    * - R18
      - At no load the fb margin is 19 to 22 deg; the loop reader passed a 378 deg reading, dropped
        inverted breaks and judged a local crossing.
      - high
      - A coupled 20 uA minimum pass current; dolma/loop.py mended (wrapped phase, Nyquist count,
        sign errors fail).
-     - rows phase_margin_no_load (45.6 to 47.7 deg), no_load_step_rebound (0.32 at slow_cold,
-       pending); tests/test_loop.py
+     - rows phase_margin_no_load (48.1 to 49.4 deg), no_load_step_rebound (at most 0.15);
+       tests/test_loop.py
    * - R19
      - The trimmed offset moves with load and with temperature.
      - high
      - gm-tracking DAC reference; the adaptive tail's current returned to both folding nodes; the
        output mirror out of triode.
-     - rows offset_trimmed_light (at most 0.91 mV), offset_trimmed_heavy (at most 1.07 mV),
+     - rows offset_trimmed_light (at most 1.37 mV), offset_trimmed_heavy (at most 0.87 mV),
        offset_trimmed_held (as case 2)
    * - R20
      - Node B's twin doubles the largest noise term.
@@ -171,9 +173,25 @@ every figure is from the schematic.
      - From 0 mA the gate starts further from conduction.
      - high
      - Minimum pass current and driver chosen together.
-     - rows step_from_zero_low and step_from_zero_peak: missed, pending
+     - rows step_from_zero_low and step_from_zero_peak: 0.980 to 1.372 V, missed after three
+       attempts, pending
    * - R26
      - The driver's idle currents meet at the gate, an offset calibration never sees.
      - high
-     - Both halves idle near 125 nA and are kept equal.
-     - offset rows over 48 samples (offset_trimmed and offset_trimmed_held met)
+     - Both halves idle near 125 nA. With no mismatch at slow_cold they differ by 29 nA (152.6
+       against 123.7 nA, trim bench operating points on 363076f), +0.14 mV at -40 C.
+     - offset rows over 48 samples (all met)
+   * - R27
+     - The offset trimmed at 10 mA and held at 0.1 mA grew from at most 0.72 mV (trim bench at
+       slow_cold on the trim DAC's branch) to 1.37 mV at slow_cold once the driver's no-load
+       change (bleeder at 24 uA, pull-down stage at 200 kOhm) joined it.
+     - medium
+     - None yet; the row is met with 0.13 mV to spare. The driver's idle imbalance at light load
+       (R26) is the suspect, not measured on the merged design.
+     - row offset_trimmed_light
+   * - R28
+     - After the pull-down stage got its own replica, the pull-up read the slow start-up ramp at
+       slow_cold as a rise and held the gate: settling after en took 78 us against 32 us.
+     - medium
+     - The pull-up's park is released with a 37 us time constant, after the ramp.
+     - row settle_stretch: 39.1 us at slow_cold; doc/crossings.md (at most 32.9 us)

@@ -30,65 +30,73 @@ and level shifters draw no current.
 
 ## Results
 
-Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit bd29412,
+Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit 73efe5a,
 2026-12-24, which ended `SIGNOFF OPEN` for signoff/dolma.toml and `SIGNOFF PASS` for
 signoff/dolma_ea.toml. The corners are tt (2.5 V, 27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot
-(ff, 3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. The regulator's rows
-are from the schematic: the error amplifier is drawn and its extracted netlist passes its own
-configuration, but signoff/dolma.toml does not simulate it yet (signoff/pending, ea_layout). The
-amplifier's own row is from the extracted layout.
+(ff, 3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. The error amplifier
+is simulated from its extracted layout (scripts/layout_ea.py, DRC and LVS clean in
+signoff/dolma_ea.toml) in every bench below; the pass device, gate driver, DAC, latch, level
+shifters and the output capacitor are schematics, with estimated wire loads on the nets between
+blocks that no layout draws yet (vout, the gate, fb, vref, ibias).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.75 | 3.32 | 0.76 | met |
-| peak vout from ramp to regulation | ≤ 1.32 V | 1.2007 | 1.1969 | 1.2004 | met |
-| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 28.2 | 32.4 | 26.9 | met |
-| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 26.3 | 22.9 | 29.0 | met; the 30 µV stretch row is met too |
-| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.93 | 0.97 | 0.54 | met |
-| input offset before trim, worst of 16 seeds | reported | 3.44 | 3.45 | 3.93 | |
-| phase margin, worst of 0.1, 1, 5, 20 mA over both breaks | ≥ 45° | 57.3 | 52.3 | 59.4 | met |
-| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 26.3 | 25.2 | 26.6 | met |
-| dropout at 20 mA | ≤ 250 mV | 152 | 173 | 141 | met |
-| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 125.6 | 99.8 | 158.6 | missed at fast_hot, pending after three attempts |
-| quiescent current, no load (typical only) | ≤ 120 µA | 110.8 | | | met |
-| release peak, 20 to 0.1 mA in 1 µs (project row) | ≤ 1.32 V | 1.322 | 1.291 | 1.364 | missed, pending after three attempts |
-| step from 0 to 20 mA in 1 µs, lowest and highest vout (project rows) | 1.08 to 1.32 V | 1.034, 1.335 | 1.073, 1.298 | 0.987, 1.381 | missed, pending |
-| 0.1 to 5 mA in 20 ns, lowest and highest vout (project rows) | 1.08 to 1.32 V | 0.914, 1.425 | 0.957, 1.578 | 0.867, 1.443 | missed, pending |
-| battery droop of 0.5 V in 10 µs and a 1 ms charger ramp, 20 mA and no load (project rows) | 1.08 to 1.32 V | 1.194 to 1.209 | 1.195 to 1.210 | 1.193 to 1.208 | met |
-| phase margin at no load (project row) | ≥ 45° | 47.7 | 45.6 | 46.7 | met |
-| rebound of a 0 to 100 µA step in 100 ns (project row) | ≤ 0.25 | 0.05 | 0.32 | 0.00 | missed at slow_cold, pending |
-| offset after trim held at 0.1 mA and at 20 mA, worst of 16 seeds (project rows) | ≤ 1.5 mV | 0.84, 1.07 | 0.91, 1.03 | 0.72, 0.70 | met |
-| offset after trim with the code held at the other temperature extreme (project row) | ≤ 1.5 mV | 1.34 | 2.25 | 1.49 | missed at slow_cold (4 of 48 samples), pending |
-| DAC span at slow_cold, least of 16 seeds (project row) | ≥ 20 mV | | 19.8 | | missed on one seed, pending |
+| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.74 | 0.68 | 0.63 | met |
+| peak vout from ramp to regulation | ≤ 1.32 V | 1.1997 | 1.1996 | 1.1998 | met |
+| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 29.1 | 39.1 | 27.0 | met |
+| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 27.0 | 23.9 | 29.4 | met; the 30 µV stretch row is met too |
+| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.65 | 0.98 | 0.67 | met |
+| input offset before trim, worst of 16 seeds | reported | 3.62 | 3.54 | 3.77 | |
+| phase margin, worst of 0.1, 1, 5, 20 mA over both breaks | ≥ 45° | 58.0 | 54.3 | 59.4 | met |
+| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 26.5 | 25.4 | 26.7 | met |
+| dropout at 20 mA | ≤ 250 mV | 151 | 171 | 140 | met |
+| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 130.7 | 102.1 | 165.3 | missed at fast_hot, pending after three attempts |
+| quiescent current, no load (typical only) | ≤ 120 µA | 115.6 | | | met |
+| release peak, 20 to 0.1 mA in 1 µs (project row) | ≤ 1.32 V | 1.3225 | 1.297 | 1.357 | missed at tt and fast_hot, pending after three attempts |
+| release peak at ss, -40 C, vbat 3.3 V (project row) | ≤ 1.32 V | | 1.286 | | met (was 2.44 V) |
+| step from 0 to 20 mA in 1 µs, lowest and highest vout (project rows) | 1.08 to 1.32 V | 1.028, 1.335 | 1.068, 1.307 | 0.980, 1.372 | missed, pending after three attempts |
+| 0.1 to 5 mA in 20 ns, lowest and highest vout (project rows) | 1.08 to 1.32 V | 0.910, 1.423 | 0.953, 1.404 | 0.864, 1.451 | missed, pending after three attempts |
+| battery droop of 0.5 V in 10 µs and a 1 ms charger ramp, 20 mA and no load (project rows) | 1.08 to 1.32 V | 1.192 to 1.206 | 1.192 to 1.207 | 1.193 to 1.207 | met |
+| phase margin at no load (project row) | ≥ 45° | 49.4 | 48.1 | 48.7 | met |
+| rebound of a 0 to 100 µA step in 100 ns (project row) | ≤ 0.25 | 0.01 | 0.15 | 0.00 | met |
+| offset after trim held at 0.1 mA and at 20 mA, worst of 16 seeds (project rows) | ≤ 1.5 mV | 0.89, 0.63 | 1.37, 0.87 | 1.05, 0.65 | met |
+| offset after trim with the code held at the other temperature extreme (project row) | ≤ 1.5 mV | 0.88 | 0.68 | 0.88 | met |
+| DAC span at slow_cold, least of 16 seeds (project row) | ≥ 20 mV | | 24.6 | | met |
 | input switch on-resistance (project row) | ≤ 2 kΩ | 0.63 | 0.83 | 0.52 | met |
-| vdig 5 µs after vbat: output error (project row) | ≤ 12 mV | 0.75 | 0.96 | 0.76 | met |
-| vdig absent: highest vout (project row) | ≤ 0.1 V | 0.004 | 0.001 | 0.008 | met |
+| vdig 5 µs after vbat: output error (project row) | ≤ 12 mV | 0.71 | 0.68 | 0.63 | met |
+| vdig absent: highest vout (project row) | ≤ 0.1 V | 0.005 | 0.002 | 0.009 | met |
 | level shifter delay, corners and the two crossings (project rows) | ≤ 30 ns | 4.8 | 11.0 | 3.4 | met (5.1 ns at ss, -40 C, 3.3 V; 8.7 ns at ff, 85 C, 1.6 V) |
 | latch wrong decisions on 2 mV of a pseudo-random sign (project rows) | 0 | 0 | 0 | 0 | met, also at both crossings |
-| amplifier gain at 1 Hz with its real load, extracted layout (dolma_ea.toml) | ≥ 40 dB | 56.8 | 51.8 | 61.9 | met |
+| amplifier gain at 1 Hz with its real load, extracted layout (dolma_ea.toml) | ≥ 40 dB | 86.3 | 74.5 | 69.1 | met |
 
 The compensation split stays at kx·Cc = 5 pF beside Cm = 11.5 pF: three attempts to move it into the
 multiplier each lost the gate-probe margin at 0.1 mA (doc/failures.md, "Compensation split"). The
-planted faults are caught: the multiplier's copy on node B takes the no-load margin to 29 to 33°, and
-a multiplier copy's drain strapped to node A in the layout script fails LVS.
+planted faults are caught: the multiplier's copy on node B takes the no-load margin to about 30°,
+and a multiplier copy's drain strapped to node A in the layout script fails LVS.
 
-`make crossings` ran each block's shortest bench and the whole start-up at four crossings
-(doc/crossings.md): the start-up calibrates and regulates within 1.6 mV at every one, but at ss,
--40 C, vbat 3.3 V a release from 20 mA leaves vout at 2.44 V, listed in signoff/pending.
+The fast-edge and step-from-zero rows are the project's own choice of the fastest edges a
+synthesizer makes; doc/failures.md gives the charge analysis (a 20 ns edge to 5 mA draws 50 pC, a
+quarter of a volt on 200 pF, before a pass with 17.5 pF on its gate can follow) and three attempts.
+A domain that switches a divider or prescaler at once needs its own local decoupling.
+
+`make crossings` ran each block's shortest bench and the whole start-up at four crossings on commit
+e7cf160 (doc/crossings.md): start-up calibrates and regulates within 1 mV at every one, and the
+release at ss, -40 C, vbat 3.3 V peaks at 1.286 V; the load-step rows missed at the corners are
+missed there too (the undershoot reaches 172 mV at ff, 85 C, 1.6 V). `make calibration-seeds` ran
+the full transient calibration on 16 seeds at each corner on e7cf160 (doc/calibration_seeds.md):
+every seed regulated within 1.82 mV.
 
 Not built yet, and listed in signoff/pending with every missed row and its figure: the Python model,
-the logic's own bench, reset test and OpenROAD flow, their planted faults, recalibration, the
-datasheet, and the regulator's locked rows simulated on the extracted amplifier.
+the logic's own bench, reset test and OpenROAD flow, their planted faults, recalibration and the
+datasheet.
 
 ![Loop gain at tt](doc/plots/loop_gain_tt.png)
 ![Output noise at tt](doc/plots/noise_tt.png)
 ![Start-up at tt](doc/plots/startup_tt.png)
 ![dolma_ea layout](doc/plots/dolma_ea_layout.png)
 
-The loop, noise and start-up plots are drawn by `make plots` (scripts/plots.py) from an earlier
-design (before the gate driver, the node-B sink and the gm-tracking DAC) and were not redrawn for
-this one. The layout plot is written by `make layout`. The full transient calibration over seeds in
-doc/calibration_seeds.md is also from that earlier design.
+The loop, noise and start-up plots are drawn by `make plots` (scripts/plots.py) from typical-corner
+runs of commit e7cf160 with the extracted amplifier; the layout plot is written by `make layout`.
 
 ## The error amplifier's layout
 
@@ -116,7 +124,7 @@ by `.ci/run`.
   into 120 Ω. It prints the output error, the peak, the settling time and the trim code found.
 - `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
-  HOME it took 9 min 5 s on 8 cores (commit bd29412, 2026-12-24).
+  HOME it took 13 min 14 s on 8 cores (commit 73efe5a, 2026-12-24).
 - `make layout` writes build/gds/dolma_ea.gds and doc/plots/dolma_ea_layout.png.
 - `make crossings` runs each block's shortest bench and the whole start-up at the crossings of
   crossings/dolma_crossings.toml and writes doc/crossings.md; `make calibration-seeds` runs the
