@@ -5,8 +5,8 @@ DOLMA's plan was reviewed before any circuit existed (findings R1 to R15), four 
 worked by hand against the first landing, and the first landing itself was reviewed by rerunning its
 benches off their locked points (R16 to R21, measured) and by reading the revised plan (R22 to R26,
 hand estimates); R27 and R28 were found while the corners were closed on the extracted amplifier.
-This table is the project's one record of those findings. "Run" is the whole ``make test`` on a clean clone named in the README's results section (commit 73efe5a) unless a row
-names another; every figure is from the benches of signoff/dolma.toml, which simulate the error
+This table is the project's one record of those findings. "Run" is the whole ``make test`` on a
+clean clone named in the README's results section (commit 73efe5a) unless a row names another; every figure is from the benches of signoff/dolma.toml, which simulate the error
 amplifier's extracted layout and the other blocks' schematics.
 
 .. list-table::
