@@ -38,6 +38,8 @@ XW1 vout gnd cparasitic c=1p
 * vout across the 400 um capacitor array
 XW2 gate gnd cparasitic c=0.3p
 * pass gate, 300 um of Metal2 along the pass array
+XW4 fb_div gnd cparasitic c=0.05p
+* divider tap in dolma_pass, which has no layout yet
 * ea_out, fb_ea, trim_a, trim_b, cmp and dside: the extracted amplifier carries them (its own wiring
 * reads 40 to 240 fF on these nets, two to three times the estimates that stood here for the schematic)
 XW10 vref gnd cparasitic c=0.1p
