@@ -6,7 +6,7 @@ worked by hand against the first landing, and the first landing itself was revie
 benches off their locked points (R16 to R21, measured) and by reading the revised plan (R22 to R26,
 hand estimates); R27 and R28 were found while the corners were closed on the extracted amplifier.
 This table is the project's one record of those findings. "Run" is the whole ``make test`` on a
-clean clone named in the README's results section (commit 73efe5a) unless a row names another; every figure is from the benches of signoff/dolma.toml, which simulate the error
+clean clone named in the README's results section (commit c356a27) unless a row names another; every figure is from the benches of signoff/dolma.toml, which simulate the error
 amplifier's extracted layout and the other blocks' schematics.
 
 .. list-table::
@@ -120,7 +120,7 @@ amplifier's extracted layout and the other blocks' schematics.
      - high
      - dolma_drv: capacitively coupled class-AB gain stages ahead of a pull-down and a pull-up on
        the gate, each idling near 125 nA.
-     - row undershoot: 102.1 to 165.3 mV, missed at fast_hot after three attempts, pending
+     - row undershoot: 102.2 to 165.6 mV, missed at fast_hot after three attempts, pending
    * - R17
      - Release 20 to 0.1 mA: vout peaks at 1.402 V.
      - high
@@ -134,7 +134,7 @@ amplifier's extracted layout and the other blocks' schematics.
      - high
      - A coupled 20 uA minimum pass current; dolma/loop.py mended (wrapped phase, Nyquist count,
        sign errors fail).
-     - rows phase_margin_no_load (48.1 to 49.4 deg), no_load_step_rebound (at most 0.15);
+     - rows phase_margin_no_load (48.0 to 49.3 deg), no_load_step_rebound (at most 0.15);
        tests/test_loop.py
    * - R19
      - The trimmed offset moves with load and with temperature.

@@ -30,7 +30,7 @@ and level shifters draw no current.
 
 ## Results
 
-Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit 73efe5a,
+Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit c356a27,
 2026-12-24, which ended `SIGNOFF OPEN` for signoff/dolma.toml and `SIGNOFF PASS` for
 signoff/dolma_ea.toml. The corners are tt (2.5 V, 27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot
 (ff, 3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. The error amplifier
@@ -47,17 +47,17 @@ blocks that no layout draws yet (vout, the gate, fb, vref, ibias).
 | output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 27.0 | 23.9 | 29.4 | met; the 30 µV stretch row is met too |
 | input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.65 | 0.98 | 0.67 | met |
 | input offset before trim, worst of 16 seeds | reported | 3.62 | 3.54 | 3.77 | |
-| phase margin, worst of 0.1, 1, 5, 20 mA over both breaks | ≥ 45° | 58.0 | 54.3 | 59.4 | met |
+| phase margin, worst of 0.1, 1, 5, 20 mA over both breaks | ≥ 45° | 58.0 | 54.3 | 59.3 | met |
 | PSRR at 100 kHz, 20 mA | ≥ 25 dB | 26.5 | 25.4 | 26.7 | met |
 | dropout at 20 mA | ≤ 250 mV | 151 | 171 | 140 | met |
-| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 130.7 | 102.1 | 165.3 | missed at fast_hot, pending after three attempts |
+| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 130.9 | 102.2 | 165.6 | missed at fast_hot, pending after three attempts |
 | quiescent current, no load (typical only) | ≤ 120 µA | 115.6 | | | met |
-| release peak, 20 to 0.1 mA in 1 µs (project row) | ≤ 1.32 V | 1.3225 | 1.297 | 1.357 | missed at tt and fast_hot, pending after three attempts |
+| release peak, 20 to 0.1 mA in 1 µs (project row) | ≤ 1.32 V | 1.3226 | 1.297 | 1.357 | missed at tt and fast_hot, pending after three attempts |
 | release peak at ss, -40 C, vbat 3.3 V (project row) | ≤ 1.32 V | | 1.286 | | met (was 2.44 V) |
-| step from 0 to 20 mA in 1 µs, lowest and highest vout (project rows) | 1.08 to 1.32 V | 1.028, 1.335 | 1.068, 1.307 | 0.980, 1.372 | missed, pending after three attempts |
+| step from 0 to 20 mA in 1 µs, lowest and highest vout (project rows) | 1.08 to 1.32 V | 1.028, 1.335 | 1.067, 1.307 | 0.980, 1.372 | missed, pending after three attempts |
 | 0.1 to 5 mA in 20 ns, lowest and highest vout (project rows) | 1.08 to 1.32 V | 0.910, 1.423 | 0.953, 1.404 | 0.864, 1.451 | missed, pending after three attempts |
 | battery droop of 0.5 V in 10 µs and a 1 ms charger ramp, 20 mA and no load (project rows) | 1.08 to 1.32 V | 1.192 to 1.206 | 1.192 to 1.207 | 1.193 to 1.207 | met |
-| phase margin at no load (project row) | ≥ 45° | 49.4 | 48.1 | 48.7 | met |
+| phase margin at no load (project row) | ≥ 45° | 49.3 | 48.0 | 48.6 | met |
 | rebound of a 0 to 100 µA step in 100 ns (project row) | ≤ 0.25 | 0.01 | 0.15 | 0.00 | met |
 | offset after trim held at 0.1 mA and at 20 mA, worst of 16 seeds (project rows) | ≤ 1.5 mV | 0.89, 0.63 | 1.37, 0.87 | 1.05, 0.65 | met |
 | offset after trim with the code held at the other temperature extreme (project row) | ≤ 1.5 mV | 0.88 | 0.68 | 0.88 | met |
@@ -124,7 +124,7 @@ by `.ci/run`.
   into 120 Ω. It prints the output error, the peak, the settling time and the trim code found.
 - `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
-  HOME it took 13 min 14 s on 8 cores (commit 73efe5a, 2026-12-24).
+  HOME it took 13 min 45 s on 8 cores (commit c356a27, 2026-12-24).
 - `make layout` writes build/gds/dolma_ea.gds and doc/plots/dolma_ea_layout.png.
 - `make crossings` runs each block's shortest bench and the whole start-up at the crossings of
   crossings/dolma_crossings.toml and writes doc/crossings.md; `make calibration-seeds` runs the

@@ -1,7 +1,10 @@
 # Design failures
 
 Each entry is a failure met while building DOLMA: what failed, its cause, and the fix. Figures are
-from the schematic at the typical corner unless the entry says otherwise; the run is named.
+from the schematic at the typical corner unless the entry says otherwise; the run is named. Entries
+written while the corners were closed on the extracted amplifier (the last ones of each section)
+are from single `signoff sim` benches on the commits they name or on the helpers' branches; the
+design's current figures are the README's, from the clean-clone run it names.
 
 ## Error amplifier and compensation
 
@@ -284,7 +287,8 @@ diode cascodes and the 1:42 divider; tt 46.98, fast_hot 45.97; the schematic rea
 Cm from 11.5 to 13 pF (two 66 um MIM units) gave 47.3 deg there and at least 48.0 deg at every
 corner and load, but PSRR at 100 kHz fell by about 1 dB at every corner, to 24.46 dB at slow_cold
 (limit 25; psrr bench). Cause: more compensation lowers the loop gain at 100 kHz as much as it helps
-the gate break. Not kept; the row stays pending.
+the gate break. Not kept. The row was then met by the driver's change ("No-load margin and
+rebound at slow_cold" above): 48.0 deg at slow_cold in the clean-clone run of c356a27.
 
 ## Benches and simulation
 
@@ -374,7 +378,8 @@ I1 and I2, and against 20 mV across the replica they spread the span by a sigma 
 replica's divider goes from 1:49 to 1:42 (one sevenfold rppd unit fewer), 23 mV across the replica:
 the span rises 17% and each of those errors shrinks against it. Now 24.7 to 29.1 mV at slow_cold
 and 25.2 to 29.6 mV at tt (16 seeds); the LSB grows with it to about 0.9 mV, and the trimmed offset
-rows stay at most 0.74 mV at both corners.
+rows stay at most 0.74 mV at both corners. With the driver's no-load change merged after it, the offset held at
+0.1 mA reads up to 1.37 mV at slow_cold in the run of c356a27 (review finding R27, cause not yet measured).
 
 ## Level shifter and latch
 
