@@ -6,12 +6,24 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all gmid rtl layout sim flow test pytest signoff pending calibration-seeds crossings plots model-sweeps clean logic
+# Python packages the benches, the layout script, the model and the tests import
+PYPACKAGES := numpy scipy gdstk klayout matplotlib pytest
+PYDEPS := build/pydeps.stamp
+
+.PHONY: all deps gmid rtl layout sim flow test pytest signoff pending calibration-seeds crossings plots model-sweeps clean logic
 
 all: rtl
 
+# installs the Python packages once on a fresh machine; the import check asks no registry when they are there
+deps: $(PYDEPS)
+
+$(PYDEPS):
+	@$(PYTHON) -c "import numpy, scipy, gdstk, klayout.db, matplotlib, pytest" 2>/dev/null || \
+	  PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet --no-cache-dir $(PYPACKAGES)
+	@mkdir -p build && touch $@
+
 # gm/ID tables of the sg13_hv devices (generated into build/gmid)
-gmid:
+gmid: deps
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
 # control logic for ngspice d_cosim (Verilator through vlnggen)
@@ -30,11 +42,12 @@ build/dolma_ctrl_cosim.so: rtl/dolma_ctrl.sv rtl/dolma_ctrl_cosim.sv
 # dolma_ea drawn from its schematic by scripts/layout_ea.py (the GDS stays in build/)
 layout: build/gds/dolma_ea.gds
 
-build/gds/dolma_ea.gds: scripts/layout_ea.py spice/dolma_ea.spice
+build/gds/dolma_ea.gds: scripts/layout_ea.py spice/dolma_ea.spice $(PYDEPS)
 	$(PYTHON) scripts/layout_ea.py --gds $@ --png doc/plots/dolma_ea_layout.png
 
-# start-up bench at the typical corner: ramp, calibrate, regulate
-sim: rtl
+# start-up bench at the typical corner: ramp, calibrate, regulate; builds the logic and the amplifier's
+# layout that the bench simulates
+sim: rtl layout
 	signoff sim signoff/dolma.toml startup --corner tt
 
 # dolma_ctrl through the kit's stock OpenROAD flow to a routed block (build/flow), timed at the slow
@@ -44,7 +57,7 @@ flow:
 
 # the full transient calibration (start-up bench) on 16 mismatch seeds at each corner; too long for CI,
 # its last results are recorded in doc/calibration_seeds.md
-calibration-seeds: rtl
+calibration-seeds: rtl layout
 	mkdir -p build/seeds
 	@set -e; for c in tt slow_cold fast_hot; do \
 	  signoff sim signoff/dolma.toml startup --corner $$c --samples 16 | tee build/seeds/$$c.txt; done
@@ -55,7 +68,7 @@ crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
 # doc/plots/*.png from typical-corner runs (needs matplotlib)
-plots: rtl
+plots: rtl layout
 	signoff sim signoff/dolma.toml loop --corner tt
 	signoff sim signoff/dolma.toml noise --corner tt --at iload=1e-4,1e-2,2e-2
 	signoff sim signoff/dolma.toml psrr --corner tt
@@ -65,7 +78,7 @@ plots: rtl
 	$(PYTHON) scripts/plots.py
 
 # the controller's self-checking testbench and reset test in Icarus
-logic:
+logic: deps
 	$(PYTHON) benches/logic.py
 
 # the model's long records (offset over 10,000 seeds, noise to 10 MHz, margin over load, PSRR), its
@@ -73,7 +86,7 @@ logic:
 model-sweeps: rtl layout
 	$(PYTHON) scripts/model_sweeps.py
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
