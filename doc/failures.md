@@ -84,6 +84,36 @@ bleed at the sense node every µA of it is copied ten times into A and again int
 the quiescent-current budget. Attempt 3 shows that the long, low-gm diode lowers the noise
 (23.0 against 25.8 µVrms), so a buffer with its own current and a quiet bleed is the next step.
 
+A second round lowered the copy ratio instead of buffering the sense node. The sense pole is
+gm_s/(Cc + C_d) = kx·I_s·(gm/ID)/(kx·Cc + kx·C_d), with kx·I_s = 10 µA fixed by node B's sink, and at
+kx = 10 the copies' own gates (kx·C_d near 8 pF) cost more than Cc. n_d diode units, each a unit of
+the ten copies with its own 1 µA sense-bias unit, set kx = 10/n_d and lower kx·C_d with it; the copied
+noise, kx²·n_d units, falls as 1/n_d. Figures from single `signoff sim` benches on the extracted
+amplifier, uncommitted trees on the comp branch over ca6f025 (loop at no load, 0.1, 1, 5 and 20 mA;
+noise at 10 mA; PSRR at 100 kHz, 20 mA; undershoot 0.1 to 20 mA). ca6f025 itself read 49.3° (no load,
+gate) and 58.0° (0.1 mA, gate), 27.0 µVrms, 26.5 dB and 131.0 mV at tt on the same benches.
+
+| attempt | kx·Cc | Cm | worst margin, tt / slow_cold / fast_hot | noise, µVrms | cause |
+|---|---|---|---|---|---|
+| 4: two diode units (kx = 5), Cc 1.8 pF | 9 pF | 7.5 pF | 43.3° (0.1 mA, gate) / not run / not run | 23.3 (tt) | the sense pole, 38 µS over 2.7 pF, stays near 2.3 MHz while the multiplier carries 55% of the compensation |
+| 5: three diode units (kx = 10/3), Cc 2.5 pF | 8.3 pF | 8.2 pF | 46.8° (no load) / 43.1° (0.1 mA) / 47.2° (no load), all at the gate break | 22.0, 19.7, 23.7 | the pole rises to about 2.6 MHz, but node A's path (folded cascode, output mirror near 20 MHz) still lags Cm's direct one at the gate loop's 3.2 MHz crossing at slow_cold. PSRR 28.9, 27.5, 29.2 dB; undershoot 124, 97, 157 mV |
+| 6: as 5 with Cc 2.8 pF, diodes and copies at half the unit area (8.4 by 1.4 µm), output mirror XMN3/XMN4 at L = 2 µm | 9.3 pF | 9.0 pF | 50.1° / 47.1° / 50.6°, no load or 0.1 mA, gate | 27.1, 24.0, 29.4 | met margin, noise, PSRR (28.2, 26.9, 28.5 dB), undershoot (122, 95, 152 mV; 165.7 at fast_hot before) and Iq (117.6 µA, tt), but missed two trim rows (trim bench, 4 samples, tt): 1.80 mV with the code held at 0.1 mA, 1.78 mV held at -40 C, against 1.5. The mirror at a quarter of its area doubles its current mismatch, which the trim cancels only at calibration's gm1: the untrimmed offset reached 5.4 mV, and on one sample the code found at calibration's operating point left 1.4 mV at 10 mA |
+
+The same as attempt 6 with the mirror back at L = 4 µm, run only to find that cause, met every trim
+row on the same 4 samples (at most 0.98 mV, held at 0.1 mA; untrimmed at most 1.7 mV) but kept 45.3°
+at 0.1 mA and 46.1° at no load at slow_cold (gate break): 0.3° above the limit, with the gate
+driver's replacement still to come, so it was not kept either.
+
+What-ifs on the schematic, in plain ngspice decks built from the loop bench's netlist (tt or
+slow_cold, 0.1 mA and no load), none kept: a 5 kOhm nulling resistor in series with Cm on attempt 4
+gave 50.4° at 0.1 mA but 19 to 31° at 1, 5 and 20 mA, since Cm then no longer damps the multiplier's
+local loop (design review R13); a common-gate PMOS between Cc and the diodes (gate on gnd, body on its
+source) at 6 µA with a 4 µA bleed gave 44.2° at 0.1 mA, because its 67 µS put the Cc node near
+5.6 MHz, beside the diode node's 6 MHz, and more buffer current breaks the Iq budget; an ideal
+multiplier (kx·Cc as a capacitor from -vout into node A) on attempt 5 gave only 52.5° at 0.1 mA and
+48.4° at no load at slow_cold. Node A's path bounds the split as much as the sense pole: the next
+step is a faster path from node A to ea_out that keeps the mirror's area, not a faster sense node.
+
 ## Load step, release and no load (gate driver, attempts recorded)
 
 Figures are from the schematic (load_step and loop benches, corner named). Before the gate driver the
