@@ -113,6 +113,8 @@ source) at 6 µA with a 4 µA bleed gave 44.2° at 0.1 mA, because its 67 µS pu
 multiplier (kx·Cc as a capacitor from -vout into node A) on attempt 5 gave only 52.5° at 0.1 mA and
 48.4° at no load at slow_cold. Node A's path bounds the split as much as the sense pole: the next
 step is a faster path from node A to ea_out that keeps the mirror's area, not a faster sense node.
+Attempts 4 to 6 also lower kx, which the specification sets at 10, so none of them could have
+been kept as it stands; they measure what the copy ratio costs in margin and noise.
 
 ## Load step, release and no load (gate driver, attempts recorded)
 
