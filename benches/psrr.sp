@@ -1,9 +1,9 @@
-* psrr: supply rejection at 100 kHz, 20 mA
+* psrr: supply rejection at 100 kHz at {iload} (20 mA unless a row says), 200 pF
 .include $ROOT/spice/dolma.spice
-.param vbat_ac=1 vref_ac=0 vbat_sweep=0
+.param vbat_ac=1 vref_ac=0 vbat_sweep=0 iload=20m
 .include $ROOT/benches/core.inc
-Rload vout 0 60
-* 20 mA at 1.2 V
+Rload vout 0 {1.2/iload}
+* 60 Ohm at 20 mA; a resistor, not a sink (a sink admits an operating point with vout negative)
 .control
 set num_threads=1
 ac dec 20 10 10meg
@@ -11,6 +11,9 @@ let rej = -db(v(vout)/v(vbat))
 meas ac psrr_db find rej at=100k
 meas ac psrr_1k_db find rej at=1k
 meas ac psrr_worst_db min rej from=10 to=10meg
+* the lowest frequency where rejection has fallen to 0 dB, where supply ripple reaches vout at full size
+* (fails, and is listed in may_fail, if rejection stays above 0 dB up to 10 MHz)
+meas ac psrr_0db_hz when rej=0 cross=1
 set wr_singlescale
 set wr_vecnames
 wrdata psrr_sweep.txt rej

@@ -144,6 +144,13 @@ XKB1 kb sbd gnd gnd sg13_hv_nmos w=18u l=8u as=5.4p ad=5.4p ps=36.6u pd=36.6u
 XKBC trim_b vc kb gnd sg13_hv_nmos w=40u l=1u as=12p ad=12p ps=80.6u pd=80.6u
 * cascode, same as XKAC
 
+* supply feed-forward into the sink's cascode source
+XCF0 kb vbat cap_cmim w=57.7u l=57.7u
+XCF1 kb vbat cap_cmim w=57.7u l=57.7u
+* 10 pF in two units: vbat's ripple passes XKBC and XMP4 as the current, s*C*vbat, that carries the gate and
+* Cm (with the gate's other capacitance, about 16 pF) along with vbat, which the loop gain would otherwise have
+* to supply; kb carries no signal of the loop, and its pole gm(XKBC)/C lies near 4 MHz
+
 * cascode line of the sink and the copies
 XMPSK vc vbs vbat vbat sg13_hv_pmos w=5u l=16u as=3p ad=3p ps=20.6u pd=20.6u
 XMNK vc vc gnd gnd sg13_hv_nmos w=1.1u l=8u as=0.33p ad=0.33p ps=2.8u pd=2.8u
