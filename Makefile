@@ -58,7 +58,7 @@ crossings: rtl layout
 plots: rtl
 	signoff sim signoff/dolma.toml loop --corner tt
 	signoff sim signoff/dolma.toml noise --corner tt --at iload=1e-4,1e-2,2e-2
-	signoff sim signoff/dolma.toml psrr --corner tt
+	signoff sim signoff/dolma.toml psrr --corner tt --at iload=1e-4,1e-3,2e-2
 	signoff sim signoff/dolma.toml load_step --corner tt
 	signoff sim signoff/dolma.toml startup --corner tt
 	signoff sim signoff/dolma.toml recal --corner tt

@@ -229,7 +229,7 @@ def deck_unit(header, netlist, unit_line, bias_line, bias):
 
 
 def deck_div(header, netlist, vdd):
-    caps = {"cc": "w=18.3u l=18.3u", "cm": "w=62u l=62u", "cout": "w=81.65u l=81.65u"}
+    caps = {"cc": "w=18.3u l=18.3u", "cm": "w=62u l=62u", "cf": "w=57.7u l=57.7u", "cout": "w=81.65u l=81.65u"}
     lines = ["* model: divider alone with its tap's load; one unit of each capacitor and resistor",
              f".include {header}", f".include {netlist}", f"Vbat vbat 0 {vdd}",
              "XPASS vbat 0 vbat vout fb iadp vbat 0 dolma_pass", "Riadp iadp 0 1meg",
@@ -473,7 +473,8 @@ def measure(run, header, netlist, top, vdd, vdig, temp, corner):
                     "g": div["div_i"] / 1.2,
                     "ac_f": div_ac[:, 0].tolist(), "ac_re": div_ac[:, 1].tolist(),
                     "ac_im": div_ac[:, 2].tolist()},
-        "caps": {"cc": div["cap_cc"], "cm": 2 * div["cap_cm"], "cout": 20 * div["cap_cout"]},
+        "caps": {"cc": div["cap_cc"], "cm": 2 * div["cap_cm"], "cf": 2 * div["cap_cf"],
+                 "cout": 20 * div["cap_cout"]},
         "r1m": 1.0 / div["r1m_i"],
         "transistor_ol_noise": {"f": f.tolist(), "in": (vec["onoise_spectrum"] ** 2 / gain2).tolist()},
         "mismatch": model.kit_mismatch(header),

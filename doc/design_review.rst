@@ -5,7 +5,8 @@ DOLMA's plan was reviewed before any circuit existed (findings R1 to R15), four 
 worked by hand against the first landing, and the first landing itself was reviewed by rerunning its
 benches off their locked points (R16 to R21, measured) and by reading the revised plan (R22 to R26,
 hand estimates); R27 and R28 were found while the corners were closed on the extracted amplifier, R29 with
-the recalibration and R30 with the StrongARM latch.
+the recalibration and R30 with the StrongARM latch. R32 and R33 are from the third review, which reran
+the benches off their locked points at light load.
 This table is the project's one record of those findings. "Run" is the whole ``make test`` on a
 clean clone named in the README's results section (commit c356a27) unless a row names another; every figure is from the benches of signoff/dolma.toml, which simulate the error
 amplifier's extracted layout and the other blocks' schematics.
@@ -226,3 +227,21 @@ amplifier's extracted layout and the other blocks' schematics.
        Smaller cross pull-downs fixed the 0.5 mV case but stopped one trim seed on the simulator's
        step control, and were taken back.
      - rows latch_decisions, latch_cold_high_rail, latch_hot_low_rail; the trim rows over 16 seeds
+   * - R32
+     - PSRR at 100 kHz at slow_cold read 22.5 dB at 0.1 mA and 22.8 dB at 1 mA against 25.4 dB at
+       20 mA: the adaptive tail is on its fixed 10 uA, and the gate's capacitance to vout and
+       ground (Cm above all) draws s C v_bat that only the loop supplied.
+     - high
+     - 10 pF from vbat to the source of node B's sink cascode: its current carries the gate with
+       vbat. A larger fixed tail gained 1.9 dB and cost 9 deg of the no-load margin.
+     - row psrr_light: 30.5 to 32.5 dB at 0.1 and 1 mA, row psrr 32.4 to 36.6 dB at 20 mA (psrr
+       bench, three corners, cd9c873)
+   * - R33
+     - Noise at fast_hot, 0.1 mA: 42.7 uVrms against 29.4 at 10 mA; gm1 falls with the tail while
+       the multiplier's copied noise stays.
+     - low
+     - None: the specification's rows are at 10 mA, where the stretch is met; the light-load
+       figure is held by its own row at the acceptance limit.
+     - row noise_light: 32.9, 38.3 and 42.7 uVrms at slow_cold, tt and fast_hot (noise bench,
+       cd9c873)
+

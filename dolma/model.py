@@ -3,13 +3,15 @@
 Loop (small signal, three nodes: the gate g, vout o and the multiplier's sense node a):
 
     g:  (G_o + s(C_g + C_m + C_gd)) v_g - (s(C_m + C_gd) + g_d H_d) v_o - k_x g_s M v_a
-            = g_1 (1 + M)/2 v_fb + (a_0 G_o + s (C_gs + k_b C_x)) v_bat
+            = g_1 (1 + M)/2 v_fb + (a_0 G_o + s (C_gs + k_b C_x + C_f)) v_bat
     o:  (g_p - s(C_m + C_gd)) v_g + (G_L + g_ds + G_div + G_b + s(C_L + C_m + C_gd + C_c)) v_o
             - s C_c v_a = (g_p + g_ds) v_bat
     a:  -s C_c v_o + (g_s + s(C_d + C_c)) v_a = 0
 
 with g_1 the input pair's gm (each side), C_x the gate's capacitance beyond the pass (fitted), k_b
-its share returned to vbat (fitted to the open-loop supply gain at the gate), M = 1/(1 + s/w_m) the output mirror's pole on the A side,
+its share returned to vbat (fitted to the open-loop supply gain at the gate), C_f the supply
+feed-forward capacitor, whose current s C_f v_bat reaches the gate through node B's sink cascode and
+the output cascode (their pole, near 4 MHz, left out), M = 1/(1 + s/w_m) the output mirror's pole on the A side,
 k_x = 10 copies of the sense diode's current (g_s, node capacitance C_d) into folding node A, the
 pass's g_p and g_ds at the load, the driver's path g_d H_d (H = s tau/(1 + s tau), its 1 MOhm
 coupling) and the bleeder's G_b = g_ds,b + g_m,b alpha H_b. The open-loop gain is A = v_o/v_fb,
@@ -124,6 +126,8 @@ def check_params(p, where="parameters"):
     for key in ("cc", "cm", "cout"):
         if _number(p["caps"].get(key), f"{where}: caps {key}") <= 0:
             raise ModelError(f"{where}: capacitor {key} is not positive")
+    if _number(p["caps"].get("cf"), f"{where}: caps cf") < 0:
+        raise ModelError(f"{where}: capacitor cf is negative")
     for key in ("g_out", "c_extra", "g_drv"):
         _number(p["loop_fit"].get(key), f"{where}: loop_fit {key}")
     for key in ("beta", "g"):
@@ -248,7 +252,7 @@ def elements(p, pt, fit=None):
         "wm": pt["mirror_in_gm"] / (pt["mirror_in_cgg"] + pt["mirror_out_cgg"] + pt["mirror_in_cdd"]),
         "go": fit["g_out"], "cg": pt["pass_cgg"] + pt["pass_cgsol"] + WIRE_GATE + fit["c_extra"],
         "cgs": pt["pass_cgs"] + pt["pass_cgsol"], "cgd": max(-pt["pass_cgd"], 0.0) + pt["pass_cgdol"],
-        "cm": caps["cm"], "cc": caps["cc"],
+        "cm": caps["cm"], "cc": caps["cc"], "cf": caps["cf"],
         "gp": pt["pass_gm"], "gds": pt["pass_gds"], "gl": pt["iload"] / p["vout"],
         "gdiv": p["divider"]["g"], "cl": caps["cout"] + WIRE_OUT + pt["pass_cdd"],
         "gmb": pt["xmbl_gm"], "gdsb": pt["xmbl_gds"], "alpha_b": c_bleed / (c_bleed + pt["xmbl_cgg"]),
@@ -276,7 +280,7 @@ def node_system(e, s):
     b_fb = np.zeros(s.shape + (3,), complex)
     b_fb[..., 0] = e["g1"] * (1 + m) / 2
     b_sup = np.zeros(s.shape + (3,), complex)
-    b_sup[..., 0] = e["a0"] * e["go"] + s * (e["cgs"] + e["cx_vbat"])
+    b_sup[..., 0] = e["a0"] * e["go"] + s * (e["cgs"] + e["cx_vbat"] + e["cf"])
     b_sup[..., 1] = e["gp"] + e["gds"]
     return y, b_fb, b_sup
 

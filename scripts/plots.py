@@ -61,13 +61,16 @@ def noise_plot():
 
 
 def psrr_plot():
-    t = table(RUNS / "dolma.sim.psrr" / "spec" / "psrr" / "tt" / "psrr_sweep.txt")
     fig, ax = plt.subplots(figsize=(6, 3.2))
-    ax.semilogx(t["frequency"], t["rej"])
+    for load in ("0.0001", "0.001", "0.02"):
+        t = table(RUNS / "dolma.sim.psrr" / "spec" / "psrr" / f"tt_iload_{load}" / "psrr_sweep.txt")
+        ax.semilogx(t["frequency"], t["rej"], label=f"{float(load) * 1e3:g} mA")
     ax.axvline(1e5, color="grey", lw=0.5)
+    ax.axhline(0, color="grey", lw=0.5)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("PSRR (dB)")
-    ax.set_title("Supply rejection at 20 mA, tt, extracted amplifier (psrr bench)", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.set_title("Supply rejection, tt, extracted amplifier (psrr bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "psrr_tt.png", dpi=90)
 

@@ -27,7 +27,7 @@ def synthetic():
         "noise_terms": {"pair": {"white": 1e-16, "corner": 0.0}},
         "multiplier": {"unit": {"white": 0.0, "corner": 0.0}, "bias": {"white": 0.0, "corner": 0.0}},
         "divider": {"white": 0.0, "corner": 0.0, "beta": 1 / 1.2, "g": 1e-5},
-        "caps": {"cc": 0.5e-12, "cm": 11.5e-12, "cout": 200e-12},
+        "caps": {"cc": 0.5e-12, "cm": 11.5e-12, "cf": 10e-12, "cout": 200e-12},
         "r1m": 1e6,
         "mismatch": {"nmos": {"avt": 7e-3, "abeta": 0.0}, "pmos": {"avt": 4.5e-3, "abeta": 0.0}},
         "areas": {"pair_a": {"area": 100.0, "units": 10, "kind": "sg13_hv_nmos"},

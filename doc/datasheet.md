@@ -164,7 +164,11 @@ Output noise density at 0.1, 10 and 20 mA (noise bench, tt):
 
 ![Output noise](plots/noise_tt.png)
 
-PSRR against frequency at 20 mA (psrr bench, tt):
+PSRR against frequency at 0.1, 1 and 20 mA (psrr bench, tt, commit cd9c873, which added the supply
+feed-forward capacitor; amplifier extracted). Rejection first falls to 0 dB at 4.4 MHz at 1 mA (figure
+psrr_0db_hz; 4.1 MHz at slow_cold, 4.9 MHz at fast_hot). At 0.1 and 20 mA it stays above 0 dB up to
+10 MHz, with its least, 3.5 and 0.06 dB, near 2.5 and 9 MHz: supply ripple there reaches vout nearly
+undamped.
 
 ![PSRR](plots/psrr_tt.png)
 

@@ -65,6 +65,27 @@ a 10 mV reference step at the same point regulates. Fix in the measurement: the 
 every loop, so the loop bench reports the fb margin only where the fb break opens cleanly (rhp_f = 0)
 and pm_deg is the worst of the clean ones. The local loop itself stays; XMAL bounds where it can go.
 
+**Supply rejection of 22 dB at 0.1 and 1 mA.** With the psrr bench at a load parameter, PSRR at
+100 kHz read 22.49, 22.82 and 25.42 dB at 0.1, 1 and 20 mA at slow_cold, 22.21, 22.63 and 26.48 dB
+at tt, 21.87, 22.36 and 26.64 dB at fast_hot (psrr bench, ca6f025 with that bench, amplifier
+extracted), against 25 dB. Below a few mA the adaptive tail is on its fixed 10 uA, and the loop gain
+at 100 kHz is 9.5 dB at 0.1 mA against 13.5 dB at 20 mA (loop bench, fb break, slow_cold). Cause: the
+gate follows vbat already (1.007 of vbat at 100 kHz, slow_cold, 1 mA), but Cm and the gate's other
+capacitance to vout and ground, about 16 pF, then carry s C v_bat, and only the amplifier supplies
+it, from an error at fb. What-ifs at slow_cold, 1 mA (schematic amplifier, 22.80 dB as it stood): an
+ideal current s C v(vbat) into the gate gave 25.9, 32.7 and 48.1 dB for C = 5, 11.5 and 16 pF; the
+driver on a quiet supply 24.8 dB, so its PMOS inputs carry about a fifth of the ripple; the top
+sources, the bias lines or the sense-bias line each on a quiet supply moved it by 0.1 dB or less.
+A fixed tail of 14 uA in place of 10 gave 24.4 and 24.7 dB at 0.1 and 1 mA but 40.3 deg at no load
+(49.2 as it stood), because the light-load bandwidth grows with it, and about 4 uA of Iq (schematic
+amplifier, slow_cold). Fix: 10 pF from vbat to kb, the source of node B's sink cascode XKBC. Its
+current passes XKBC and the output cascode onto the gate in the sign that carries the gate with
+vbat, so the loop no longer has to; kb carries no loop signal, so margins and noise stay. Now 30.53,
+30.86 and 32.38 dB at slow_cold, 31.56, 32.00 and 35.72 dB at tt, 31.97, 32.50 and 36.64 dB at
+fast_hot (psrr bench, cd9c873, extracted); no-load margin 48.2, 49.3 and 48.6 deg; noise at 0.1 mA
+32.9, 38.3 and 42.7 uVrms and at 10 mA 23.9, 27.0 and 29.5 uVrms; Iq 115.6 uA at tt (loop, noise, iq
+benches, cd9c873). The amplifier grew from 126,343 to 146,333 um2.
+
 ## Compensation split (attempts recorded)
 
 With the twin gone, the aim was to move the compensation into the multiplier (kx·Cc > Cm) and keep
