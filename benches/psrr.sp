@@ -1,8 +1,8 @@
-* psrr: supply rejection at 100 kHz, 20 mA
+* psrr: supply rejection at 100 kHz, 20 mA (rload = 60); --at rload=1200 or 12000 gives 1 and 0.1 mA
 .include $ROOT/spice/dolma.spice
-.param vbat_ac=1 vref_ac=0 vbat_sweep=0
+.param vbat_ac=1 vref_ac=0 vbat_sweep=0 rload=60
 .include $ROOT/benches/core.inc
-Rload vout 0 60
+Rload vout 0 {rload}
 * 20 mA at 1.2 V
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ XEA vbat gnd vref fb_ea vout ibias iadp run_h run_hb rst_h rst_hb ea_out cmp dsi
 XPASS vbat gnd gate vout fb_div iadp pass_h pass_hb dolma_pass
 XDAC vbat gnd idac run_h run_hb b5h b4h b3h b2h b1h b0h b5hb b4hb b3hb b2hb b1hb b0hb trim_a trim_b dolma_dac
 XLATCH vbat vdig gnd dside cmp clk_h dec dolma_latch
-XDRV vbat gnd vout gate ibias pass_h pass_hb dolma_drv
+XDRV vbat gnd vout gate ibias run_h run_hb dolma_drv
 * dec = 1 (keep the trial bit) when cmp has fallen below dside: the trial code is still too low
 
 * output capacitor: 20 x 10 pF cap_cmim, 200 pF

@@ -1,49 +1,47 @@
-* dolma_drv: class-AB gate driver keyed to vout's edges, and the pass's minimum current
-.subckt dolma_drv vbat gnd vout gate ibias pass_h pass_hb
+* dolma_drv: gate driver keyed to vout's edges, ground-referenced and expansive; the pass's minimum current
+* A dip reaches a common-gate NMOS through Cs1, a rise a common-gate PMOS through Cs2. Each one's
+* current above its bias flows in a resistor to the replica node vrep, and that node (r1, r2) drives an
+* output device that idles at 1 to 5 nA and turns hard on only for a large edge. Sizes from the gm/ID
+* tables (make gmid); figures in the comments are typical unless a corner is named.
+.subckt dolma_drv vbat gnd vout gate ibias run_h run_hb
 
-* bias lines from the ibias line
-XMB1 vbpd ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 1/5 of the ibias diode
-XMB2 vbpd vbpd vbat vbat sg13_hv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; PMOS diode
-XMB3 rp ibias gnd gnd sg13_hv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 2 uA: feeds the PMOS replica
-XMRP rp rp vbat vbat sg13_hv_pmos w=160u l=2u as=48p ad=48p ps=320.6u pd=320.6u ; four PMOS inputs' worth: low impedance to vbat
-XMB4 rn vbpd vbat vbat sg13_hv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; feeds the NMOS replica
-XMRN rn rn gnd gnd sg13_hv_nmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; replica of the NMOS inputs
+* bias lines from the ibias line (its diode: w = 5 um, l = 4 um at 2.5 uA)
+XMB1 b1c ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 1/5 of the ibias diode, 0.5 uA
+XMB1C vbpd vcn b1c gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; cascode on vcn: XMB1's drain at 0.4 V, as the sinks', so XMB5 equals XMS3
+XMB2 vbpd vbpd vbat vbat sg13_hv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; PMOS diode, gm/ID 12
+XMB3 vcn vbpd vbat vbat sg13_hv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 0.25 uA for the common-gate line
+XMCB vcn vcn gnd gnd sg13_hv_nmos w=0.5u l=20u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; gm/ID near 6: vcn 0.3 V above XMCN's Vgs, the sinks' headroom
 
-* rest point of the pull-down stage, from its own replica
-* z swings rail to rail on a large edge. Returned to rn it dragged xn's bias 0.24 V with it, and at
-* ss, -40 C, 3.3 V that latched vout near 2.4 V after a release. y stays on rp, whose 2 uA holds.
-XMB5 rz vbpd vbat vbat sg13_hv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 0.5 uA, as XMB4
-XMRZ rz rz gnd gnd sg13_hv_nmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; as XMRN: z rests where XMPD idles
+* replica of the two output devices: vrep is their common rest gate voltage
+XMB4 vrep vbpd vbat vbat sg13_hv_pmos w=0.5u l=5u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; about 50 nA
+XMR vrep vrep gnd gnd sg13_hv_nmos w=240u l=1u as=72p ad=72p ps=480.6u pd=480.6u ; 48 times XMPD: 0.2 nA/um, XMPD and XMPS rest at 1 nA (-40 C) to 5 nA (85 C)
+XCR vrep gnd cap_cmim w=36.6u l=36.6u ; 2 pF: takes the resistors' event current; a move of vrep is common to both outputs
 
-* input: vout coupled onto both input gates, each held at its replica
-XCN vout xn cap_cmim w=32u l=32u ; 1.5 pF, four times the two gates on xn
-XRN rn xn gnd rhigh w=0.5u l=340u ; 1 MOhm: 106 kHz corner
-XCP vout xp cap_cmim w=32u l=32u ; 1.5 pF
-XRP rp xp gnd rhigh w=0.5u l=10.2u ; 30 kOhm: 3.5 MHz corner
-* The PMOS gates must follow vbat at 100 kHz, as their sources do, or supply ripple becomes input.
+* dip detector: common-gate NMOS, vout coupled to its source, folded once into r1
+XCS1 vout s1 cap_cmim w=18.3u l=18.3u ; Cs1 = 0.5 pF: on a dip XMCN carries 0.5 uA + Cs1*dv/dt
+XMS1 s1 ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 0.5 uA sink, as XMB1
+XMCN d1 vcn s1 gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; gm/ID 20 at rest: s1 follows the first 30 mV of a fast dip, its current grows as exp(dip/nUt)
+XMM1 d1 d1 vbat vbat sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; fold diode, gm/ID 11, 40 fF on d1: 8 ns at rest
+XMM2 r1 d1 vbat vbat sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; copy into r1, unit 1 of M = 2
+XMM3 r1 d1 vbat vbat sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; unit 2
+XMS2 r1 ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; cancels the copied bias at r1, unit 1
+XMS4 r1 ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; unit 2
+XR1 vrep r1 gnd rhigh w=0.5u l=184u ; 500 kOhm: M*I*R = 0.5 V, M*Cs1*R = 0.5 us; R*C of r1 near 20 ns
+XPK1 r1 run_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parks r1 at ground while run = 0
+XMPD gate r1 dgd gnd sg13_hv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u ; pull-down: 4.4 nA at 85 C, tens of uA with r1 0.6 V up
+XRDD dgd gnd gnd rppd w=1u l=23u ; 6 kOhm: linear above 5 uA, so -40 C (small nUt) does not overdrive the gate
 
-* pull-down stage: class-AB inverter, output z rests at rz
-XMGN1 z xn gnd gnd sg13_hv_nmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; as XMRN, 0.5 uA at rest
-XMGP1 z xp vbat vbat sg13_hv_pmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; a quarter of XMRP: on a dip its current grows exponentially
-XRZ rz z gnd rhigh w=0.5u l=68u ; 200 kOhm: gain near 5, carries only the stage's mismatch at rest
-* At 300 kOhm the pull-down overshot the gate on a small dip at ss, -40 C (no-load rebound 0.34); a
-* large dip still swings z to the rail, the exponential current outrunning the resistor.
-XPKZ z pass_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parked low in calibration
-XMPD gate z gnd gnd sg13_hv_nmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u ; 1/4 of XMRN: 125 nA at rest
-
-* pull-up stage: the same inverter, output y rests at rp
-XMGN2 y xn gnd gnd sg13_hv_nmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; as XMGN1: on a rise its current grows
-XMGP2 y xp vbat vbat sg13_hv_pmos w=40u l=2u as=12p ad=12p ps=80.6u pd=80.6u ; as XMGP1
-XRY rp y gnd rhigh w=0.5u l=102u ; 300 kOhm
-XPKY y dl vbat vbat sg13_hv_pmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parked high until dl rises
-XMPU gate y spu vbat sg13_hv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u ; 1/16 of XMRP: 125 nA at rest, as XMPD
-XRPU vbat spu gnd rhigh w=0.5u l=3.4u ; 10 kOhm: 1.3 mV at rest, bounds the pull-up on a high rail
-* Without XRPU a pull-up with y at ground on a 3.3 V rail turned the pass fully off within tens of ns,
-* and at ss, -40 C the driver then relaxed at 2 MHz after a release.
-
-* pull-up release delay: dl follows pass_h with a 37 us time constant, so the pull-up joins after the start-up ramp
-XRD pass_h dl gnd rhigh w=0.5u l=3400u ; 10 MOhm
-XCD dl gnd cap_cmim w=50u l=50u ; 3.7 pF
+* rise detector: common-gate PMOS, gate at ground, vout coupled to its source, into r2 directly
+XCS2 vout s2 cap_cmim w=36.6u l=36.6u ; Cs2 = 2 pF: a release rises at 0.1 to 0.5 V/us, four times slower than a dip
+XMB5 s2 vbpd vbat vbat sg13_hv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 0.5 uA source, as XMB2
+XMCP r2 gnd s2 vbat sg13_hv_pmos w=16u l=1u as=4.8p ad=4.8p ps=32.6u pd=32.6u ; gm/ID 20, 10 uS: 200 ns on Cs2; body on vbat leaves 0.7 V over r2
+XMS3 r2 ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; cancels the bias at r2
+XR2 vrep r2 gnd rhigh w=0.5u l=460u ; 1.25 MOhm: Cs2*R = 2.5 us, 0.15 V/us lifts r2 0.37 V
+XPK2 r2 run_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parks r2 at ground while run = 0
+XMPS pu r2 dgs gnd sg13_hv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u ; sets the pull-up's current: XMPD's twin on vrep, so their rest currents cancel at the gate
+XRDS dgs gnd gnd rppd w=1u l=11.5u ; 3 kOhm: bounds the pull-up at ss, -40 C, 3.3 V, where it relaxed unbounded
+XMPUD pu pu vbat vbat sg13_hv_pmos w=20u l=0.5u as=6p ad=6p ps=40.6u pd=40.6u ; mirror diode, 1:1, 50 uA under 1 V of Vsg at ss
+XMPU gate pu vbat vbat sg13_hv_pmos w=20u l=0.5u as=6p ad=6p ps=40.6u pd=40.6u ; pull-up: copies XMPS onto the gate
 
 * minimum pass current: 24 uA from vout, its gate also coupled to vout
 XCB vout xb cap_cmim w=55u l=55u ; 4.4 pF: about 0.9 of a vout edge reaches xb
