@@ -21,19 +21,19 @@ set wr_singlescale
 set wr_vecnames
 op
 alter vf acmag=1
-ac dec 30 0.1 1g
+ac dec 30 0.01 1g
 let tv_f = -v(fb_div)/v(fb_ea)
 alter vf acmag=0
 alter if acmag=1
-ac dec 30 0.1 1g
+ac dec 30 0.01 1g
 let ti_f = i(vf)/(1 - i(vf))
 alter if acmag=0
 alter vg acmag=1
-ac dec 30 0.1 1g
+ac dec 30 0.01 1g
 let tv_g = -v(ea_out)/v(gate)
 alter vg acmag=0
 alter ig acmag=1
-ac dec 30 0.1 1g
+ac dec 30 0.01 1g
 let ti_g = i(vg)/(1 - i(vg))
 let t_f = (ac1.tv_f*ac2.ti_f - 1)/(ac1.tv_f + ac2.ti_f + 2)
 let t_g = (ac3.tv_g*ac4.ti_g - 1)/(ac3.tv_g + ac4.ti_g + 2)

@@ -8,6 +8,7 @@
 * bias lines from the ibias line (its diode: w = 5 um, l = 4 um at 2.5 uA)
 XMB1 b1c ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 1/5 of the ibias diode, 0.5 uA
 XMB1C vbpd vcn b1c gnd sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; cascode on vcn: XMB1's drain at 0.4 V, as the sinks', so XMB5 equals XMS3
+XMSU vbpd ibias b1c gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; start-up: conducts only while b1c sits near ground, so the loop vbpd, vcn, XMB1C cannot rest at zero current
 XMB2 vbpd vbpd vbat vbat sg13_hv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; PMOS diode, gm/ID 12
 XMB3 vcn vbpd vbat vbat sg13_hv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 0.25 uA for the common-gate line
 XMCB vcn vcn gnd gnd sg13_hv_nmos w=0.5u l=20u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; gm/ID near 6: vcn 0.3 V above XMCN's Vgs, the sinks' headroom
@@ -43,8 +44,8 @@ XRDS dgs gnd gnd rppd w=1u l=11.5u ; 3 kOhm: bounds the pull-up at ss, -40 C, 3.
 XMPUD pu pu vbat vbat sg13_hv_pmos w=20u l=0.5u as=6p ad=6p ps=40.6u pd=40.6u ; mirror diode, 1:1, 50 uA under 1 V of Vsg at ss
 XMPU gate pu vbat vbat sg13_hv_pmos w=20u l=0.5u as=6p ad=6p ps=40.6u pd=40.6u ; pull-up: copies XMPS onto the gate
 
-* minimum pass current: 24 uA from vout, its gate also coupled to vout
+* minimum pass current: 28 uA from vout, its gate also coupled to vout
 XCB vout xb cap_cmim w=55u l=55u ; 4.4 pF: about 0.9 of a vout edge reaches xb
 XRB ibias xb gnd rhigh w=0.5u l=340u ; 1 MOhm from the ibias line
-XMBL vout xb gnd gnd sg13_hv_nmos w=48u l=4u as=14.4p ad=14.4p ps=96.6u pd=96.6u ; 9.6 times the ibias diode, 24 uA: no-load margin
+XMBL vout xb gnd gnd sg13_hv_nmos w=56u l=4u as=16.8p ad=16.8p ps=112.6u pd=112.6u ; 11.2 times the ibias diode, 28 uA: no-load margin 46.6 deg at ss, -40 C
 .ends dolma_drv
