@@ -30,7 +30,7 @@ XMS4 r1 ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; u
 XR1 vrep r1 gnd rhigh w=0.5u l=184u ; 500 kOhm: M*I*R = 0.5 V, M*Cs1*R = 0.5 us; R*C of r1 near 20 ns
 XPK1 r1 run_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parks r1 at ground while run = 0
 XMPD gate r1 dgd gnd sg13_hv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u ; pull-down: 4.4 nA at 85 C, tens of uA with r1 0.6 V up
-XRDD dgd gnd gnd rppd w=1u l=23u ; 6 kOhm: linear above 5 uA, so -40 C (small nUt) does not overdrive the gate
+XRDD dgd gnd gnd rppd w=1u l=31u ; 8 kOhm: linear above 4 uA, so -40 C (small nUt) does not overdrive the gate
 
 * rise detector: common-gate PMOS, gate at ground, vout coupled to its source, into r2 directly
 XCS2 vout s2 cap_cmim w=36.6u l=36.6u ; Cs2 = 2 pF: a release rises at 0.1 to 0.5 V/us, four times slower than a dip
