@@ -3,9 +3,10 @@
 DOLMA is a capless low-noise LDO hard macro on IHP SG13G2. It makes 1.2 V for the VCO and PLL domain
 of a sub-GHz transceiver from a 1.6 to 3.3 V battery rail, for loads of 0 to 20 mA, with 200 pF of
 on-chip output capacitance. The loop is compensated by an active capacitor multiplier (kx = 10) with
-a direct Miller capacitor beside it, a class-AB gate driver keyed to vout's edges helps the pass
-follow load steps, and the error amplifier nulls its own offset at enable through a 6-bit trim DAC
-whose step follows the input pair's gm, a StrongARM latch and a SystemVerilog SAR state machine.
+a direct Miller capacitor beside it, a ground-referenced gate driver keyed to vout's edges (common-gate
+detectors into resistive nodes, output devices idling at a few nA) helps the pass follow load
+steps, and the error amplifier nulls its own offset at enable through a 6-bit trim DAC whose step
+follows the input pair's gm, a StrongARM latch and a SystemVerilog SAR state machine.
 The latch has complementary input pairs feeding one clocked core, because one pair alone cannot decide
 over the 0.55 to 1.1 V that cmp and dside span at a 1.6 V rail: the NMOS pair pulls the core's
 source nodes down, the PMOS pair pushes into them against two matched clocked sinks, and the PMOS

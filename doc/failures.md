@@ -246,6 +246,75 @@ case at 20 mA stays within 1.196 to 1.204 V. The fast edge misses at tt: 0.913 V
 against the 1.08 to 1.32 V band, because 5 mA for 20 ns is 50 pC, a quarter of a volt on 200 pF,
 before the pass has moved.
 
+## Ground-referenced gate driver (attempts recorded)
+
+The driver's PMOS-input class-AB stages gave way to two common-gate detectors (an NMOS for a dip, a
+PMOS for a rise) whose current above bias flows in a resistor to one replica node, and output devices
+that idle at a few nA. Figures below are from the load-step, loop and psrr benches with the
+extracted amplifier and the schematic driver; "what-if" runs are the load-step bench's own decks of
+that commit rerun with the driver netlist changed, uncommitted. Before it: 165.7 mV of undershoot and
+a 1.357 V release peak at fast_hot (load_step, ca6f025).
+
+**First build, detectors at 1 pF and 400 kOhm, outputs at 25 nA.** 140.1 mV and 1.384 V at fast_hot
+(what-if). Cause, dip: the chain lagged 30 to 50 ns; a dip must pass the common gate's nUt before its
+current grows, then the fold and r1's R*C. Cause, release: a 1 us release rises at only 0.05 to
+0.5 V/us until its last 200 ns, and r2 moved 34 mV until then. Fix: the fold copies twice (M = 2),
+the output devices at 5 um on a replica of 0.2 nA/um (1 to 5 nA at rest), the rise detector at
+Cs2 = 2 pF and 1.25 MOhm.
+
+**Rise half over its Miller budget.** With Cs2*R2 = 2.5 us the pull-up's rest current was 33 nA, not
+18 nA: r2 sat 32 mV above vrep, because the PMOS source of the rise detector copies XMB1, whose drain
+sat 2.6 V high against 0.36 V on the sink XMS3 (6% by channel-length modulation, 30 nA into 1.25
+MOhm). Cs2*R2*gm was 2 pF against about 1 pF for both halves. Fix: XMB1 cascoded on the
+common-gate line (rest currents 7.6 and 8.1 nA at fast_hot). That cascode's bias loop (vbpd, vcn,
+XMB1C) then rested at zero current in one operating point (slow_cold, load step from 0 mA: vrep
+at 0 V, both detectors dead); fix: a start-up device XMSU that conducts only while XMB1's drain is
+near ground.
+
+**Relaxation at -40 C.** With the pull-up at 2 MOhm and no degeneration: 132.2 mV and 1.327 V at
+fast_hot, but at slow_cold the 0.1 to 20 mA step rang near 10 MHz (rebound 1.0; r1 to 1.31 V, the
+gate pulled 130 mV past its level in 40 ns), at ss, -40 C, 3.3 V vout swung between 0.68 and
+2.36 V, and at tt the 5 mA edge peaked at 1.77 V (load_step, what-if). Cause: the output devices
+are exponential in nUt, 26 mV at -40 C against 40 mV at 85 C, so the same r-node swing gives tens of
+times the current where the lag is the same. Fix: source resistors on the output devices. 10 kOhm
+on both: no relaxation, but 146.4 mV and 1.354 V at fast_hot and 133 mV at slow_cold, where r1 cannot
+rise past about 1.3 V on a 1.6 V rail. 3 kOhm on both: 138.0 mV, but the 0 to 0.5 mA step in 20 ns
+rebounded 0.53 at slow_cold. 6 kOhm on the pull-down: 0.02 with a 24 uA bleeder, but 0.28 once the
+bleeder carried 28 uA (below); 7 kOhm 0.22, 8 kOhm 0.18 (what-ifs, slow_cold). Kept: 8 kOhm on the
+pull-down (143.4 mV at fast_hot against 141.2 mV at 6 kOhm), 3 kOhm on the pull-up.
+
+**Release peak at fast_hot, three attempts.** R2 at 2 MOhm: 1.332 V; R2 at 3 MOhm: 1.323 V; Cs2 at
+3 pF with 2 MOhm: 1.315 V; the rise detector's bias doubled to 1 uA (2 MOhm): 1.323 V for 0.5 uA
+more (load_step, fast_hot, what-if). Each stronger rise half stays on for Cs2/gm, 200 to 300 ns,
+after a small fast release and pulls the gate far past its level: after a 0.5 mA to 0 release in
+20 ns at tt the pass turned off and vout relaxed between 1.02 and 1.20 V for the rest of the run
+(Cs2 3 pF), or sagged 90 mV for 2 us (2 MOhm). Kept 1.25 MOhm and 2 pF: 1.346 V at fast_hot. The
+release is a slow edge: the pass must lose 20 mA over 1 us and its last decade in the last 100 ns,
+where the gate must move about 0.15 V on 17.5 pF; a rate detector with a Miller budget of 1 pF
+sees 0.1 to 0.3 V/us there and reaches tens of uA only at the very end. Open.
+
+**Dip half, more gain.** M = 4 with 250 kOhm (half the R*C, 1 uA more): 140.2 mV at fast_hot, but
+the 0.5 mA step in 20 ns rebounded 0.29 at slow_cold. Cs1 at 1 pF: 126.9 mV, but that step rang at
+tt (rebound 0.49). Cs1 at 0.75 pF: 132.2 mV and rebound 0.246 at tt; with 9 kOhm degeneration 135.3 mV
+and 0.34 at slow_cold (what-ifs). The small fast step's rebound does not fall monotonically with
+these sizes, so Cs1 stays at 0.5 pF.
+
+**No-load margin lost with the old stages' small-signal gain.** The old stages, a gain near 5 on
+125 nA output devices, added about 18 uS from vout to the gate above 100 kHz; without them the gate
+probe at no load read 44.5 deg at slow_cold (old driver on the same deck: 48.0 deg; fb probe 49.4
+against 68.8). Raising the output devices' rest fourfold changed nothing (44.5 deg); the bleeder's
+coupling at 6.6 pF gave 44.8 deg. Fix: the bleeder at 28 uA (46.6 deg at slow_cold, loop, what-if).
+
+**The loop bench could not judge 1 mA at tt.** With output devices at a few nA the gate's dominant
+pole fell near 0.1 Hz, where the sweep started; the reader stopped on -31.7 deg at 0.1 Hz. Fix: the
+sweep starts at 0.01 Hz.
+
+**The pull-up's park delay is no longer needed.** The rise detector reads the start-up ramp as a rise
+and slows it, but the output devices idle at nA and it bounds only the ramp's rate; settling after
+en reads 37.1 us at slow_cold, 33.0 us at tt and 29.8 us at fast_hot (startup, 89c28a6) against
+39.1 us at slow_cold with the 37 us delay, which is removed.
+Both output devices are parked on run_hb, so a recalibration's search holds the gate.
+
 ## Layout of the error amplifier
 
 Each entry is from the kit's DRC or LVS as `signoff run signoff/dolma_ea.toml` reported it on the GDS
