@@ -81,18 +81,29 @@ def deck(header, netlist, top, vdd, vdig, temp):
     ]
     for b in reversed(range(BITS)):
         # the trial bit set on top of the bits kept so far (kept bits are already in the params)
+        t_read = t_end - 0.05
         lines += [
             f"* bit {b}",
             f"alterparam b{b}=1",
             "reset",
-            f"let dec{b} = -1",
             f"tran 5n {t_end}u",
-            f"meas tran dec{b} find v(dec) at={t_end - 0.05}u",
-            # a transient that stops on 'timestep too small' at the latch edge is run once more
-            # with a finer step (seen on one seed in twenty at tt); a second failure stays -1
-            f"if dec{b} < -0.5",
+            "let t_done = time[length(time) - 1]",
+            # A transient that stops on 'timestep too small' at the latch edge (one seed in twenty
+            # at tt) is run again with a finer step, then with the clock's edge at 2 ns in place of
+            # 5 ns (one seed at fast_hot failed at the same instant whatever the step). A failed
+            # measure deletes its vector, so the end of the time axis is tested, not dec.
+            f"if t_done < {t_read}u",
             f"  tran 2n {t_end}u",
-            f"  meas tran dec{b} find v(dec) at={t_end - 0.05}u",
+            "  let t_done = time[length(time) - 1]",
+            "end",
+            f"if t_done < {t_read}u",
+            f"  alter @vclk[pwl] = [ 0 0 {t_clk}u 0 {t_clk + 0.002}u {vdd} {t_end}u {vdd} ]",
+            f"  tran 5n {t_end}u",
+            "  let t_done = time[length(time) - 1]",
+            "end",
+            f"let dec{b} = -1",
+            f"if t_done >= {t_read}u",
+            f"  meas tran dec{b} find v(dec) at={t_read}u",
             "end",
             f"echo \"dec{b} = $&dec{b}\"",
             f"if dec{b} < {vdig / 2}",

@@ -112,3 +112,16 @@ def test_deck_holds_the_code_before_changing_temperature():
     assert cold < hot < span
     assert "reset" not in lines[cold:span]
     assert not any(line.startswith("alterparam b") for line in lines[cold:span])
+
+
+def test_every_bit_retries_a_stopped_transient_and_reads_dec_only_when_it_ended():
+    text = deck("h.spice", "n.spice", "top.spice", 3.3, 1.32, 85)
+    lines = [line.strip() for line in text.splitlines()]
+    for bit in range(6):
+        start = lines.index(f"* bit {bit}")
+        block = lines[start:lines.index(f'echo "dec{bit} = $&dec{bit}"', start)]
+        assert sum(line.startswith("tran ") for line in block) == 3
+        assert "alter @vclk[pwl] = [ 0 0 2.0u 0 2.002u 3.3 3.0u 3.3 ]" in block
+        guard = block.index("if t_done >= 2.95u")
+        assert block[guard - 1] == f"let dec{bit} = -1"
+        assert block[guard + 1] == f"meas tran dec{bit} find v(dec) at=2.95u"

@@ -503,6 +503,16 @@ and 25.2 to 29.6 mV at tt (16 seeds); the LSB grows with it to about 0.9 mV, and
 rows stay at most 0.74 mV at both corners. With the driver's no-load change merged after it, the offset held at
 0.1 mA reads up to 1.37 mV at slow_cold in the run of c356a27 (review finding R27, cause not yet measured).
 
+**The trim search's retry never ran.** With the ground-referenced driver and the supply
+feed-forward in, sample 3 at fast_hot stopped on "timestep too small" 1.8 ns after the latch's clock
+edge in the last bit's trial (the clean-clone run of ae1308e failed the offset rows on it). The
+retry with a finer step never ran: a measure that fails deletes its vector, so the test on dec
+that should start the retry stopped on an unknown vector instead. A finer step, trap integration,
+gmin at 1e-10 and reltol at 1e-3 all stopped at the same instant; the latch's clock edge at 2 ns in
+place of 5 ns decided (keep, 1.32 V on dec) with the same figures otherwise. Fix in benches/trim.py:
+the retries test the end of the time axis, and a third run takes the 2 ns edge; dec is read only
+from a transient that reached its end (trim bench, fast_hot, 4 samples: every row met).
+
 ## Level shifter and latch
 
 **A plain cross-coupled shifter never flipped** at ss, -40 C, vbat 3.3 V, vdig 1.08 V (review finding
@@ -665,6 +675,13 @@ no longer agrees with: 2.33 dB at tt (58.3 against 44.6 uVrms) and 2.23 dB at fa
 slow_cold the regulator no longer regulates at 1 mA and the bench fails. The diode at four times
 the unit (24 by 4 um) raised the no-load margin from 49.3 to 50.4 deg (loop bench, tt) and was
 caught by no row.
+
+**The driver element describes the former driver.** With the ground-referenced driver in, the
+model still takes the driver as one fitted conductance g_drv behind the former driver's input
+coupling (1 MOhm on a 32 um square), so that term is a fit, not the new circuit. The model bench
+still agrees on noise (0.07, 0.04 and 0.12 dB at tt, slow_cold and fast_hot, model bench on
+edc11af), but its open-loop fit is 4.1 to 4.3 dB rms off, against 3.5 to 3.7 dB before. Open: the
+detectors, the replica and the output devices as terms of their own, from a block bench.
 
 ## Controller and recalibration
 
