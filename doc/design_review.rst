@@ -5,10 +5,14 @@ DOLMA's plan was reviewed before any circuit existed (findings R1 to R15), four 
 worked by hand against the first landing, and the first landing itself was reviewed by rerunning its
 benches off their locked points (R16 to R21, measured) and by reading the revised plan (R22 to R26,
 hand estimates); R27 and R28 were found while the corners were closed on the extracted amplifier, R29 with
-the recalibration and R30 with the StrongARM latch. R32 and R33 are from the third review, which reran
-the benches off their locked points at light load.
-This table is the project's one record of those findings. "Run" is the whole ``make test`` on a
-clean clone named in the README's results section (commit c356a27) unless a row names another; every figure is from the benches of signoff/dolma.toml, which simulate the error
+the recalibration and R30 with the StrongARM latch. R31 to R34 are from the third review, which reran
+the benches of the landing of ca6f025 off their locked points with probes added; R40 to R44 are a
+further reading of the direction that followed, and R45 came from starting the project on a fresh
+clone as a newcomer would.
+This table is the project's one record of those findings. Rows R1, R16 to R18, R23, R25, R26, R28
+and R31 to R45 quote the whole ``make test`` on a clean clone of commit 3ca4bd8 named in the README's
+results section; the other rows quote the run they name, or the clean-clone run of c356a27 where
+they name none. Every figure is from the benches of signoff/dolma.toml, which simulate the error
 amplifier's extracted layout and the other blocks' schematics.
 
 .. list-table::
@@ -26,8 +30,8 @@ amplifier's extracted layout and the other blocks' schematics.
      - high
      - Load step budgeted by charge; the multiplier's current counted in Iq; the DAC span is
        printed at slow_cold.
-     - rows iq (115.6 uA at tt), undershoot (missed at fast_hot, pending), offset_untrimmed (up to
-       3.8 mV over 48 samples), trim_span_cold (24.6 to 29.1 mV at slow_cold)
+     - rows iq (117.7 uA at tt), undershoot (89.8 to 142.5 mV, met), offset_untrimmed,
+       trim_span_cold (both over 48 samples; figures in the README)
    * - R2
      - At 0.1 mA the output pole sits near the unity-gain frequency; a switch in the gate path adds
        a pole.
@@ -126,24 +130,24 @@ amplifier's extracted layout and the other blocks' schematics.
    * - R16
      - Undershoot 192 mV at fast_hot: the amplifier pulls the gate with about 20 uA.
      - high
-     - dolma_drv: capacitively coupled class-AB gain stages ahead of a pull-down and a pull-up on
-       the gate, each idling near 125 nA.
-     - row undershoot: 102.2 to 165.6 mV, missed at fast_hot after three attempts, pending
+     - dolma_drv: first capacitively coupled class-AB stages (three attempts, 165.7 mV at fast_hot),
+       now ground-referenced common-gate detectors and output devices idling at a few nA (R31).
+     - row undershoot: 111.9, 89.8 and 142.5 mV at tt, slow_cold and fast_hot, met
    * - R17
      - Release 20 to 0.1 mA: vout peaks at 1.402 V.
      - high
      - The driver's pull-up half; at ss, -40 C, 3.3 V the driver relaxed and latched vout at 2.44 V,
        mended by a replica for the pull-down stage and 10 kOhm in the pull-up's source.
-     - row release_peak: 1.297 to 1.357 V, missed at tt and fast_hot after three attempts, pending;
-       row release_cold_high_rail: 1.286 V
+     - row release_peak: 1.311, 1.287 and 1.346 V, missed at fast_hot after three attempts of each
+       driver, pending; row release_cold_high_rail: 1.278 V
    * - R18
      - At no load the fb margin is 19 to 22 deg; the loop reader passed a 378 deg reading, dropped
        inverted breaks and judged a local crossing.
      - high
      - A coupled 20 uA minimum pass current; dolma/loop.py mended (wrapped phase, Nyquist count,
        sign errors fail).
-     - rows phase_margin_no_load (48.0 to 49.3 deg), no_load_step_rebound (at most 0.15);
-       tests/test_loop.py
+     - rows phase_margin_no_load (46.6 to 47.7 deg, bleeder at 28 uA), no_load_step_rebound (at most
+       0.0002), small_step_rebound (at most 0.15); tests/test_loop.py
    * - R19
      - The trimmed offset moves with load and with temperature.
      - high
@@ -170,7 +174,8 @@ amplifier's extracted layout and the other blocks' schematics.
    * - R23
      - A driver keyed to the dip alone gives too little current.
      - high
-     - A gain stage of about 8 ahead of the driver devices.
+     - First a gain stage of about 8 ahead of the driver devices; now a common-gate detector whose
+       current drives a resistive node and an exponential output device (R31, R40).
      - as R16
    * - R24
      - A common-gate buffer leaves the diode node's pole.
@@ -181,14 +186,14 @@ amplifier's extracted layout and the other blocks' schematics.
      - From 0 mA the gate starts further from conduction.
      - high
      - Minimum pass current and driver chosen together.
-     - rows step_from_zero_low and step_from_zero_peak: 0.980 to 1.372 V, missed after three
-       attempts, pending
+     - rows step_from_zero_low and step_from_zero_peak: 1.018 V low and 1.357 V peak at fast_hot
+       (1.057 and 1.320 V at tt), missed, pending with the release row's attempts
    * - R26
      - The driver's idle currents meet at the gate, an offset calibration never sees.
      - high
-     - Both halves idle near 125 nA. With no mismatch at slow_cold they differ by 29 nA (152.6
-       against 123.7 nA, trim bench operating points on 363076f), +0.14 mV at -40 C.
-     - offset rows over 48 samples (all met)
+     - Both output devices rest on one replica at 1 to 5 nA (2.59 and 2.55 nA at tt with no
+       mismatch, operating point on the drv branch at 89c28a6), parked while run = 0 (R42).
+     - offset rows over 48 samples (figures in the README)
    * - R27
      - The offset trimmed at 10 mA and held at 0.1 mA grew from at most 0.72 mV (trim bench at
        slow_cold on the trim DAC's branch) to 1.37 mV at slow_cold once the driver's no-load
@@ -202,8 +207,10 @@ amplifier's extracted layout and the other blocks' schematics.
      - After the pull-down stage got its own replica, the pull-up read the slow start-up ramp at
        slow_cold as a rise and held the gate: settling after en took 78 us against 32 us.
      - medium
-     - The pull-up's park is released with a 37 us time constant, after the ramp.
-     - row settle_stretch: 39.1 us at slow_cold; doc/crossings.md (at most 32.9 us)
+     - The pull-up's park was released with a 37 us time constant, after the ramp. The
+       ground-referenced driver's output devices idle at nA and only slow the ramp, so the delay
+       is gone.
+     - row settle_stretch: 33.0, 37.1 and 29.8 us at tt, slow_cold and fast_hot
    * - R29
      - While a recalibration holds the gate, nothing regulates: the driver's idle mismatch (R26) and
        the charge the cascodes leave on ea_out as they open integrate on the gate and Cm, and vout
@@ -227,6 +234,17 @@ amplifier's extracted layout and the other blocks' schematics.
        Smaller cross pull-downs fixed the 0.5 mV case but stopped one trim seed on the simulator's
        step control, and were taken back.
      - rows latch_decisions, latch_cold_high_rail, latch_hot_low_rail; the trim rows over 16 seeds
+   * - R31
+     - Undershoot 165.7 mV at fast_hot: of the gate's 181 mV, 123 mV came through Cm from vout's own
+       fall; the active charge was 0.86 pC, the multiplier's held at its 1 uA sense bias and the
+       driver's late behind a 0.5 uA first stage and a 3.5 MHz high-pass on its PMOS inputs.
+     - high
+     - dolma_drv rebuilt: vout couples into the source of a common-gate NMOS (0.5 pF) and of a
+       common-gate PMOS (2 pF); each one's current above its bias drives a resistor to one
+       replica node, which drives an output device idling at 1 to 5 nA, with a source resistor
+       against -40 C overdrive. Attempts in doc/failures.md, "Ground-referenced gate driver".
+     - row undershoot: 111.9, 89.8 and 142.5 mV; release_peak 1.346 V at fast_hot, pending;
+       ``make crossings`` (doc/crossings.md)
    * - R32
      - PSRR at 100 kHz at slow_cold read 22.5 dB at 0.1 mA and 22.8 dB at 1 mA against 25.4 dB at
        20 mA: the adaptive tail is on its fixed 10 uA, and the gate's capacitance to vout and
@@ -234,14 +252,62 @@ amplifier's extracted layout and the other blocks' schematics.
      - high
      - 10 pF from vbat to the source of node B's sink cascode: its current carries the gate with
        vbat. A larger fixed tail gained 1.9 dB and cost 9 deg of the no-load margin.
-     - row psrr_light: 30.5 to 32.5 dB at 0.1 and 1 mA, row psrr 32.4 to 36.6 dB at 20 mA (psrr
-       bench, three corners, cd9c873)
+     - row psrr_light: 33.0 to 35.3 dB at 0.1 and 1 mA, row psrr 35.8 to 38.3 dB at 20 mA, with
+       the new driver
    * - R33
      - Noise at fast_hot, 0.1 mA: 42.7 uVrms against 29.4 at 10 mA; gm1 falls with the tail while
        the multiplier's copied noise stays.
      - low
      - None: the specification's rows are at 10 mA, where the stretch is met; the light-load
        figure is held by its own row at the acceptance limit.
-     - row noise_light: 32.9, 38.3 and 42.7 uVrms at slow_cold, tt and fast_hot (noise bench,
-       cd9c873)
-
+     - row noise_light: 32.2, 38.1 and 42.6 uVrms at slow_cold, tt and fast_hot
+   * - R34
+     - Iq 115.6 uA at tt against 120: nothing left for a faster driver.
+     - medium
+     - No cuts (R44): the new driver's stages take 2.7 uA against 4.8 uA (iq bench on the drv
+       branch at 89c28a6), and the bleeder went from 24 to 28 uA for the no-load margin.
+     - row iq: 117.7 uA at tt; row iq_corners: 113.0 uA at slow_cold, 121.8 uA at fast_hot
+       (the specification's limit is at tt); the datasheet's table
+   * - R40
+     - A linear common-gate detector mirrored with gain M is a Miller capacitance M*Cs and takes
+       about 2.5 dB of PSRR at 100 kHz.
+     - high
+     - The detector's current drives a resistive node and an exponential output device; the small
+       signal left, Cs*R*gm per half, is 0.08 to 0.37 pF in all at the three corners (operating
+       points on the drv branch at 89c28a6).
+     - rows psrr (35.8 to 38.3 dB) and psrr_light (33.0 to 35.3 dB)
+   * - R41
+     - The same linear detector copies its bias sink's noise M^2-fold onto the gate, about
+       20 uVrms more.
+     - high
+     - As R40: the sink's noise reaches the gate only through output devices at a few nA.
+     - rows noise (26.7, 23.2 and 29.3 uVrms) and noise_stretch, met at 10 mA
+   * - R42
+     - Linear halves idling at about 1 uA differ by 0.4 uA at the gate: 3.6 mV calibration never
+       sees, and a drifting vout while a recalibration's search floats the gate.
+     - high
+     - One replica for both output devices at a few nA, both parked on run_hb.
+     - offset rows over 48 samples; rows recal_low (1.181 to 1.198 V) and recal_peak (1.207 to
+       1.233 V)
+   * - R43
+     - A class-AB sense in the multiplier copies two diodes' noise kx^2-fold onto node A and drifts
+       on a held code.
+     - high
+     - The multiplier stays class A. Three more attempts at moving the compensation into it, with
+       the copy ratio lowered, are recorded and not kept (doc/failures.md, "Compensation split").
+     - noise_stretch; offset_trimmed_held
+   * - R44
+     - The proposed Iq cuts each break a row: half the bleeder the no-load margin, no node-B sink
+       the trim span, thinner folded legs the release's pull-up.
+     - high
+     - No cuts; the bleeder grew to 28 uA instead, because the new driver no longer adds the old
+       stages' small-signal gain at no load.
+     - rows phase_margin_no_load (46.6 to 47.7 deg), trim_span_cold, release_peak, iq
+   * - R45
+     - ``make sim`` on a fresh clone stopped at once: the amplifier is simulated from its layout,
+       which its target did not build, and the drawing's Python packages came only from
+       ``.ci/run``.
+     - medium
+     - ``make sim`` builds the logic and the layout, and every target installs the Python packages
+       it imports when they are missing.
+     - ``make sim`` on a fresh clone with an empty HOME (FRESHSIM)

@@ -37,43 +37,47 @@ curves and the design's limits.
 
 ## Results
 
-Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit e1ed885,
-2026-12-24, which took 21 min 5 s on 8 cores and ended `SIGNOFF OPEN` for signoff/dolma.toml (the
-six load-step rows below stand in signoff/pending) and `SIGNOFF PASS` for signoff/dolma_ea.toml. The
-corners are tt (2.5 V, 27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot (ff, 3.3 V, 85 C); offset
-rows are over 16 fixed mismatch seeds at each corner. The error amplifier is simulated from its
-extracted layout in every bench; the pass device, gate driver, DAC, latch, level shifters and the
-output capacitor are schematics, with estimated wire loads on the nets between blocks. The
-datasheet's characteristics table gives every row with its min, typical and max.
+Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit 3ca4bd8,
+2026-12-25, with an empty HOME, which took 21 min 6 s on 8 cores and ended `SIGNOFF OPEN` for
+signoff/dolma.toml (the five load-step rows below stand in signoff/pending) and `SIGNOFF PASS` for
+signoff/dolma_ea.toml. The corners are tt (2.5 V, 27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot
+(ff, 3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. The error amplifier
+is simulated from its extracted layout in every bench; the pass device, gate driver, DAC, latch,
+level shifters and the output capacitor are schematics, with estimated wire loads on the nets
+between blocks. The datasheet's characteristics table gives every row with its min, typical and
+max.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.74 | 0.68 | 0.63 | met |
-| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 29.1 | 39.1 | 27.0 | met |
-| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 27.0 | 23.9 | 29.4 | met; the 30 µV stretch row too |
-| model against transistors, integrated noise | ≤ 2 dB | 0.06 | 0.14 | 0.10 | met |
-| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.56 | 0.83 | 0.56 | met |
-| input offset before trim, worst of 16 seeds | reported | 3.73 | 3.61 | 3.89 | |
-| offset with the code held at 0.1 mA, at 20 mA, at the other temperature end (project rows) | ≤ 1.5 mV | 0.75 | 1.03 | 0.96 | met (worst of the three) |
-| phase margin, worst of 0.1, 1, 5, 20 mA over both breaks | ≥ 45° | 58.0 | 54.3 | 59.3 | met |
-| phase margin at no load (project row) | ≥ 45° | 49.3 | 48.0 | 48.6 | met |
-| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 26.5 | 25.4 | 26.6 | met |
-| dropout at 20 mA | ≤ 250 mV | 151 | 171 | 140 | met |
-| quiescent current, no load (typical only) | ≤ 120 µA | 115.6 | | | met |
-| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 131.0 | 102.3 | 165.7 | missed at fast_hot, pending after three attempts |
-| release peak, step from 0 mA, 20 ns edges (five project rows) | 1.08 to 1.32 V | | | | missed, pending after three attempts (datasheet, "Limits of the design") |
-| recalibration at no load, lowest and highest vout (project rows) | 1.08 to 1.32 V | 1.199, 1.236 | 1.199, 1.225 | 1.194, 1.237 | met |
+| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.94 | 1.04 | 0.81 | met |
+| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 33.0 | 37.1 | 29.8 | met |
+| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 26.7 | 23.2 | 29.3 | met; the 30 µV stretch row (at 10 mA) too |
+| output noise, 10 Hz to 100 kHz, 0.1 mA (project row) | ≤ 60 µVrms | 38.1 | 32.2 | 42.6 | met; above the stretch figure, which is set at 10 mA |
+| model against transistors, integrated noise | ≤ 2 dB | 0.07 | 0.04 | 0.12 | met |
+| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.84 | 1.01 | 0.64 | met |
+| input offset before trim, worst of 16 seeds | reported | 2.71 | 2.52 | 2.90 | |
+| offset with the code held at 0.1 mA, at 20 mA, at the other temperature end (project rows) | ≤ 1.5 mV | 0.92 | 1.17 | 0.81 | met (worst of the three) |
+| phase margin, worst of 0.1, 1, 5, 20 mA over both breaks | ≥ 45° | 60.3 | 59.9 | 60.3 | met |
+| phase margin at no load (project row) | ≥ 45° | 47.2 | 46.6 | 47.7 | met |
+| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 38.3 | 35.8 | 37.9 | met |
+| PSRR at 100 kHz, 0.1 and 1 mA, worst (project row) | ≥ 25 dB | 33.7 | 34.9 | 33.0 | met |
+| dropout at 20 mA | ≤ 250 mV | 150 | 172 | 138 | met |
+| quiescent current, no load (limit at tt only) | ≤ 120 µA | 117.7 | 113.0 | 121.8 | met at tt; the other corners reported |
+| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 111.9 | 89.8 | 142.5 | met |
+| rebound against the dip, 0.2 to 0.5 mA in 20 to 50 ns and 0.1 mA in 100 ns (project rows) | ≤ 0.25 | 0.0004 | 0.15 | 0.003 | met |
+| release peak, step from 0 mA, 20 ns edges (five project rows) | 1.08 to 1.32 V | | | | missed, pending (datasheet, "Limits of the design") |
+| recalibration at no load, lowest and highest vout (project rows) | 1.08 to 1.32 V | 1.188, 1.216 | 1.198, 1.207 | 1.181, 1.233 | met |
 | latch wrong decisions, corners and both crossings (project rows) | 0 | 0 | 0 | 0 | met |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met (Icarus, no corner) |
 | setup and hold slack of the routed logic, slow and fast corners | ≥ 0 ns | 198.8, 0.13 | | | met (OpenROAD, no corner) |
 | route and DRC violations of the routed logic | 0 | 0 | | | met; the deck's 15 density markers are printed apart |
-| amplifier gain at 1 Hz with its real load, extracted (dolma_ea.toml) | ≥ 40 dB | 86.3 | 74.4 | 69.1 | met |
+| amplifier gain at 1 Hz with its real load, extracted (dolma_ea.toml) | ≥ 40 dB | 71.3 | 70.2 | 84.3 | met |
 
 The planted faults are caught in that run: the multiplier's copy on node B fails the no-load
 margin, a multiplier copy's drain strapped to node A in the layout script fails LVS, a sense diode
-drawn at a quarter of its copies' unit (the model's noise then misses the transistors' by 2.2 to
-2.3 dB) fails the regulation row, and the search keeping the trial bit on the wrong sense of dec
-fails the logic testbench.
+drawn at a quarter of its copies' unit fails the regulation row (26.6 mV of output error at
+fast_hot and more than 12 mV at every corner, startup bench on a patched copy of ae1308e), and the
+search keeping the trial bit on the wrong sense of dec fails the logic testbench.
 
 `make crossings` ran each block's shortest bench and the whole start-up at four crossings on commit
 22258c8 (doc/crossings.md): start-up calibrates and regulates within 1 mV at every one; the
@@ -106,8 +110,11 @@ the model's integrated noise with the whole regulator's .noise, which it runs it
 | PSRR at 100 kHz, 20 mA, model (transistors 26.5, 25.4, 26.7 dB) | 26.5 dB | 25.7 dB | 25.6 dB |
 | offset before trim at 10 mA, sigma, model, mV | 1.86 | 1.83 | 1.86 |
 
-At tt the model's fb-break margin agrees with the loop bench's within 6.4° from no load to 20 mA,
-but its gate break (taken at the pass's gm) reads 5 to 12° low up to 5 mA: 39.4 against 49.3° at no
+These records predate the ground-referenced gate driver and the supply feed-forward. In the
+clean-clone run of 3ca4bd8 the model bench, with the new driver still taken as one fitted term
+behind the former driver's input coupling (doc/failures.md, "Model"), agrees with the transistors'
+noise within 0.07, 0.04 and 0.12 dB at tt, slow_cold and fast_hot. On d7816ec, at tt, the model's fb-break margin agreed with the loop bench's within 6.4° from no load to 20 mA,
+but its gate break (taken at the pass's gm) read 5 to 12° low up to 5 mA: 39.4 against 49.3° at no
 load and 52.8 against 58.0° at 0.1 mA; that is open (doc/failures.md, "Model"). Its PSRR at
 100 kHz, 20 mA agrees with the psrr bench's within 1.1 dB at the three corners. `make model-sweeps` records the
 model's long sweeps in doc/model.md: offset before and after calibration over 10,000 seeds with the
@@ -148,16 +155,18 @@ stock OpenROAD flow to a routed block and times it alone at the slow and fast co
 The project needs the machine image's ngspice 45 (with d_cosim), Verilator, Icarus Verilog,
 OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Magic and netgen
 (through signoff), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. Python packages (numpy, scipy, gdstk, klayout, matplotlib, pytest) are installed by
-`.ci/run`.
+command. The Python packages the project imports (numpy, scipy, gdstk, klayout, matplotlib,
+pytest) are installed from PyPI by the make targets themselves when an import of them fails, and
+by `.ci/run`, so the two commands below need nothing else on a fresh machine.
 
-- `make sim` builds the control logic for d_cosim and runs the start-up bench at the typical corner:
+- `make sim` builds the control logic for d_cosim and the amplifier's layout (the bench simulates
+  its extraction), then runs the start-up bench at the typical corner:
   the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
   into 120 Ω. It prints the output error, the peak, the settling time, the trim code found and the
-  time of power-good.
+  time of power-good. On a fresh clone with an empty HOME it took FRESHSIM.
 - `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
-  HOME it took 21 min 5 s on 8 cores (commit e1ed885, 2026-12-24).
+  HOME it took 21 min 6 s on 8 cores (commit 3ca4bd8, 2026-12-25).
 - `make logic` runs the controller's testbench and reset test in Icarus.
 - `make flow` takes dolma_ctrl through the kit's stock OpenROAD flow to a routed block in build/flow
   and times it at the slow and fast corners; it took 1.5 min with NUM_CORES = 2 here (2026-12-24).

@@ -72,55 +72,79 @@ passives, 3.3 V, 1.32 V, 85 °C).
 
 ## Electrical characteristics
 
-Every figure is from one `.ci/run` on a clean clone of commit e1ed885 (2026-12-24), and from
+Every figure is from one `.ci/run` on a clean clone of commit 3ca4bd8 (2026-12-25), and from
 ngspice on the kit's models: the error amplifier from its extracted layout, the pass device, gate
 driver, DAC, latch, level shifters and output capacitor from their schematics with estimated wire
-loads. Min and max are over the three corners and every case and mismatch seed of a row;
-typical is the worst at tt. Rows whose values lie outside the limit are the ones listed under
-"Limits of the design". The table is written by scripts/datasheet_table.py from that run's
-spec/values.csv.
+loads. Min and max are over the three corners and every case and mismatch seed of a row; Typ is
+the value at tt, and where a row has several cases or seeds at tt, the worst of them. Rows whose
+values lie outside the limit are the ones listed under "Limits of the design". The table is
+written by scripts/datasheet_table.py from that run's spec/values.csv.
 
-The same run gave the model's figures beside the transistors' (model bench): 26.84, 23.49 and
-29.09 µVrms of noise at tt, slow_cold and fast_hot against the transistors' 27.02, 23.88 and 29.45,
-and an offset before trim of 1.86 mV (sigma, 10 mA). The controller's testbench ran 47,434 checks
-with no failure and its reset test left no output unknown. The routed controller (214 cells after
-synthesis, on a 160 µm block) has 198.8 ns of setup slack and 0.13 ns of hold slack (worst of the
-slow and fast corners with a 5% derate) and no routing or DRC violation, the density rules aside
-(see below). The amplifier's gain at 1 Hz with its real load, from its extracted layout, is 86.3,
-74.4 and 69.1 dB.
+The same run gave the model's noise within 0.07, 0.04 and 0.12 dB of the transistors' at tt,
+slow_cold and fast_hot (model bench). The controller's testbench ran with no failure and its reset
+test left no output unknown. The routed controller has 198.8 ns of setup slack and 0.13 ns of hold
+slack (worst of the slow and fast corners with a 5% derate) and no routing or DRC violation, the
+density rules aside (see below). The amplifier's gain at 1 Hz with its real load, from its
+extracted layout, is 71.3, 70.2 and 84.3 dB at tt, slow_cold and fast_hot.
 
 <!-- characteristics: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | Min | Typ (tt) | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Output voltage error | 10 mA, after calibration | 0.633 | 0.737 | 0.737 | ≤ 12 | mV | transistors, amplifier extracted |
-| Output peak, ramp to regulation | 10 mA | 1.1996 | 1.1997 | 1.1998 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output noise, 10 Hz to 100 kHz | 10 mA, 200 pF | 23.881 | 27.015 | 29.448 | ≤ 60 | uVrms | transistors, amplifier extracted |
-| Model against transistors, integrated noise | 10 mA | 0.056257 | 0.056257 | 0.14448 | ≤ 2 | dB | model and transistors |
-| Input offset after calibration | 10 mA, 16 seeds a corner | 0.024758 | 0.5598 | 0.83044 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Offset, code held at 0.1 mA | 16 seeds a corner | 0.0010111 | 0.75317 | 1.0306 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Offset, code held at 20 mA | 16 seeds a corner | 0.0044678 | 0.53175 | 0.76513 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Offset, code held at the other temperature end | 16 seeds a corner | 0.0078645 | 0.67614 | 0.71464 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Input offset before calibration | 16 seeds a corner | 0.057195 | 3.7314 | 3.8884 | reported | mV | transistors, amplifier extracted |
-| Trim range, half of it, input-referred | 0.1 mA, slow_cold | 24.661 |  | 29.063 | ≥ 20 | mV | transistors, amplifier extracted |
-| Phase margin | 0.1, 1, 5 and 20 mA | 54.303 | 57.972 | 101.56 | ≥ 45 | deg | transistors, amplifier extracted |
-| Phase margin at no load | divider and bleeder only | 47.954 | 49.257 | 49.257 | ≥ 45 | deg | transistors, amplifier extracted |
-| PSRR | 100 kHz, 20 mA | 25.415 | 26.479 | 26.642 | ≥ 25 | dB | transistors, amplifier extracted |
-| Dropout | 20 mA | 140.04 | 150.54 | 170.69 | ≤ 250 | mV | transistors, amplifier extracted |
-| Quiescent current | no load, regulating | 115.61 | 115.61 | 115.61 | ≤ 120 | uA | transistors, amplifier extracted |
-| Undershoot | 0.1 to 20 mA in 1 us | 102.25 | 130.98 | 165.68 | ≤ 150 | mV | transistors, amplifier extracted |
-| Output peak after release | 20 to 0.1 mA in 1 us | 1.2972 | 1.3226 | 1.357 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output low, step from no load | 0 to 20 mA in 1 us | 0.97968 | 1.0275 | 1.0674 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak, step from no load and back | 0 to 20 mA in 1 us | 1.3074 | 1.3351 | 1.3718 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output low, fast edge | 0.1 to 5 mA in 20 ns | 0.86359 | 0.91014 | 0.95258 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak, fast edge | 5 to 0.1 mA in 20 ns | 1.4044 | 1.4229 | 1.4513 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output low, battery droop and charger ramp | 0.5 V in 10 us; 1.6 to 3.3 V in 1 ms | 1.1921 | 1.1921 | 1.1992 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak, battery droop and charger ramp | as above | 1.1994 | 1.2065 | 1.2071 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Calibration and settling to 1% after en | 1 MHz clock, 10 mA | 27.014 | 29.052 | 39.052 | ≤ 100 | us | transistors, amplifier extracted |
-| Output error from pgood on | 10 mA | 0.76923 | 0.92814 | 1.0403 | ≤ 12 | mV | transistors, amplifier extracted |
-| Output low during a recalibration | no load | 1.1941 | 1.199 | 1.1991 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak during a recalibration | no load | 1.2247 | 1.2361 | 1.2375 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Output voltage error | 10 mA, after calibration | 0.809 | 0.936 | 1.039 | ≤ 12 | mV | transistors, amplifier extracted |
+| Output peak, ramp to regulation | 10 mA | 1.1991 | 1.1993 | 1.1995 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Output noise, 10 Hz to 100 kHz | 10 mA, 200 pF | 23.193 | 26.672 | 29.309 | ≤ 60 | uVrms | transistors, amplifier extracted |
+| Output noise at light load, 10 Hz to 100 kHz | 0.1 mA, 200 pF | 32.214 | 38.086 | 42.618 | ≤ 60 | uVrms | transistors, amplifier extracted |
+| Model against transistors, integrated noise | 10 mA | 0.037293 | 0.067781 | 0.11957 | ≤ 2 | dB | model and transistors |
+| Input offset after calibration | 10 mA, 16 seeds a corner | 0.008786 | 0.83997 | 1.0111 | ≤ 1.5 | mV | transistors, amplifier extracted |
+| Offset, code held at 0.1 mA | 16 seeds a corner | 0.0035081 | 0.92256 | 1.1664 | ≤ 1.5 | mV | transistors, amplifier extracted |
+| Offset, code held at 20 mA | 16 seeds a corner | 0.039931 | 0.79698 | 0.99048 | ≤ 1.5 | mV | transistors, amplifier extracted |
+| Offset, code held at the other temperature end | 16 seeds a corner | 0.049198 | 0.86499 | 1.0744 | ≤ 1.5 | mV | transistors, amplifier extracted |
+| Input offset before calibration | 16 seeds a corner | 0.01903 | 2.7136 | 2.9032 | reported | mV | transistors, amplifier extracted |
+| Trim range, half of it, input-referred | 0.1 mA, slow_cold | 23.462 |  | 30.266 | ≥ 20 | mV | transistors, amplifier extracted |
+| Phase margin | 0.1, 1, 5 and 20 mA | 59.928 | 60.292 | 86.509 | ≥ 45 | deg | transistors, amplifier extracted |
+| Phase margin at no load | divider and bleeder only | 46.592 | 47.171 | 47.675 | ≥ 45 | deg | transistors, amplifier extracted |
+| PSRR | 100 kHz, 20 mA | 35.825 | 38.322 | 38.322 | ≥ 25 | dB | transistors, amplifier extracted |
+| PSRR at light load | 100 kHz, 0.1 and 1 mA | 32.999 | 33.732 | 35.252 | ≥ 25 | dB | transistors, amplifier extracted |
+| Dropout | 20 mA | 138.01 | 150.14 | 171.74 | ≤ 250 | mV | transistors, amplifier extracted |
+| Quiescent current | no load, regulating | 117.73 | 117.73 | 117.73 | ≤ 120 | uA | transistors, amplifier extracted |
+| Quiescent current, every corner | no load, regulating | 112.98 | 117.73 | 121.8 | reported | uA | transistors, amplifier extracted |
+| Undershoot | 0.1 to 20 mA in 1 us | 89.758 | 111.87 | 142.47 | ≤ 150 | mV | transistors, amplifier extracted |
+| Output peak after release | 20 to 0.1 mA in 1 us | 1.2873 | 1.3114 | 1.3457 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Output low, step from no load | 0 to 20 mA in 1 us | 1.0179 | 1.0566 | 1.0829 | ≥ 1.08 | V | transistors, amplifier extracted |
+| Output peak, step from no load and back | 0 to 20 mA in 1 us | 1.2969 | 1.3204 | 1.3569 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Rebound against dip, small step from no load | 0 to 0.1 mA in 100 ns | 4.1205e-05 | 4.1205e-05 | 0.00023143 | ≤ 0.25 |  | transistors, amplifier extracted |
+| Rebound against dip, small fast steps | 0 or 0.1 to 0.2 or 0.5 mA in 20 or 50 ns | -7.9461e-06 | 0.00042411 | 0.15007 | ≤ 0.25 |  | transistors, amplifier extracted |
+| Output low, fast edge | 0.1 to 5 mA in 20 ns | 0.89672 | 0.93395 | 0.95455 | ≥ 1.08 | V | transistors, amplifier extracted |
+| Output peak, fast edge | 5 to 0.1 mA in 20 ns | 1.3859 | 1.3959 | 1.415 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Output low, battery droop and charger ramp | 0.5 V in 10 us; 1.6 to 3.3 V in 1 ms | 1.1967 | 1.1967 | 1.199 | ≥ 1.08 | V | transistors, amplifier extracted |
+| Output peak, battery droop and charger ramp | as above | 1.1991 | 1.2014 | 1.202 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Calibration and settling to 1% after en | 1 MHz clock, 10 mA | 29.803 | 33.008 | 37.103 | ≤ 100 | us | transistors, amplifier extracted |
+| Output error from pgood on | 10 mA | 0.86261 | 0.96476 | 1.0448 | ≤ 12 | mV | transistors, amplifier extracted |
+| Output low during a recalibration | no load | 1.1812 | 1.1876 | 1.1982 | ≥ 1.08 | V | transistors, amplifier extracted |
+| Output peak during a recalibration | no load | 1.207 | 1.216 | 1.2333 | ≤ 1.32 | V | transistors, amplifier extracted |
 | Latch decision delay | clk_h to dec | 8.8696 | 11.478 | 23.179 | ≤ 100 | ns | transistors, schematic |
 <!-- characteristics: end -->
+
+### Quiescent current
+
+Battery-rail current at no load, calibrated and regulating (iq bench, clean-clone run of 3ca4bd8):
+
+| | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| Quiescent current | 117.7 | 113.0 | 121.8 | µA |
+
+The specification's 120 µA holds at typical. Where it goes at tt, from the third design review's
+probed iq bench on ca6f025 (115.6 µA in all) and the two changes since:
+
+| Branch | µA |
+|---|---|
+| Minimum pass current (bleeder), 24 µA by design then, 28 µA now | 25.7, scaled to about 30 |
+| Feedback divider | 10.1 |
+| Amplifier's top current sources (tail 10.3, multiplier copies 10.2, node-B sink 10.2, folded legs 2 × 11.4, DAC 3.3) | 56.8 |
+| Sink feed, sense bias and cascode line | 7.1 |
+| Bias lines | 8.9 |
+| DAC replica | 2.1 |
+| Gate driver, 4.8 µA then; now (iq bench on the driver's branch at 89c28a6) | 2.7 |
 
 ## Start-up and calibration
 
@@ -138,7 +162,7 @@ From the rise of en, in cycles of the 1 MHz clock:
 | power-good, vout has settled | 24 after done | pgood |
 
 On the start-up bench at tt (en at 30 µs, 10 mA) run rose 24.5 µs and pgood 50.5 µs after en, and
-vout was within 1% of 1.2 V from 29 µs on (39 µs at slow_cold). pgood falls at once when en falls
+vout was within 1% of 1.2 V from 33 µs on (37 µs at slow_cold; clean-clone run of 3ca4bd8). pgood falls at once when en falls
 or rst_n is applied; run and pass_en fall within 3 cycles of en falling. The code is static in regulation, and the
 latch, DAC switches and level shifters draw no current.
 
@@ -146,7 +170,7 @@ A recalibration request (a rising edge on recal while done is high and trim_forc
 same search with the pass gate held: run falls and the amplifier is shorted to vref, but pass_en
 stays high, so S2 and the discharge switch stay off and the gate keeps its charge. Nothing
 regulates while the search runs (22 µs), so the domain must be idle: at no load vout stayed within
-1.194 and 1.237 V on the recal bench at the three corners, and a load step during the search is not
+1.181 and 1.233 V on the recal bench at the three corners (run of 3ca4bd8), and a load step during the search is not
 supported. pgood is low from the request until 24 cycles after the loop is released again.
 
 With trim_force high the code in use is trim_in, and trim_rb reads it back. trim_in must be held
@@ -197,26 +221,30 @@ The error amplifier's layout:
 
 ## Limits of the design
 
-Six rows of the load-step group are not met, each after three recorded attempts (the project's
-failures notes give the analysis and the attempts):
+Five rows of the load-step group are not met (the project's failures notes give the analysis and
+the attempts). Figures are from the clean-clone run of 3ca4bd8, schematic blocks with the
+extracted amplifier:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 131.0 | 102.2 | 165.7 |
-| Output peak after release, 20 to 0.1 mA in 1 µs | ≤ 1.32 V | 1.3226 | 1.2972 | 1.3570 |
-| Output low, 0 to 20 mA in 1 µs | ≥ 1.08 V | 1.0275 | 1.0674 | 0.9797 |
-| Output peak, 0 to 20 mA in 1 µs and back | ≤ 1.32 V | 1.3351 | 1.3074 | 1.3718 |
-| Output low, 0.1 to 5 mA in 20 ns | ≥ 1.08 V | 0.9101 | 0.9526 | 0.8636 |
-| Output peak, 5 to 0.1 mA in 20 ns | ≤ 1.32 V | 1.4230 | 1.4044 | 1.4513 |
+| Output peak after release, 20 to 0.1 mA in 1 µs | ≤ 1.32 V | 1.3114 | 1.2873 | 1.3457 |
+| Output low, 0 to 20 mA in 1 µs | ≥ 1.08 V | 1.0566 | 1.0829 | 1.0179 |
+| Output peak, 0 to 20 mA in 1 µs and back | ≤ 1.32 V | 1.3204 | 1.2969 | 1.3569 |
+| Output low, 0.1 to 5 mA in 20 ns | ≥ 1.08 V | 0.9340 | 0.9545 | 0.8967 |
+| Output peak, 5 to 0.1 mA in 20 ns | ≤ 1.32 V | 1.3959 | 1.3859 | 1.4150 |
 
-Only the undershoot row is the specification's own; the other five are the project's rows for the
+None of them is the specification's own: the specification's undershoot, 0.1 to 20 mA in 1 µs, is
+met at every corner (142.5 mV at fast_hot against 150). The five are the project's rows for the
 edges a synthesizer's domain makes.
 
 All of them are edges faster than the loop: a load edge draws its charge from the 200 pF before
-the pass, with about 17.5 pF on its gate, can follow, and the gate driver that speeds the pass is
-held to a gain near 5 by the no-load damping. A domain that switches a divider or prescaler on at
-once (20 ns) needs its own local decoupling; a VCO core's bias that comes up over 1 µs from 0.1 mA
-is within the limits everywhere but fast_hot.
+the pass, with about 17.5 pF on its gate, can follow. The gate driver reacts to vout's rate of
+change, and its small-signal share is held under 1 pF so that supply rejection and noise are not
+spent, so it acts hard only on a fast dip. A release over 1 µs rises too slowly for it until its
+last 100 ns, and a stronger rise detector turned the pass off after small fast releases. A domain
+that switches a divider or prescaler on at once (20 ns) needs its own local decoupling, and a VCO
+core's bias that comes up over 1 µs from 0.1 mA is within the limits everywhere, with a release
+peak of up to 1.346 V at fast_hot.
 
 Where the figures come from:
 
@@ -226,7 +254,7 @@ Where the figures come from:
 - Noise is ngspice's .noise in regulation. Nothing is clocked then (the code is static and the
   latch, DAC switches and shifters are idle), so no periodic noise is missing from it.
 - The model (dolma/model.py, parameters from block benches at each corner) agrees with the
-  transistors' integrated noise within 0.2 dB and gives the records that are too long for CI: the
+  transistors' integrated noise within 0.2 dB (its gate driver is still one fitted term) and gives the records that are too long for CI: the
   offset over 10,000 seeds, noise to 10 MHz, margin over load and PSRR over frequency. Its margin
   broken at the pass gate reads 5 to 12° below the transistors' up to 5 mA (39.4 against 49.3° at no
   load, tt), so the margin curve above is pessimistic at light load; the characteristics table gives
