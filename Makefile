@@ -67,12 +67,13 @@ calibration-seeds: rtl layout
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
-# doc/plots/*.png from typical-corner runs (needs matplotlib)
+# doc/plots/*.png from typical-corner runs (needs matplotlib). The load-step bench exits 1 on its
+# rows still pending at tt; plots.py reads the wave it writes and fails if that is missing.
 plots: rtl layout
 	signoff sim signoff/dolma.toml loop --corner tt
 	signoff sim signoff/dolma.toml noise --corner tt --at iload=1e-4,1e-2,2e-2
 	signoff sim signoff/dolma.toml psrr --corner tt --at iload=1e-4,1e-3,2e-2
-	signoff sim signoff/dolma.toml load_step --corner tt
+	-signoff sim signoff/dolma.toml load_step --corner tt
 	signoff sim signoff/dolma.toml startup --corner tt
 	signoff sim signoff/dolma.toml recal --corner tt
 	$(PYTHON) scripts/plots.py

@@ -80,10 +80,11 @@ fast_hot and more than 12 mV at every corner, startup bench on a patched copy of
 search keeping the trial bit on the wrong sense of dec fails the logic testbench.
 
 `make crossings` ran each block's shortest bench and the whole start-up at four crossings on commit
-22258c8 (doc/crossings.md): start-up calibrates and regulates within 1 mV at every one; the
-load-step rows missed at the corners are missed there too (the undershoot reaches 172 mV at ff,
-85 C, 1.6 V). The full transient calibration ran on 16 seeds at each corner on the same commit
-(doc/calibration_seeds.md): every seed regulated within 2.14 mV at vout, and pgood rose 50.5 µs
+cacc9a2 (doc/crossings.md): start-up calibrates and regulates within 1.2 mV at every one, and the
+undershoot is met at all four (148.4 mV at ff, 85 C, 1.6 V is the highest); the five load-step rows
+missed at the corners are missed there too, and the small-step rebound reads at most 0.23 (ss,
+-40 C, 3.3 V). The full transient calibration ran on 16 seeds at each corner on commit 22258c8, before
+the present driver (doc/calibration_seeds.md): every seed regulated within 2.14 mV at vout, and pgood rose 50.5 µs
 after en on every one.
 
 ## The model
@@ -163,7 +164,7 @@ by `.ci/run`, so the two commands below need nothing else on a fresh machine.
   its extraction), then runs the start-up bench at the typical corner:
   the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
   into 120 Ω. It prints the output error, the peak, the settling time, the trim code found and the
-  time of power-good. On a fresh clone with an empty HOME it took FRESHSIM.
+  time of power-good. On a fresh clone of cacc9a2 with an empty HOME it took 2 min 23 s on 8 cores, while `make crossings` ran beside it.
 - `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
   HOME it took 21 min 6 s on 8 cores (commit 3ca4bd8, 2026-12-25).

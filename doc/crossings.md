@@ -11,29 +11,29 @@ configuration gives one) at the crossings of crossings/dolma_crossings.toml:
 | ss_fast_passives | ss | 1.6 V | -40 C | fast | 1.08 V |
 | ff_slow_passives | ff | 3.3 V | 85 C | slow | 1.32 V |
 
-Run on 2026-12-24 on commit 22258c8; `signoff sim` exited 1. Its output, as printed:
+Run on 2026-12-25 on commit cacc9a2; `signoff sim` exited 1. Its output, as printed:
 
 ```
-startup ss_cold_high_rail: vout_avg=1.1997, vout_peak_v=1.1998..1.1998, code_bit5=1.08, code_bit4=1.1593e-09, code_bit3=1.1593e-09, code_bit2=1.1593e-09, code_bit1=1.1593e-09, code_bit0=1.1593e-09, vout_error_mv=0.324, settle_us=30.604, trim_code=32, pgood_us=50.503, pgood_error_mv=0.90124
-startup ff_hot_low_rail: vout_avg=1.1991, vout_peak_v=1.1994..1.1994, code_bit5=1.32, code_bit4=4.5511e-06, code_bit3=4.5511e-06, code_bit2=4.5511e-06, code_bit1=4.5511e-06, code_bit0=4.5511e-06, vout_error_mv=0.915, settle_us=28.714, trim_code=32, pgood_us=50.503, pgood_error_mv=0.9148
-startup ss_fast_passives: vout_avg=1.1991, vout_peak_v=1.1993..1.1993, code_bit5=1.08, code_bit4=1.1593e-09, code_bit3=1.1593e-09, code_bit2=1.1593e-09, code_bit1=1.1593e-09, code_bit0=1.1593e-09, vout_error_mv=0.944, settle_us=32.872, trim_code=32, pgood_us=50.503, pgood_error_mv=0.94548
-startup ff_slow_passives: vout_avg=1.2, vout_peak_v=1.2001..1.2001, code_bit5=1.32, code_bit4=4.5511e-06, code_bit3=4.5511e-06, code_bit2=4.5511e-06, code_bit1=4.5511e-06, code_bit0=4.5511e-06, vout_error_mv=0.028, settle_us=28.203, trim_code=32, pgood_us=50.503, pgood_error_mv=0.58139
-dropout ss_cold_high_rail: vreg=1.1991, vbat_drop=1.3604, dropout_mv=173.24
-dropout ff_hot_low_rail: vreg=1.1991, vbat_drop=1.32, dropout_mv=132.88
-dropout ss_fast_passives: vreg=1.199, vbat_drop=1.3588, dropout_mv=171.76
-dropout ff_slow_passives: vreg=1.1995, vbat_drop=1.3288, dropout_mv=141.35
-load_step ss_cold_high_rail: v_before=1.1991, v_min=1.1026, v_high=1.1991, v_max=1.286, release_peak_v=1.286..1.286, undershoot_mv=96.521, overshoot_mv=86.877, vout_min_v=1.1026, vout_max_v=1.286, rebound_ratio=0.12354
-load_step ff_hot_low_rail: v_before=1.1992, v_min=1.0269, v_high=1.1991, v_max=1.3681, release_peak_v=1.3681..1.3681, undershoot_mv=172.33, overshoot_mv=168.88, vout_min_v=1.0269, vout_max_v=1.3681, rebound_ratio=0.0010504
-load_step ss_fast_passives: v_before=1.1991, v_min=1.0884, v_high=1.199, v_max=1.3055, release_peak_v=1.3055..1.3055, undershoot_mv=110.66, overshoot_mv=106.41, vout_min_v=1.0884, vout_max_v=1.3055, rebound_ratio=6.7077e-07
-load_step ff_slow_passives: v_before=1.2, v_min=1.0465, v_high=1.1995, v_max=1.3416, release_peak_v=1.3416..1.3416, undershoot_mv=153.47, overshoot_mv=141.66, vout_min_v=1.0465, vout_max_v=1.3416, rebound_ratio=1.1059e-05
-startup ss_cold_high_rail vdig_delay=2.5e-05: vout_avg=1.1991, vout_peak_v=1.1993..1.1993, code_bit5=1.08, code_bit4=1.1593e-09, code_bit3=1.1593e-09, code_bit2=1.1593e-09, code_bit1=1.1593e-09, code_bit0=1.1593e-09, vout_error_mv=0.89, settle_us=30.604, trim_code=32, pgood_us=50.503, pgood_error_mv=0.90308
-startup ff_hot_low_rail vdig_delay=2.5e-05: vout_avg=1.1991, vout_peak_v=1.1994..1.1994, code_bit5=1.32, code_bit4=4.5511e-06, code_bit3=4.5511e-06, code_bit2=4.5511e-06, code_bit1=4.5511e-06, code_bit0=4.5511e-06, vout_error_mv=0.915, settle_us=28.718, trim_code=32, pgood_us=50.503, pgood_error_mv=0.91481
-startup ss_fast_passives vdig_delay=2.5e-05: vout_avg=1.1991, vout_peak_v=1.1993..1.1993, code_bit5=1.08, code_bit4=1.1593e-09, code_bit3=1.1593e-09, code_bit2=1.1593e-09, code_bit1=1.1593e-09, code_bit0=1.1593e-09, vout_error_mv=0.944, settle_us=32.885, trim_code=32, pgood_us=50.503, pgood_error_mv=0.94552
-startup ff_slow_passives vdig_delay=2.5e-05: vout_avg=1.1995, vout_peak_v=1.1997..1.1997, code_bit5=1.32, code_bit4=4.5511e-06, code_bit3=4.5511e-06, code_bit2=4.5511e-06, code_bit1=4.5511e-06, code_bit0=4.5511e-06, vout_error_mv=0.52, settle_us=28.203, trim_code=32, pgood_us=50.503, pgood_error_mv=0.58512
-startup ss_cold_high_rail vdig_on=0: vout_avg=3.8363e-11, vout_peak_v=0.0033158..0.0033158, code_bit5=0.16826, code_bit4=0.16826, code_bit3=0.16826, code_bit2=0.16826, code_bit1=0.16826, code_bit0=0.16826, vout_error_mv=1200, settle_us=160, trim_code=0, pgood_us=160, pgood_error_mv=1000
-startup ff_hot_low_rail vdig_on=0: vout_avg=3.1742e-06, vout_peak_v=0.0041018..0.0041018, code_bit5=-5.5642e-10, code_bit4=-5.5631e-10, code_bit3=-5.5627e-10, code_bit2=-5.5696e-10, code_bit1=-5.5709e-10, code_bit0=-5.5653e-10, vout_error_mv=1200, settle_us=160, trim_code=0, pgood_us=160, pgood_error_mv=1000
-startup ss_fast_passives vdig_on=0: vout_avg=4.7346e-12, vout_peak_v=0.00077597, code_bit5=0.17073, code_bit4=0.17073, code_bit3=0.17073, code_bit2=0.17073, code_bit1=0.17073, code_bit0=0.17073, vout_error_mv=1200, settle_us=160, trim_code=0, pgood_us=160, pgood_error_mv=1000
-startup ff_slow_passives vdig_on=0: vout_avg=6.0007e-06, vout_peak_v=0.011825..0.011825, code_bit5=-6.1133e-10, code_bit4=-6.1093e-10, code_bit3=-6.1123e-10, code_bit2=-6.1175e-10, code_bit1=-6.1158e-10, code_bit0=-6.1142e-10, vout_error_mv=1200, settle_us=160, trim_code=0, pgood_us=160, pgood_error_mv=1000
+startup ss_cold_high_rail: vout_avg=1.1991, vout_peak_v=1.1992..1.1992, code_bit5=1.08, code_bit4=1.1593e-09, code_bit3=1.1593e-09, code_bit2=1.1593e-09, code_bit1=1.1593e-09, code_bit0=1.1593e-09, vout_error_mv=0.896, settle_us=37.404, trim_code=32, pgood_us=50.503, pgood_error_mv=0.90975
+startup ff_hot_low_rail: vout_avg=1.1989, vout_peak_v=1.1992, code_bit5=1.32, code_bit4=4.5511e-06, code_bit3=4.5511e-06, code_bit2=4.5511e-06, code_bit1=4.5511e-06, code_bit0=4.5511e-06, vout_error_mv=1.099, settle_us=29.904, trim_code=32, pgood_us=50.503, pgood_error_mv=1.1317
+startup ss_fast_passives: vout_avg=1.1988, vout_peak_v=1.199..1.199, code_bit5=1.08, code_bit4=1.1593e-09, code_bit3=1.1593e-09, code_bit2=1.1593e-09, code_bit1=1.1593e-09, code_bit0=1.1593e-09, vout_error_mv=1.176, settle_us=31.526, trim_code=32, pgood_us=50.503, pgood_error_mv=1.1922
+startup ff_slow_passives: vout_avg=1.1993, vout_peak_v=1.1995..1.1996, code_bit5=1.32, code_bit4=4.5511e-06, code_bit3=4.5511e-06, code_bit2=4.5511e-06, code_bit1=4.5511e-06, code_bit0=4.5511e-06, vout_error_mv=0.678, settle_us=34.052, trim_code=32, pgood_us=50.503, pgood_error_mv=0.71695
+dropout ss_cold_high_rail: vreg=1.1991, vbat_drop=1.3605, dropout_mv=173.35
+dropout ff_hot_low_rail: vreg=1.1989, vbat_drop=1.3197, dropout_mv=132.72
+dropout ss_fast_passives: vreg=1.1988, vbat_drop=1.3589, dropout_mv=172.01
+dropout ff_slow_passives: vreg=1.1993, vbat_drop=1.3263, dropout_mv=139.01
+load_step ss_cold_high_rail: v_before=1.1991, v_min=1.1151, v_high=1.1991, v_max=1.2781, release_peak_v=1.2781..1.2781, undershoot_mv=83.958, overshoot_mv=79.023, vout_min_v=1.1151, vout_max_v=1.2781, rebound_ratio=-7.6918e-07
+load_step ff_hot_low_rail: v_before=1.1989, v_min=1.0505, v_high=1.1989, v_max=1.3566, release_peak_v=1.3566..1.3566, undershoot_mv=148.42, overshoot_mv=157.65, vout_min_v=1.0505, vout_max_v=1.3566, rebound_ratio=1.591e-05
+load_step ss_fast_passives: v_before=1.1987, v_min=1.1024, v_high=1.1988, v_max=1.2981, release_peak_v=1.2981..1.2981, undershoot_mv=96.26, overshoot_mv=99.393, vout_min_v=1.1024, vout_max_v=1.2981, rebound_ratio=4.1475e-06
+load_step ff_slow_passives: v_before=1.1996, v_min=1.071, v_high=1.1993, v_max=1.3253, release_peak_v=1.3253..1.3253, undershoot_mv=128.64, overshoot_mv=125.68, vout_min_v=1.071, vout_max_v=1.3253, rebound_ratio=0.0024145
+startup ss_cold_high_rail vdig_delay=2.5e-05: vout_avg=1.1991, vout_peak_v=1.1992..1.1992, code_bit5=1.08, code_bit4=1.1593e-09, code_bit3=1.1593e-09, code_bit2=1.1593e-09, code_bit1=1.1593e-09, code_bit0=1.1593e-09, vout_error_mv=0.9, settle_us=37.404, trim_code=32, pgood_us=50.503, pgood_error_mv=0.91061
+startup ff_hot_low_rail vdig_delay=2.5e-05: vout_avg=1.1989, vout_peak_v=1.1992..1.1992, code_bit5=1.32, code_bit4=4.5511e-06, code_bit3=4.5511e-06, code_bit2=4.5511e-06, code_bit1=4.5511e-06, code_bit0=4.5511e-06, vout_error_mv=1.1, settle_us=29.904, trim_code=32, pgood_us=50.503, pgood_error_mv=1.1324
+startup ss_fast_passives vdig_delay=2.5e-05: vout_avg=1.1988, vout_peak_v=1.199..1.199, code_bit5=1.08, code_bit4=1.1593e-09, code_bit3=1.1593e-09, code_bit2=1.1593e-09, code_bit1=1.1593e-09, code_bit0=1.1593e-09, vout_error_mv=1.177, settle_us=31.527, trim_code=32, pgood_us=50.503, pgood_error_mv=1.1926
+startup ff_slow_passives vdig_delay=2.5e-05: vout_avg=1.1993, vout_peak_v=1.1995..1.1995, code_bit5=1.32, code_bit4=4.5511e-06, code_bit3=4.5511e-06, code_bit2=4.5511e-06, code_bit1=4.5511e-06, code_bit0=4.5511e-06, vout_error_mv=0.684, settle_us=34.052, trim_code=32, pgood_us=50.503, pgood_error_mv=0.71945
+startup ss_cold_high_rail vdig_on=0: vout_avg=4.062e-11, vout_peak_v=0.0035904..0.0035904, code_bit5=0.16826, code_bit4=0.16826, code_bit3=0.16826, code_bit2=0.16826, code_bit1=0.16826, code_bit0=0.16826, vout_error_mv=1200, settle_us=160, trim_code=0, pgood_us=160, pgood_error_mv=1000
+startup ff_hot_low_rail vdig_on=0: vout_avg=3.1582e-06, vout_peak_v=0.0041316..0.0041316, code_bit5=-5.5657e-10, code_bit4=-5.5643e-10, code_bit3=-5.5625e-10, code_bit2=-5.5699e-10, code_bit1=-5.5676e-10, code_bit0=-5.5681e-10, vout_error_mv=1200, settle_us=160, trim_code=0, pgood_us=160, pgood_error_mv=1000
+startup ss_fast_passives vdig_on=0: vout_avg=2.9148e-12, vout_peak_v=0.00080581..0.00080581, code_bit5=0.17073, code_bit4=0.17073, code_bit3=0.17073, code_bit2=0.17073, code_bit1=0.17073, code_bit0=0.17073, vout_error_mv=1200, settle_us=160, trim_code=0, pgood_us=160, pgood_error_mv=1000
+startup ff_slow_passives vdig_on=0: vout_avg=5.9701e-06, vout_peak_v=0.0118..0.0118, code_bit5=-6.1162e-10, code_bit4=-6.1123e-10, code_bit3=-6.1154e-10, code_bit2=-6.118e-10, code_bit1=-6.1195e-10, code_bit0=-6.1155e-10, vout_error_mv=1200, settle_us=160, trim_code=0, pgood_us=160, pgood_error_mv=1000
 lvlsh ss_cold_high_rail: t_out_rise=1.0692e-09, t_outb_fall=3.2612e-09, t_out_fall=5.088e-09, t_outb_rise=2.8869e-09, i_bat_hi=-1.1546e-10, i_dig_hi=-5.4011e-12, i_bat_lo=-1.1219e-10, i_dig_lo=-8.6411e-12, out_u_v=4.3482e-12, outb_u_v=3.3, i_bat_u=-1.2513e-10, lvlsh_rise_ns=3.2612, lvlsh_fall_ns=5.088, lvlsh_static_na=0.12086, lvlsh_unpowered_out_v=4.3482e-12, lvlsh_unpowered_outb_drop_v=4.4409e-16, lvlsh_unpowered_na=0.12513
 lvlsh ff_hot_low_rail: t_out_rise=7.8736e-10, t_outb_fall=8.1803e-09, t_out_fall=8.7286e-09, t_outb_rise=1.2068e-09, i_bat_hi=-2.3411e-10, i_dig_hi=-2.6839e-11, i_bat_lo=-1.4295e-10, i_dig_lo=-1.7935e-11, out_u_v=1.0766e-07, outb_u_v=1.6, i_bat_u=-1.4491e-10, lvlsh_rise_ns=8.1803, lvlsh_fall_ns=8.7286, lvlsh_static_na=0.26095, lvlsh_unpowered_out_v=1.0766e-07, lvlsh_unpowered_outb_drop_v=0, lvlsh_unpowered_na=0.14491
 lvlsh ss_fast_passives: t_out_rise=1.2452e-09, t_outb_fall=9.1875e-09, t_out_fall=1.0261e-08, t_outb_rise=2.784e-09, i_bat_hi=-5.8455e-11, i_dig_hi=-5.4011e-12, i_bat_lo=-5.6774e-11, i_dig_lo=-6.0428e-12, out_u_v=3.7825e-12, outb_u_v=1.6, i_bat_u=-6.1201e-11, lvlsh_rise_ns=9.1875, lvlsh_fall_ns=10.261, lvlsh_static_na=0.063856, lvlsh_unpowered_out_v=3.7825e-12, lvlsh_unpowered_outb_drop_v=0, lvlsh_unpowered_na=0.061201
@@ -58,36 +58,68 @@ latch ss_cold_high_rail vdd=1.6: d_early=1.269e-08..1.08, d_late=1.269e-08..1.08
 latch ff_hot_low_rail vdd=1.6: d_early=7.6198e-07..1.32, d_late=7.6198e-07..1.32, t_dec=1.033e-08..2.2866e-08, q_p=4.1672e-15..1.7941e-14, q_n=4.1672e-15..1.7933e-14, i_bat_eval=-4.7331e-10, i_dig_eval=-6.8831e-12, i_bat_rst=-4.0481e-10, i_dig_rst=-6.8831e-12, latch_errors=0, latch_delay_ns=22.866, latch_static_na=0.4802, latch_kickback_fc=17.941
 latch ss_fast_passives vdd=1.6: d_early=1.269e-08..1.08, d_late=1.269e-08..1.08, t_dec=1.1198e-08..2.3188e-08, q_p=3.4696e-15..1.2437e-14, q_n=3.4659e-15..1.2427e-14, i_bat_eval=-1.9176e-10, i_dig_eval=-5.4011e-12, i_bat_rst=-2.2496e-10, i_dig_rst=-5.4011e-12, latch_errors=0, latch_delay_ns=23.188, latch_static_na=0.23036, latch_kickback_fc=12.437
 latch ff_slow_passives vdd=1.6: d_early=7.6198e-07..1.32, d_late=7.6198e-07..1.32, t_dec=1.0328e-08..2.2972e-08, q_p=4.1735e-15..1.794e-14, q_n=4.1727e-15..1.7938e-14, i_bat_eval=-4.7331e-10, i_dig_eval=-6.8831e-12, i_bat_rst=-4.0483e-10, i_dig_rst=-6.8831e-12, latch_errors=0, latch_delay_ns=22.972, latch_static_na=0.4802, latch_kickback_fc=17.94
-load_step ss_cold_high_rail vdd=3.3: v_before=1.1991, v_min=1.1026, v_high=1.1991, v_max=1.286, release_peak_v=1.286..1.286, undershoot_mv=96.521, overshoot_mv=86.877, vout_min_v=1.1026, vout_max_v=1.286, rebound_ratio=0.12354
-load_step ff_hot_low_rail vdd=3.3: v_before=1.1998, v_min=1.0341, v_high=1.1993, v_max=1.357, release_peak_v=1.357..1.357, undershoot_mv=165.68, overshoot_mv=157.16, vout_min_v=1.0341, vout_max_v=1.357, rebound_ratio=0.0029512
-load_step ss_fast_passives vdd=3.3: v_before=1.1991, v_min=1.0947, v_high=1.1991, v_max=1.2946, release_peak_v=1.2946..1.2947, undershoot_mv=104.4, overshoot_mv=95.579, vout_min_v=1.0947, vout_max_v=1.2946, rebound_ratio=-1.2332e-06
-load_step ff_slow_passives vdd=3.3: v_before=1.2, v_min=1.0465, v_high=1.1995, v_max=1.3416, release_peak_v=1.3416..1.3416, undershoot_mv=153.47, overshoot_mv=141.66, vout_min_v=1.0465, vout_max_v=1.3416, rebound_ratio=1.1059e-05
-load_step ss_cold_high_rail istart=0: v_before=1.1991, v_min=1.0748, v_high=1.1991, v_max=1.2961, release_peak_v=1.2961..1.2961, undershoot_mv=124.34, overshoot_mv=96.944, vout_min_v=1.0748, vout_max_v=1.2961, rebound_ratio=0.42293
-load_step ff_hot_low_rail istart=0: v_before=1.1994, v_min=0.97034, v_high=1.1991, v_max=1.383, release_peak_v=1.383..1.383, undershoot_mv=229.06, overshoot_mv=183.62, vout_min_v=0.97034, vout_max_v=1.383, rebound_ratio=-1.4682e-06
-load_step ss_fast_passives istart=0: v_before=1.1991, v_min=1.056, v_high=1.199, v_max=1.3168, release_peak_v=1.3168..1.3168, undershoot_mv=143.08, overshoot_mv=117.72, vout_min_v=1.056, vout_max_v=1.3168, rebound_ratio=2.4352e-06
-load_step ff_slow_passives istart=0: v_before=1.2002, v_min=0.99834, v_high=1.1995, v_max=1.3555, release_peak_v=1.3555..1.3555, undershoot_mv=201.87, overshoot_mv=155.28, vout_min_v=0.99834, vout_max_v=1.3555, rebound_ratio=8.5539e-06
-load_step ss_cold_high_rail edge=2e-08 ihigh=0.005 istart=0.0001: v_before=1.1991, v_min=0.95794, v_high=1.1991, v_max=1.3942, release_peak_v=1.3942..1.3942, undershoot_mv=241.16, overshoot_mv=195.14, vout_min_v=0.95794, vout_max_v=1.4781, rebound_ratio=1.1572
-load_step ff_hot_low_rail edge=2e-08 ihigh=0.005 istart=0.0001: v_before=1.1992, v_min=0.85746, v_high=1.1991, v_max=1.4561, release_peak_v=1.4561..1.4561, undershoot_mv=341.79, overshoot_mv=256.87, vout_min_v=0.85746, vout_max_v=1.4561, rebound_ratio=-1.204e-07
-load_step ss_fast_passives edge=2e-08 ihigh=0.005 istart=0.0001: v_before=1.1991, v_min=0.93381, v_high=1.1991, v_max=1.4114, release_peak_v=1.4114..1.4114, undershoot_mv=265.28, overshoot_mv=212.31, vout_min_v=0.93381, vout_max_v=1.4114, rebound_ratio=0.50012
-load_step ff_slow_passives edge=2e-08 ihigh=0.005 istart=0.0001: v_before=1.2, v_min=0.88774, v_high=1.1996, v_max=1.4405, release_peak_v=1.4405..1.4405, undershoot_mv=312.22, overshoot_mv=240.5, vout_min_v=0.88774, vout_max_v=1.4405, rebound_ratio=0.50143
-load_step ss_cold_high_rail edge=1e-07 ihigh=0.0001 istart=0: v_before=1.1991, v_min=1.1735, v_high=1.1991, v_max=1.2208, release_peak_v=1.2208..1.2208, undershoot_mv=25.612, overshoot_mv=21.669, vout_min_v=1.1735, vout_max_v=1.2208, rebound_ratio=0.22832
-load_step ff_hot_low_rail edge=1e-07 ihigh=0.0001 istart=0: v_before=1.1994, v_min=1.1565, v_high=1.1992, v_max=1.2337, release_peak_v=1.2337, undershoot_mv=42.941, overshoot_mv=34.321, vout_min_v=1.1565, vout_max_v=1.2337, rebound_ratio=-3.9772e-06
-load_step ss_fast_passives edge=1e-07 ihigh=0.0001 istart=0: v_before=1.1991, v_min=1.1705, v_high=1.1991, v_max=1.2228, release_peak_v=1.2228..1.2228, undershoot_mv=28.604, overshoot_mv=23.683, vout_min_v=1.1705, vout_max_v=1.2228, rebound_ratio=0.043883
-load_step ff_slow_passives edge=1e-07 ihigh=0.0001 istart=0: v_before=1.2002, v_min=1.1602, v_high=1.2, v_max=1.2323, release_peak_v=1.2323..1.2323, undershoot_mv=40, overshoot_mv=32.075, vout_min_v=1.1602, vout_max_v=1.2323, rebound_ratio=2.4551e-05
+load_step ss_cold_high_rail vdd=3.3: v_before=1.1991, v_min=1.1151, v_high=1.1991, v_max=1.2781, release_peak_v=1.2781..1.2781, undershoot_mv=83.958, overshoot_mv=79.023, vout_min_v=1.1151, vout_max_v=1.2781, rebound_ratio=-7.6918e-07
+load_step ff_hot_low_rail vdd=3.3: v_before=1.1995, v_min=1.057, v_high=1.1992, v_max=1.3456, release_peak_v=1.3456..1.3457, undershoot_mv=142.47, overshoot_mv=146.15, vout_min_v=1.057, vout_max_v=1.3457, rebound_ratio=0.0021658
+load_step ss_fast_passives vdd=3.3: v_before=1.1989, v_min=1.1082, v_high=1.199, v_max=1.2912, release_peak_v=1.2912..1.2912, undershoot_mv=90.776, overshoot_mv=92.29, vout_min_v=1.1081, vout_max_v=1.2912, rebound_ratio=1.7179e-05
+load_step ff_slow_passives vdd=3.3: v_before=1.1996, v_min=1.071, v_high=1.1993, v_max=1.3253, release_peak_v=1.3253..1.3253, undershoot_mv=128.64, overshoot_mv=125.68, vout_min_v=1.071, vout_max_v=1.3253, rebound_ratio=0.0024145
+load_step ss_cold_high_rail istart=0: v_before=1.1991, v_min=1.0917, v_high=1.1991, v_max=1.2855, release_peak_v=1.2855..1.2855, undershoot_mv=107.43, overshoot_mv=86.465, vout_min_v=1.0917, vout_max_v=1.2855, rebound_ratio=3.0505e-06
+load_step ff_hot_low_rail istart=0: v_before=1.199, v_min=1.0093, v_high=1.1989, v_max=1.3698, release_peak_v=1.3698..1.3698, undershoot_mv=189.71, overshoot_mv=170.76, vout_min_v=1.0093, vout_max_v=1.3698, rebound_ratio=0.00068694
+load_step ss_fast_passives istart=0: v_before=1.1987, v_min=1.0773, v_high=1.1988, v_max=1.3072, release_peak_v=1.3072..1.3072, undershoot_mv=121.39, overshoot_mv=108.48, vout_min_v=1.0773, vout_max_v=1.3072, rebound_ratio=8.9684e-07
+load_step ff_slow_passives istart=0: v_before=1.1998, v_min=1.0342, v_high=1.1993, v_max=1.3357, release_peak_v=1.3357..1.3357, undershoot_mv=165.63, overshoot_mv=135.86, vout_min_v=1.0342, vout_max_v=1.3357, rebound_ratio=8.7997e-06
+load_step ss_cold_high_rail edge=2e-08 ihigh=0.005 istart=0.0001: v_before=1.1991, v_min=0.9758, v_high=1.1991, v_max=1.3638, release_peak_v=1.3638..1.3638, undershoot_mv=223.27, overshoot_mv=164.77, vout_min_v=0.9758, vout_max_v=1.3638, rebound_ratio=0.45322
+load_step ff_hot_low_rail edge=2e-08 ihigh=0.005 istart=0.0001: v_before=1.1989, v_min=0.87858, v_high=1.1989, v_max=1.4387, release_peak_v=1.4387..1.4387, undershoot_mv=320.34, overshoot_mv=239.81, vout_min_v=0.87858, vout_max_v=1.4387, rebound_ratio=9.3133e-06
+load_step ss_fast_passives edge=2e-08 ihigh=0.005 istart=0.0001: v_before=1.1987, v_min=0.94417, v_high=1.1988, v_max=1.3928, release_peak_v=1.3928..1.3928, undershoot_mv=254.54, overshoot_mv=194.07, vout_min_v=0.94417, vout_max_v=1.3928, rebound_ratio=5.2831e-06
+load_step ff_slow_passives edge=2e-08 ihigh=0.005 istart=0.0001: v_before=1.1996, v_min=0.91532, v_high=1.1993, v_max=1.4054, release_peak_v=1.4054..1.4054, undershoot_mv=284.32, overshoot_mv=205.75, vout_min_v=0.91531, vout_max_v=1.4054, rebound_ratio=0.18794
+load_step ss_cold_high_rail edge=1e-07 ihigh=0.0001 istart=0: v_before=1.1991, v_min=1.1724, v_high=1.1991, v_max=1.2205, release_peak_v=1.2205..1.2205, undershoot_mv=26.733, overshoot_mv=21.408, vout_min_v=1.1724, vout_max_v=1.2205, rebound_ratio=2.0845e-05
+load_step ff_hot_low_rail edge=1e-07 ihigh=0.0001 istart=0: v_before=1.199, v_min=1.1572, v_high=1.1989, v_max=1.2327, release_peak_v=1.2327..1.2327, undershoot_mv=41.88, overshoot_mv=33.667, vout_min_v=1.1572, vout_max_v=1.2327, rebound_ratio=0.0029511
+load_step ss_fast_passives edge=1e-07 ihigh=0.0001 istart=0: v_before=1.1987, v_min=1.17, v_high=1.1987, v_max=1.222, release_peak_v=1.222..1.222, undershoot_mv=28.716, overshoot_mv=23.26, vout_min_v=1.17, vout_max_v=1.222, rebound_ratio=3.5614e-06
+load_step ff_slow_passives edge=1e-07 ihigh=0.0001 istart=0: v_before=1.1998, v_min=1.1598, v_high=1.1996, v_max=1.2308, release_peak_v=1.2308..1.2308, undershoot_mv=40.032, overshoot_mv=30.977, vout_min_v=1.1598, vout_max_v=1.2308, rebound_ratio=0.0053343
+load_step ss_cold_high_rail edge=2e-08 ihigh=0.0002 istart=0: v_before=1.1991, v_min=1.1566, v_high=1.1991, v_max=1.2327, release_peak_v=1.2327..1.2327, undershoot_mv=42.453, overshoot_mv=33.6, vout_min_v=1.1498, vout_max_v=1.2327, rebound_ratio=0.00054632
+load_step ss_cold_high_rail edge=2e-08 ihigh=0.0002 istart=0.0001: v_before=1.1991, v_min=1.1826, v_high=1.1991, v_max=1.2146, release_peak_v=1.2146..1.2146, undershoot_mv=16.518, overshoot_mv=15.566, vout_min_v=1.1825, vout_max_v=1.2146, rebound_ratio=0.00042691
+load_step ss_cold_high_rail edge=2e-08 ihigh=0.0005 istart=0: v_before=1.1991, v_min=1.1254, v_high=1.1991, v_max=1.2551, release_peak_v=1.2551..1.2551, undershoot_mv=73.635, overshoot_mv=56.019, vout_min_v=1.077, vout_max_v=1.2551, rebound_ratio=0.22892
+load_step ss_cold_high_rail edge=2e-08 ihigh=0.0005 istart=0.0001: v_before=1.1991, v_min=1.1515, v_high=1.1991, v_max=1.2402, release_peak_v=1.2402..1.2402, undershoot_mv=47.607, overshoot_mv=41.15, vout_min_v=1.1515, vout_max_v=1.2402, rebound_ratio=0.075611
+load_step ss_cold_high_rail edge=5e-08 ihigh=0.0002 istart=0: v_before=1.1991, v_min=1.1571, v_high=1.1991, v_max=1.2321, release_peak_v=1.2321, undershoot_mv=41.985, overshoot_mv=33.026, vout_min_v=1.1522, vout_max_v=1.2321, rebound_ratio=-4.9791e-06
+load_step ss_cold_high_rail edge=5e-08 ihigh=0.0002 istart=0.0001: v_before=1.1991, v_min=1.1828, v_high=1.1991, v_max=1.2144, release_peak_v=1.2144..1.2144, undershoot_mv=16.305, overshoot_mv=15.299, vout_min_v=1.1828, vout_max_v=1.2144, rebound_ratio=3.5764e-05
+load_step ss_cold_high_rail edge=5e-08 ihigh=0.0005 istart=0: v_before=1.1991, v_min=1.1274, v_high=1.1991, v_max=1.2537, release_peak_v=1.2537..1.2537, undershoot_mv=71.672, overshoot_mv=54.582, vout_min_v=1.0775, vout_max_v=1.2537, rebound_ratio=0.16914
+load_step ss_cold_high_rail edge=5e-08 ihigh=0.0005 istart=0.0001: v_before=1.1991, v_min=1.1533, v_high=1.1991, v_max=1.2386, release_peak_v=1.2386..1.2386, undershoot_mv=45.799, overshoot_mv=39.557, vout_min_v=1.1533, vout_max_v=1.2386, rebound_ratio=0.026156
+load_step ff_hot_low_rail edge=2e-08 ihigh=0.0002 istart=0: v_before=1.199, v_min=1.1281, v_high=1.1989, v_max=1.2502, release_peak_v=1.2502..1.2502, undershoot_mv=70.907, overshoot_mv=51.125, vout_min_v=1.1281, vout_max_v=1.2502, rebound_ratio=6.0256e-05
+load_step ff_hot_low_rail edge=2e-08 ihigh=0.0002 istart=0.0001: v_before=1.1989, v_min=1.1749, v_high=1.1989, v_max=1.2211, release_peak_v=1.2211..1.2211, undershoot_mv=24.003, overshoot_mv=22.175, vout_min_v=1.1749, vout_max_v=1.2211, rebound_ratio=5.2323e-05
+load_step ff_hot_low_rail edge=2e-08 ihigh=0.0005 istart=0: v_before=1.199, v_min=1.0791, v_high=1.1989, v_max=1.2793, release_peak_v=1.2793..1.2793, undershoot_mv=119.9, overshoot_mv=80.281, vout_min_v=1.0792, vout_max_v=1.2793, rebound_ratio=2.647e-05
+load_step ff_hot_low_rail edge=2e-08 ihigh=0.0005 istart=0.0001: v_before=1.1989, v_min=1.1257, v_high=1.1989, v_max=1.2586, release_peak_v=1.2586..1.2586, undershoot_mv=73.211, overshoot_mv=59.678, vout_min_v=1.1257, vout_max_v=1.2586, rebound_ratio=2.3069e-05
+load_step ff_hot_low_rail edge=5e-08 ihigh=0.0002 istart=0: v_before=1.199, v_min=1.1285, v_high=1.1989, v_max=1.2499, release_peak_v=1.2499..1.2499, undershoot_mv=70.511, overshoot_mv=50.869, vout_min_v=1.1285, vout_max_v=1.2499, rebound_ratio=0.0021778
+load_step ff_hot_low_rail edge=5e-08 ihigh=0.0002 istart=0.0001: v_before=1.1989, v_min=1.1752, v_high=1.1989, v_max=1.2209, release_peak_v=1.2209..1.2209, undershoot_mv=23.731, overshoot_mv=21.977, vout_min_v=1.1752, vout_max_v=1.2209, rebound_ratio=0.0012516
+load_step ff_hot_low_rail edge=5e-08 ihigh=0.0005 istart=0: v_before=1.199, v_min=1.0796, v_high=1.1989, v_max=1.2781, release_peak_v=1.2781..1.2781, undershoot_mv=119.42, overshoot_mv=79.006, vout_min_v=1.0796, vout_max_v=1.2781, rebound_ratio=0.0015451
+load_step ff_hot_low_rail edge=5e-08 ihigh=0.0005 istart=0.0001: v_before=1.1989, v_min=1.1267, v_high=1.1989, v_max=1.2575, release_peak_v=1.2575, undershoot_mv=72.217, overshoot_mv=58.553, vout_min_v=1.1267, vout_max_v=1.2575, rebound_ratio=2.3772e-05
+load_step ss_fast_passives edge=2e-08 ihigh=0.0002 istart=0: v_before=1.1987, v_min=1.1501, v_high=1.1987, v_max=1.2354, release_peak_v=1.2354..1.2354, undershoot_mv=48.63, overshoot_mv=36.704, vout_min_v=1.1501, vout_max_v=1.2354, rebound_ratio=1.0825e-05
+load_step ss_fast_passives edge=2e-08 ihigh=0.0002 istart=0.0001: v_before=1.1987, v_min=1.1809, v_high=1.1987, v_max=1.2153, release_peak_v=1.2153..1.2153, undershoot_mv=17.772, overshoot_mv=16.623, vout_min_v=1.1809, vout_max_v=1.2153, rebound_ratio=5.9971e-05
+load_step ss_fast_passives edge=2e-08 ihigh=0.0005 istart=0: v_before=1.1987, v_min=1.1152, v_high=1.1987, v_max=1.2584, release_peak_v=1.2584..1.2584, undershoot_mv=83.556, overshoot_mv=59.652, vout_min_v=1.1152, vout_max_v=1.2584, rebound_ratio=1.4715e-06
+load_step ss_fast_passives edge=2e-08 ihigh=0.0005 istart=0.0001: v_before=1.1987, v_min=1.1452, v_high=1.1987, v_max=1.2436, release_peak_v=1.2436..1.2436, undershoot_mv=53.515, overshoot_mv=44.909, vout_min_v=1.1452, vout_max_v=1.2436, rebound_ratio=1.1703e-05
+load_step ss_fast_passives edge=5e-08 ihigh=0.0002 istart=0: v_before=1.1987, v_min=1.1504, v_high=1.1987, v_max=1.2348, release_peak_v=1.2348..1.2348, undershoot_mv=48.276, overshoot_mv=36.096, vout_min_v=1.1504, vout_max_v=1.2348, rebound_ratio=0.00016065
+load_step ss_fast_passives edge=5e-08 ihigh=0.0002 istart=0.0001: v_before=1.1987, v_min=1.1814, v_high=1.1987, v_max=1.215, release_peak_v=1.215..1.215, undershoot_mv=17.337, overshoot_mv=16.299, vout_min_v=1.1814, vout_max_v=1.215, rebound_ratio=-1.4336e-05
+load_step ss_fast_passives edge=5e-08 ihigh=0.0005 istart=0: v_before=1.1987, v_min=1.1171, v_high=1.1987, v_max=1.2561, release_peak_v=1.2561..1.2561, undershoot_mv=81.636, overshoot_mv=57.391, vout_min_v=1.1171, vout_max_v=1.2561, rebound_ratio=8.2745e-05
+load_step ss_fast_passives edge=5e-08 ihigh=0.0005 istart=0.0001: v_before=1.1987, v_min=1.1469, v_high=1.1987, v_max=1.2418, release_peak_v=1.2418..1.2418, undershoot_mv=51.791, overshoot_mv=43.068, vout_min_v=1.1469, vout_max_v=1.2418, rebound_ratio=1.2529e-05
+load_step ff_slow_passives edge=2e-08 ihigh=0.0002 istart=0: v_before=1.1998, v_min=1.1365, v_high=1.1996, v_max=1.246, release_peak_v=1.246..1.246, undershoot_mv=63.384, overshoot_mv=46.127, vout_min_v=1.1365, vout_max_v=1.246, rebound_ratio=2.9645e-05
+load_step ff_slow_passives edge=2e-08 ihigh=0.0002 istart=0.0001: v_before=1.1996, v_min=1.177, v_high=1.1996, v_max=1.2206, release_peak_v=1.2206..1.2206, undershoot_mv=22.681, overshoot_mv=20.958, vout_min_v=1.1769, vout_max_v=1.2206, rebound_ratio=3.0608e-05
+load_step ff_slow_passives edge=2e-08 ihigh=0.0005 istart=0: v_before=1.1998, v_min=1.0952, v_high=1.1995, v_max=1.2728, release_peak_v=1.2728..1.2728, undershoot_mv=104.63, overshoot_mv=72.913, vout_min_v=1.0952, vout_max_v=1.2728, rebound_ratio=0.0032929
+load_step ff_slow_passives edge=2e-08 ihigh=0.0005 istart=0.0001: v_before=1.1996, v_min=1.1341, v_high=1.1995, v_max=1.254, release_peak_v=1.254..1.254, undershoot_mv=65.573, overshoot_mv=54.409, vout_min_v=1.1341, vout_max_v=1.254, rebound_ratio=1.1882e-05
+load_step ff_slow_passives edge=5e-08 ihigh=0.0002 istart=0: v_before=1.1998, v_min=1.1365, v_high=1.1996, v_max=1.2457, release_peak_v=1.2457..1.2457, undershoot_mv=63.365, overshoot_mv=45.859, vout_min_v=1.1365, vout_max_v=1.2457, rebound_ratio=3.0238e-05
+load_step ff_slow_passives edge=5e-08 ihigh=0.0002 istart=0.0001: v_before=1.1996, v_min=1.1771, v_high=1.1996, v_max=1.2204, release_peak_v=1.2204..1.2204, undershoot_mv=22.499, overshoot_mv=20.808, vout_min_v=1.1771, vout_max_v=1.2204, rebound_ratio=3.092e-05
+load_step ff_slow_passives edge=5e-08 ihigh=0.0005 istart=0: v_before=1.1998, v_min=1.0962, v_high=1.1995, v_max=1.2717, release_peak_v=1.2717..1.2717, undershoot_mv=103.66, overshoot_mv=71.889, vout_min_v=1.0962, vout_max_v=1.2717, rebound_ratio=0.0033239
+load_step ff_slow_passives edge=5e-08 ihigh=0.0005 istart=0.0001: v_before=1.1996, v_min=1.1351, v_high=1.1995, v_max=1.253, release_peak_v=1.253..1.253, undershoot_mv=64.506, overshoot_mv=53.321, vout_min_v=1.1351, vout_max_v=1.253, rebound_ratio=1.288e-05
 switches ss_cold_high_rail: r_switch_kohm=0.82694
 switches ff_hot_low_rail: r_switch_kohm=0.52191
 switches ss_fast_passives: r_switch_kohm=0.82732
 switches ff_slow_passives: r_switch_kohm=0.5218
-row regulation_tt, met on the schematic: 0.944 mV (at most 12) at ss_fast_passives; 4 values from 0.028 to 0.944
-row regulation, met on the schematic: 0.944 mV (at most 12) at ss_fast_passives; 4 values from 0.028 to 0.944
-row startup_peak, met on the schematic: 1.200073 V (at most 1.32) at ff_slow_passives; 8 values from 1.1993 to 1.2001
-row settle_stretch, met on the schematic: 32.872 us (at most 100) at ss_fast_passives; 4 values from 28.203 to 32.872
-row dropout, met on the schematic: 173.24 mV (at most 250) at ss_cold_high_rail; 4 values from 132.88 to 173.24
-row undershoot, missed on the schematic: 172.329 mV (at most 150) at ff_hot_low_rail; 4 values from 96.521 to 172.33, 2 outside
-row startup_vdig_late, met on the schematic: 0.944 mV (at most 12) at ss_fast_passives vdig_delay=2.5e-05; 4 values from 0.52 to 0.944
-row startup_vdig_late_peak, met on the schematic: 1.19967 V (at most 1.32) at ff_slow_passives vdig_delay=2.5e-05; 8 values from 1.1993 to 1.1997
-row startup_vdig_absent, met on the schematic: 0.0118254 V (at most 0.1) at ff_slow_passives vdig_on=0; 7 values from 0.00077597 to 0.011825
-row startup_pgood, met on the schematic: 0.945479 mV (at most 12) at ss_fast_passives; 4 values from 0.58139 to 0.94548
+row regulation_tt, met on the schematic: 1.176 mV (at most 12) at ss_fast_passives; 4 values from 0.678 to 1.176
+row regulation, met on the schematic: 1.176 mV (at most 12) at ss_fast_passives; 4 values from 0.678 to 1.176
+row startup_peak, met on the schematic: 1.199551 V (at most 1.32) at ff_slow_passives; 7 values from 1.199 to 1.1996
+row settle_stretch, met on the schematic: 37.4035 us (at most 100) at ss_cold_high_rail; 4 values from 29.904 to 37.404
+row dropout, met on the schematic: 173.348 mV (at most 250) at ss_cold_high_rail; 4 values from 132.72 to 173.35
+row undershoot, met on the schematic: 148.418 mV (at most 150) at ff_hot_low_rail; 4 values from 83.958 to 148.42
+row startup_vdig_late, met on the schematic: 1.177 mV (at most 12) at ss_fast_passives vdig_delay=2.5e-05; 4 values from 0.684 to 1.177
+row startup_vdig_late_peak, met on the schematic: 1.19954 V (at most 1.32) at ff_slow_passives vdig_delay=2.5e-05; 8 values from 1.199 to 1.1995
+row startup_vdig_absent, met on the schematic: 0.0118002 V (at most 0.1) at ff_slow_passives vdig_on=0; 8 values from 0.00080581 to 0.0118
+row startup_pgood, met on the schematic: 1.19223 mV (at most 12) at ss_fast_passives; 4 values from 0.71695 to 1.1922
 row lvlsh_rise, met on the schematic: 9.187506 ns (at most 30) at ss_fast_passives; 4 values from 3.1434 to 9.1875
 row lvlsh_fall, met on the schematic: 10.26071 ns (at most 30) at ss_fast_passives; 4 values from 3.6804 to 10.261
 row lvlsh_cold_high_rail, met on the schematic: 5.088012 ns (at most 30) at ss_cold_high_rail vdd=3.3; 4 values from 3.4423 to 5.088
@@ -101,13 +133,14 @@ row latch_hot_low_rail, met on the schematic: 0 (at most 0) at ss_cold_high_rail
 row latch_delay, met on the schematic: 23.18837 ns (at most 100) at ss_fast_passives; 4 values from 7.0149 to 23.188
 row latch_static, met on the schematic: 0.8907744 nA (at most 2) at ff_slow_passives; 4 values from 0.23036 to 0.89077
 row latch_kickback, met on the schematic: 21.83387 fC (at most 50) at ff_slow_passives; 4 values from 12.437 to 21.834
-row release_peak, missed on the schematic: 1.368134 V (at most 1.32) at ff_hot_low_rail; 8 values from 1.286 to 1.3681, 4 outside
-row release_cold_high_rail, missed on the schematic: 1.35698 V (at most 1.32) at ff_hot_low_rail vdd=3.3; 8 values from 1.286 to 1.357, 4 outside
-row step_from_zero_low, missed on the schematic: 0.970342 V (at least 1.08) at ff_hot_low_rail istart=0; 4 values from 0.97034 to 1.0748, 4 outside
-row step_from_zero_peak, missed on the schematic: 1.38302 V (at most 1.32) at ff_hot_low_rail istart=0; 4 values from 1.2961 to 1.383, 2 outside
-row fast_edge_low, missed on the schematic: 0.857463 V (at least 1.08) at ff_hot_low_rail edge=2e-08 ihigh=0.005 istart=0.0001; 4 values from 0.85746 to 0.95794, 4 outside
-row fast_edge_peak, missed on the schematic: 1.47813 V (at most 1.32) at ss_cold_high_rail edge=2e-08 ihigh=0.005 istart=0.0001; 4 values from 1.4114 to 1.4781, 4 outside
-row no_load_step_rebound, met on the schematic: 0.22832 (at most 0.25) at ss_cold_high_rail edge=1e-07 ihigh=0.0001 istart=0; 4 values from -3.9772e-06 to 0.22832
+row release_peak, missed on the schematic: 1.356575 V (at most 1.32) at ff_hot_low_rail; 8 values from 1.2781 to 1.3566, 4 outside
+row release_cold_high_rail, missed on the schematic: 1.34565 V (at most 1.32) at ff_hot_low_rail vdd=3.3; 8 values from 1.2781 to 1.3457, 4 outside
+row step_from_zero_low, missed on the schematic: 1.00934 V (at least 1.08) at ff_hot_low_rail istart=0; 4 values from 1.0093 to 1.0917, 3 outside
+row step_from_zero_peak, missed on the schematic: 1.36981 V (at most 1.32) at ff_hot_low_rail istart=0; 4 values from 1.2855 to 1.3698, 2 outside
+row fast_edge_low, missed on the schematic: 0.878585 V (at least 1.08) at ff_hot_low_rail edge=2e-08 ihigh=0.005 istart=0.0001; 4 values from 0.87858 to 0.9758, 4 outside
+row fast_edge_peak, missed on the schematic: 1.43874 V (at most 1.32) at ff_hot_low_rail edge=2e-08 ihigh=0.005 istart=0.0001; 4 values from 1.3638 to 1.4387, 4 outside
+row no_load_step_rebound, met on the schematic: 0.00533426 (at most 0.25) at ff_slow_passives edge=1e-07 ihigh=0.0001 istart=0; 4 values from 3.5614e-06 to 0.0053343
+row small_step_rebound, met on the schematic: 0.228924 (at most 0.25) at ss_cold_high_rail edge=2e-08 ihigh=0.0005 istart=0; 32 values from -1.4336e-05 to 0.22892
 row input_switch_resistance, met: 0.827315 kOhm (at most 2) at ss_fast_passives; 4 values from 0.5218 to 0.82732
 Not a sign-off. Schematic of sg13g2_buf_1, dolma_lvlsh, dolma_latch, sg13g2_inv_1, dolma_pass and 2 more; runs in build/crossings/spec
 ```

@@ -180,19 +180,19 @@ returns, or mid-scale if the search was cut short; recalibrate then.
 
 ## Curves
 
-The curves are drawn by `make plots` (scripts/plots.py) from typical-corner runs of commit 22258c8,
-with the extracted amplifier; the model's curves come from `make model-sweeps` on commit d7816ec,
+The curves are drawn by `make plots` (scripts/plots.py) from typical-corner runs of commit cacc9a2
+(the circuits of 3ca4bd8), with the extracted amplifier; the model's curves come from `make model-sweeps` on commit d7816ec,
 and the layout's from `make layout`.
 
 Output noise density at 0.1, 10 and 20 mA (noise bench, tt):
 
 ![Output noise](plots/noise_tt.png)
 
-PSRR against frequency at 0.1, 1 and 20 mA (psrr bench, tt, commit cd9c873, which added the supply
-feed-forward capacitor; amplifier extracted). Rejection first falls to 0 dB at 4.4 MHz at 1 mA (figure
-psrr_0db_hz; 4.1 MHz at slow_cold, 4.9 MHz at fast_hot). At 0.1 and 20 mA it stays above 0 dB up to
-10 MHz, with its least, 3.5 and 0.06 dB, near 2.5 and 9 MHz: supply ripple there reaches vout nearly
-undamped.
+PSRR against frequency at 0.1, 1 and 20 mA (psrr bench, tt). With the ground-referenced driver
+rejection stays above 0 dB up to 10 MHz at every load at tt (figure psrr_0db_hz prints none), but
+its least is 3.97, 0.04 and 0.20 dB at 0.1, 1 and 20 mA, in the megahertz range: supply ripple
+there reaches vout nearly undamped. Before that driver, on commit cd9c873, it first fell to 0 dB at
+4.4 MHz at 1 mA.
 
 ![PSRR](plots/psrr_tt.png)
 
