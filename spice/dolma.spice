@@ -7,11 +7,10 @@
 XEA vbat gnd vref fb_ea vout ibias iadp run_h run_hb rst_h rst_hb ea_out cmp dside trim_a trim_b idac dolma_ea
 XPASS vbat gnd gate vout fb_div iadp pass_h pass_hb dolma_pass
 XDAC vbat gnd idac run_h run_hb b5h b4h b3h b2h b1h b0h b5hb b4hb b3hb b2hb b1hb b0hb trim_a trim_b dolma_dac
-XLATCH vbat vdig gnd dside cmp clk_h dec dolma_latch
+XLATCH vbat vdig gnd dside cmp clk_h dec dolma_latch ; dec = 1 (keep the trial bit) once cmp has fallen below dside
 XDRV vbat gnd vout gate ibias run_h run_hb dolma_drv
-* dec = 1 (keep the trial bit) when cmp has fallen below dside: the trial code is still too low
 
-* output capacitor: 20 x 10 pF cap_cmim, 200 pF
+* output capacitor, 20 units of 10 pF
 XC00 vout gnd cap_cmim w=81.65u l=81.65u
 XC01 vout gnd cap_cmim w=81.65u l=81.65u
 XC02 vout gnd cap_cmim w=81.65u l=81.65u
@@ -34,14 +33,10 @@ XC18 vout gnd cap_cmim w=81.65u l=81.65u
 XC19 vout gnd cap_cmim w=81.65u l=81.65u
 
 * estimated wire loads
-XW1 vout gnd cparasitic c=1p
-* vout across the 400 um capacitor array
-XW2 gate gnd cparasitic c=0.3p
-* pass gate, 300 um of Metal2 along the pass array
-XW4 fb_div gnd cparasitic c=0.05p
-* divider tap in dolma_pass, which has no layout yet
-* ea_out, fb_ea, trim_a, trim_b, cmp and dside: the extracted amplifier carries them (its own wiring
-* reads 40 to 240 fF on these nets, two to three times the estimates that stood here for the schematic)
+* ea_out, fb_ea, trim_a, trim_b, cmp and dside need none: the extracted amplifier carries their wiring
+XW1 vout gnd cparasitic c=1p ; vout across the 400 um capacitor array
+XW2 gate gnd cparasitic c=0.3p ; pass gate, 300 um of Metal2 along the pass array
+XW4 fb_div gnd cparasitic c=0.05p ; divider tap in dolma_pass, which has no layout yet
 XW10 vref gnd cparasitic c=0.1p
 XW11 ibias gnd cparasitic c=0.1p
 .ends dolma_core
@@ -61,12 +56,10 @@ XLT1 vbat vdig gnd trim1 b1h b1hb dolma_lvlsh
 XLT0 vbat vdig gnd trim0 b0h b0hb dolma_lvlsh
 
 * vdig detector: det is high while vdig is absent and then holds run_h low
-XMD1 det vdig gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* on from vdig = 0.8 V; outruns the pull-up below by a factor of 100
-XMD2 det vdig dp1 vbat sg13_hv_pmos w=0.5u l=20u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMD1 det vdig gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; on from vdig = 0.8 V, 100 times the pull-up
+XMD2 det vdig dp1 vbat sg13_hv_pmos w=0.5u l=20u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak pull-up gated by vdig, 60 um in three: full with vdig absent, tens of nA with it present
 XMD3 dp1 vdig dp2 vbat sg13_hv_pmos w=0.5u l=20u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMD4 dp2 vdig vbat vbat sg13_hv_pmos w=0.5u l=20u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* 60 um of weak pull-up gated by vdig itself: full strength with vdig absent, tens of nA with it present
 
 * run_h = run_s and not det (NOR of run_sb and det), then its complement
 XMR1 rn1 run_sb vbat vbat sg13_hv_pmos w=2u l=0.4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
