@@ -1,21 +1,35 @@
 #!/usr/bin/env python3
 """model: the Python model's parameters from block benches at this corner, and its figures.
 
-Three ngspice decks, written into $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+Every deck is written into $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST (spice/dolma.spice
+for the core's output capacitor, wires and the two transistor decks), one ngspice thread each:
 
-- model_ol.sp: the amplifier, pass, driver and 200 pF with the loop opened at fb for AC only (a
-  1 GH choke closes it at DC, 1 F drives fb_ea from the input source). At each load of LOADS: an
-  operating point (gm, gds, currents and capacitances of the devices the model names), the open-loop
-  gain fb -> vout and the open-loop supply gain; at 10 mA, .noise with every device's share.
-- model_unit.sp: one unit of the multiplier's copies and its sense bias device alone, each at the
-  gate and drain voltages the regulator gives it at 10 mA, their drain-current noise by .noise.
-- model_div.sp: the divider in dolma_pass alone with its tap's load, its AC ratio and .noise at fb;
-  one instance of each capacitor (Cc, Cm, an output unit) and of the driver's and bleeder's 1 MOhm.
-- model_reg.sp: the whole regulator's .noise at 10 mA, integrated 10 Hz to 100 kHz.
+- model_pd.sp, the pass with the driver: dolma_pass and dolma_drv with vout held at 1.2 V by a source
+  that takes the load current, and the gate held for AC by 1 F from a source, its DC set through a
+  1 GH choke so that the vout source takes just the load. A 0 V meter on each block pin. At each load
+  of LOADS: the pass's and the bleeder's operating point, then the current each block draws from the
+  gate and from vout per volt on the gate, on vout and on vbat; at 10 mA, the short-circuit noise
+  current of every device into the gate and into vout.
+- model_ea.sp, the amplifier with its real load: dolma_ea with the DAC and the latch as in the core
+  and the pass's gate on its output (vout held at 1.2 V), fb held for AC by 1 F and set at DC through
+  a choke so that the gate sits where model_pd put it at the same load. At each load: the operating
+  point of every amplifier device the model names, then its output current per volt on fb, on the
+  gate (a current injected there), on vout and on vbat; at 10 mA, .noise at the gate with every
+  device's share.
+- model_unit.sp: one unit of the multiplier's copies, its sense diode and its sense bias alone, at
+  the voltages model_ea found at 10 mA, each device's drain-current noise.
+- model_sw.sp: the input switches alone, fb and vref held, the pair's gate capacitance on inm: the
+  noise at inm referred to fb.
+- model_div.sp: the divider in dolma_pass with its tap's wire (AC ratio, .noise at fb); one instance
+  of each capacitor size and each resistor the model reads from the netlist.
+- model_reg.sp: the whole regulator's .noise at 10 mA, with every device's share.
+- model_tr.sp: the whole regulator's loop gain at 0.1 mA broken at fb and at the gate as
+  benches/loop.sp breaks it, and its supply rejection at 20 mA as benches/psrr.sp runs it.
 
-It fits the model's parameters (dolma/model.py), writes them to model_params.json, evaluates the
-model and prints noise_error_db, model_noise_uvrms, transistor_noise_uvrms, model_pm_light_deg,
-model_pm_heavy_deg, model_offset_sigma_mv and more. Any failed simulation or fit exits 1.
+It writes model_params.json, evaluates dolma/model.py and prints noise_error_db, model_noise_uvrms,
+transistor_noise_uvrms, the margin and PSRR pairs (model_pm_light_deg, transistor_pm_light_deg,
+pm_light_error_deg, model_psrr_100k_db, transistor_psrr_100k_db, psrr_error_db) and more. Any failed
+simulation, missing value or garbled file exits 1.
 """
 import json
 import math
@@ -23,6 +37,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,17 +45,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dolma import model, noise  # noqa: E402
+from dolma import loop, model, netlist, noise  # noqa: E402
 
-LOADS = [0.0, 1e-4, 1e-3, 5e-3, 1e-2, 2e-2]   # A; 0 is the divider and bleeder alone
+LOADS = [0.0, 1e-4, 1e-3, 5e-3, 1e-2, 2e-2]   # A
 NOISE_LOAD = 1e-2
 VOUT = 1.2
-REGULATED = 0.15    # V: vout this close to 1.2 V at code 100000 (an untrimmed offset, times 1.2)
+REGULATED = 0.15    # V: vout this close to 1.2 V in the whole-regulator decks
+NULLED = 20e-9      # A: the amplifier's output current into the held gate, at most
 VALUE = re.compile(r"^\s*([A-Za-z0-9_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 # PSP's cgg leaves out the overlaps: cgsol and cgdol are read beside it
 PASS_OP = ("gm", "gds", "ids", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol")
+EA_OP = ("gm", "gds", "ids", "cgg", "cdd")
+AC = "ac dec 20 0.01 1g"
+NOISE = "dec 20 1 10meg 1"
 CORE = ("XCORE vbat vdig 0 vref ibias vout vbat 0 vbat 0 0 vbat 0\n"
-        "+ vbat 0 0 0 0 0 0 vbat vbat vbat vbat vbat dec gate gate {fb_div} {fb_ea} dolma_core")
+        "+ vbat 0 0 0 0 0 0 vbat vbat vbat vbat vbat dec {ea_out} {gate} {fb_div} {fb_ea} dolma_core")
+PARALLEL = 2        # decks at once, one ngspice thread each
 
 
 class BenchError(RuntimeError):
@@ -49,38 +69,13 @@ class BenchError(RuntimeError):
 
 # ---- the netlist: devices of each block, named by their nets --------------------------------
 
-def subckts(text):
-    """Subcircuit name -> list of (instance, nets, model, params) from a SPICE netlist."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    out, current = {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            current = words[1].lower()
-            out[current] = []
-        elif key == ".ends":
-            current = None
-        elif current and key.startswith("x"):
-            nets = [w for w in words[1:] if "=" not in w]
-            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-            out[current].append((key, [n.lower() for n in nets[:-1]], nets[-1].lower(), params))
-    return out
-
-
 def mos(cell):
     """MOS units of a block: instance -> (d, g, s, b, model, w, l)."""
     units = {}
-    for name, nets, kind, params in cell:
-        if kind in ("sg13_hv_nmos", "sg13_hv_pmos") and len(nets) == 4:
-            units[name] = (*nets, kind, model.si(params["w"]), model.si(params["l"]))
+    for d in cell.devices:
+        if d.model in ("sg13_hv_nmos", "sg13_hv_pmos") and len(d.nets) == 4:
+            units[d.name] = (*d.nets, d.model, netlist.number(d.params["w"]),
+                             netlist.number(d.params["l"]))
     return units
 
 
@@ -112,12 +107,15 @@ def classify_ea(units):
             group[name] = "switch"
         elif kind.endswith("pmos") and g == "vbs" and d == "vc":
             group[name] = "cascode_line"
+        elif kind.endswith("nmos") and d == g == "ibias" and s == "gnd":
+            group[name] = "ibias_diode"
         else:
             group[name] = "other"
     return group
 
 
-# noise term of each group (the multiplier's three are the model's own equation, not fitted)
+# noise term of each amplifier group; the multiplier's units and the switches have benches of their
+# own, so their shares in the amplifier bench are only the closure check's
 NOISE_TERM = {
     "pair_a": "pair", "pair_b": "pair",
     "sense_diode": "multiplier", "copies": "multiplier", "sense_bias": "multiplier",
@@ -129,27 +127,121 @@ NOISE_TERM = {
 
 
 def term_of(path, ea_groups):
-    """Noise term of one device path from ngspice (xcore.BLOCK.INSTANCE)."""
+    """Noise term of one device path of the amplifier bench (BLOCK.INSTANCE, lower case)."""
     parts = path.split(".")
-    if len(parts) < 3 or parts[0] != "xcore":
-        return "other"
-    block, inst = parts[1], parts[2]
-    if block == "xea":
-        return NOISE_TERM.get(ea_groups.get(inst, "other"), "bias")
-    if block == "xpass":
-        return "divider" if inst.startswith("xr") else "pass"
-    if block == "xdrv":
-        return "driver"
+    block = parts[0]
+    if block == "xea" and len(parts) >= 2:
+        return NOISE_TERM.get(ea_groups.get(parts[1], "other"), "bias")
     if block == "xdac":
         return "dac"
+    if block == "rref":
+        return "reference"
+    if block == "rbias":
+        return "bias"
+    if block == "xpass":
+        return "sense" if len(parts) > 1 and parts[1] == "xmsns" else "other"
     return "other"
+
+
+def pd_term_of(path):
+    """Noise term of one device path of the pass bench: the driver, the pass, or neither."""
+    parts = path.split(".")
+    if parts[0] == "xdrv":
+        return "driver"
+    if parts[0] == "xpass":
+        return "pass" if len(parts) > 1 and parts[1] == "xmpass" else "pass_block"
+    return "other"
+
+
+def caps_between(cell, a, b):
+    """cap_cmim instances of a cell between nets a and b: (units, total area in um2, sizes)."""
+    sizes = []
+    for d in cell.devices:
+        if d.model == "cap_cmim" and sorted(d.nets[:2]) == sorted([a, b]):
+            sizes.append((netlist.number(d.params["w"]) * 1e6, netlist.number(d.params["l"]) * 1e6))
+    if not sizes:
+        raise BenchError(f"{cell.name} has no capacitor between {a} and {b}")
+    return {"units": len(sizes), "area_um2": sum(w * l for w, l in sizes),
+            "unit_w": sizes[0][0], "unit_l": sizes[0][1]}
+
+
+def resistor_between(cell, a, b):
+    """The one kit resistor of a cell between nets a and b: its model line."""
+    found = [d for d in cell.devices if d.model in ("rhigh", "rppd", "rsil")
+             and sorted(d.nets[:2]) == sorted([a, b])]
+    if len(found) != 1:
+        raise BenchError(f"{cell.name}: {len(found)} resistors between {a} and {b}, want one")
+    d = found[0]
+    return d.model + " " + " ".join(f"{k}={v}" for k, v in d.params.items())
+
+
+def wire(cell, net):
+    """Capacitance (F) of the estimated wire load cparasitic on a net of the core, 0 if none."""
+    total = 0.0
+    for d in cell.devices:
+        if d.model == "cparasitic" and net in d.nets[:2]:
+            total += netlist.number(d.params["c"])
+    return total
+
+
+def read_cells(netlist_path, top):
+    cells = netlist.read_file(netlist_path, lower=True)
+    core = netlist.read_file(top, lower=True)
+    for need in ("dolma_ea", "dolma_pass", "dolma_drv", "dolma_dac"):
+        netlist.subckt(cells, need)
+    netlist.subckt(core, "dolma_core")
+    return cells, core
+
+
+def constants(cells, core, ea_units, ea_groups):
+    """What the model reads from the netlist: the multiplier's ratio, the capacitors, the driver's
+    and bleeder's resistors, the core's wire estimates."""
+    ea, drv, top = cells["dolma_ea"], cells["dolma_drv"], core["dolma_core"]
+    ratio = lambda group: sum(w / l for n, (*_, w, l) in ea_units.items() if ea_groups[n] == group)
+    count = lambda group: sum(1 for g in ea_groups.values() if g == group)
+    for group in ("sense_diode", "copies", "sink_diode", "sink_copies"):
+        if not ratio(group):
+            raise BenchError(f"the amplifier has no {group}")
+    return {
+        "kx": ratio("copies") / ratio("sense_diode"),
+        "sink_ratio": ratio("sink_copies") / ratio("sink_diode"),
+        "copy_units": count("copies"), "diode_units": count("sense_diode"),
+        "caps": {"cc": caps_between(ea, "vout", "sa"), "cm": caps_between(ea, "vout", "out"),
+                 "cf": caps_between(ea, "kb", "vbat"), "cout": caps_between(top, "vout", "gnd"),
+                 "cb": caps_between(drv, "vout", "xb"), "cs1": caps_between(drv, "vout", "s1"),
+                 "cs2": caps_between(drv, "vout", "s2")},
+        "resistors": {"rb": resistor_between(drv, "ibias", "xb"), "r1": resistor_between(drv, "vrep", "r1"),
+                      "r2": resistor_between(drv, "vrep", "r2")},
+        "wires": {"gate": wire(top, "gate"), "vout": wire(top, "vout"), "fb": wire(top, "fb_div"),
+                  "vref": wire(top, "vref"), "ibias": wire(top, "ibias")},
+    }
+
+
+def lines_of(cell, names, prefix):
+    """Instance lines of a cell's devices, renamed with a prefix, nets as in the cell."""
+    out = []
+    for d in cell.devices:
+        if d.name in names:
+            params = " ".join(f"{k}={v}" for k, v in d.params.items())
+            out.append(f"X{prefix}_{d.name} {' '.join(d.nets)} {d.model} {params}")
+    return out
 
 
 # ---- decks ------------------------------------------------------------------------------------
 
+def head(title, header, netlist_path, *more):
+    return [f"* model: {title}", f".include {header}", f".include {netlist_path}",
+            *[f".include {m}" for m in more]]
+
+
+def control():
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
 def sources(vdd, vdig, vbat_ac=0, vref_ac=0):
-    return [f"Vbat vbat 0 dc {vdd} ac {vbat_ac}", f"Vdig vdig 0 {vdig}", f"Vrefs vrefs 0 dc 1.0 ac {vref_ac}",
-            "Rref vrefs vref 1k", "Ibias vbat ibias 2.5u", "Rbias vbat ibias 20meg"]
+    return [f"Vbat vbat 0 dc {vdd} ac {vbat_ac}", f"Vdig vdig 0 {vdig}",
+            f"Vrefs vrefs 0 dc 1.0 ac {vref_ac}", "Rref vrefs vref 1k", "Ibias vbat ibias 2.5u",
+            "Rbias vbat ibias 20meg"]
 
 
 def rload(i):
@@ -164,99 +256,198 @@ def echo(name, expr):
     return [f"let v_ = {expr}", f"echo \"{name} = $&v_\""]
 
 
-def op_probes(t, ea_units, ea_groups, drv_units):
-    """Echo lines of the operating point values the model reads, at load tag t."""
-    lines = echo(f"{t}_vout", "v(vout)") + echo(f"{t}_vgate", "v(gate)")
-    dev = "@n.xcore.xpass.xmpass.nsg13_hv_pmos"
-    for q in PASS_OP:
-        lines += echo(f"{t}_pass_{q}", f"{dev}[{q}]")
-    for name in ("xmbl", "xmpd", "xmpu"):
-        kind = drv_units[name][4]
-        for q in ("gm", "gds", "ids", "cgg"):
-            lines += echo(f"{t}_{name}_{q}", f"@n.xcore.xdrv.{name}.n{kind}[{q}]")
-    for name, group in ea_groups.items():
-        if group in ("other", "cascode_line"):
-            continue
-        kind = ea_units[name][4]
-        for q in ("gm", "gds", "ids", "cgg", "cdd"):
-            lines += echo(f"{t}_ea_{name}_{q}", f"@n.xcore.xea.{name}.n{kind}[{q}]")
-    return lines
+def cplx(*names):
+    return " ".join(f"real({n}) imag({n})" for n in names)
 
 
-def deck_ol(header, netlist, top, vdd, vdig, ea_units, ea_groups, drv_units):
-    lines = ["* model: open loop at fb for AC, closed at DC by a 1 GH choke", f".include {header}",
-             f".include {netlist}", f".include {top}", f".param rload={rload(NOISE_LOAD)}",
-             *sources(vdd, vdig), CORE.format(fb_div="fb_div", fb_ea="fb_ea"),
-             "Lbrk fb_div fb_ea 1e9", "Cbrk fb_ea vin 1", "Vin vin 0 dc 0 ac 1",
-             "Rload vout 0 {rload}", ".nodeset v(vout)=1.2",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "* noise at 10 mA first", "op",
-             *echo("noise_vout", "v(vout)"), *echo("sa_v", "v(xcore.xea.sa)"),
-             *echo("sd_v", "v(xcore.xea.sd)"), *echo("vbs_v", "v(xcore.xea.vbs)"),
-             *echo("dac_unit_ids", "@n.xcore.xdac.xu0_0.nsg13_hv_nmos[ids]"),
-             *echo("dac_unit_gm", "@n.xcore.xdac.xu0_0.nsg13_hv_nmos[gm]"),
-             "noise v(vout) vin dec 25 1 1meg 1", "setplot previous", "set filetype=ascii",
-             "write ol_noise.raw all", "set filetype=binary"]
+def deck_pd(header, netlist_path, vdd, ibias_lines, k):
+    """The pass with the driver, vout and the gate held by sources. A DC sweep of the gate finds, for
+    each load, the gate voltage at which the vout source takes just the load current. Meters:
+    Vmpg/Vmpo on the pass block's gate and vout pins, Vmdg/Vmdo on the driver's; each reads the
+    current its block draws from the net."""
+    lines = head("the pass and the gate driver, vout and the gate held", header, netlist_path)
+    lines += [f"Vbat vbat 0 dc {vdd} ac 0", "Ibias vbat ibias 2.5u", "Rbias vbat ibias 20meg",
+              *ibias_lines, f"Cwi ibias 0 {k['wires']['ibias']:.6g}",
+              "XPASS vbat 0 gp vop fb iadp vbat 0 dolma_pass", f"Cwf fb 0 {k['wires']['fb']:.6g}",
+              "Viadp iadp 0 0.7", "XDRV vbat 0 vod gd ibias vbat 0 dolma_drv",
+              "Vmpg gate gp 0", "Vmpo vout vop 0", "Vmdg gate gd 0", "Vmdo vout vod 0",
+              f"Cwg gate 0 {k['wires']['gate']:.6g}",
+              "Vhold vout 0 dc 1.2 ac 0", f"Vgate gate 0 dc {vdd - 1.0:.4g} ac 0",
+              "Hg ng 0 Vgate 1", "Hv nv 0 Vhold 1", *control(),
+              "* the gate at which the vout source takes each load: the pass current less the block's own",
+              f"dc vgate 0 {vdd} 1m"]
+    for i in LOADS:
+        lines += [f"meas dc vg_{tag(i)} when i(vhold)={i:g}", f"set vgs_{tag(i)} = $&vg_{tag(i)}"]
+    meters = "i(vmpg) i(vmpo) i(vmdg) i(vmdo) v(gate) v(vout)"
     for i in LOADS:
         t = tag(i)
-        lines += [f"* load {i * 1e3:g} mA", f"alterparam rload={rload(i)}", "reset", "op"]
-        lines += op_probes(t, ea_units, ea_groups, drv_units)
-        lines += ["alter vin acmag=1", "alter vbat acmag=0", "ac dec 20 1 1g",
-                  f"wrdata ol_{t}.txt real(v(vout)) imag(v(vout))",
-                  "alter vin acmag=0", "alter vbat acmag=1", "ac dec 20 1 1g",
-                  f"wrdata sup_{t}.txt real(v(vout)) imag(v(vout)) real(v(gate)) imag(v(gate))",
-                  "alter vbat acmag=0", "alter vin acmag=1"]
+        lines += [f"* load {i * 1e3:g} mA", f"alter vgate dc = $vgs_{t}", "op",
+                  *echo(f"{t}_vgate", "v(gate)"), *echo(f"{t}_ihold", "i(vhold)"),
+                  *echo(f"{t}_ipass", "@n.xpass.xmpass.nsg13_hv_pmos[ids]")]
+        for q in PASS_OP:
+            lines += echo(f"{t}_pass_{q}", f"@n.xpass.xmpass.nsg13_hv_pmos[{q}]")
+        for q in ("gm", "gds", "ids", "cgg"):
+            lines += echo(f"{t}_xmbl_{q}", f"@n.xdrv.xmbl.nsg13_hv_nmos[{q}]")
+        for run, src in (("g", "vgate"), ("o", "vhold"), ("b", "vbat")):
+            lines += [f"alter {src} acmag=1", AC,
+                      f"wrdata pd_{t}_{run}.txt {cplx(*meters.split())}", f"alter {src} acmag=0"]
+        if i == NOISE_LOAD:
+            lines += ["alter vgate acmag=1", f"noise v(ng) vgate {NOISE}", "setplot previous",
+                      "set filetype=ascii", "write pd_noise_gate.raw all", "set filetype=binary",
+                      "alter vgate acmag=0", "alter vhold acmag=1", f"noise v(nv) vhold {NOISE}",
+                      "setplot previous", "set filetype=ascii", "write pd_noise_vout.raw all",
+                      "set filetype=binary", "alter vhold acmag=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def deck_unit(header, netlist, unit_line, bias_line, bias):
-    """One copy unit and one sense-bias unit at the regulator's 10 mA voltages; drain current
-    read by a 1 Ohm current-controlled source (noiseless)."""
+def ea_probes(t, ea_units, ea_groups):
+    lines = []
+    for name, group in ea_groups.items():
+        if group in ("other", "cascode_line"):
+            continue
+        kind = ea_units[name][4]
+        for q in EA_OP:
+            lines += echo(f"{t}_ea_{name}_{q}", f"@n.xea.{name}.n{kind}[{q}]")
+    for node in ("sa", "sd", "ka", "vbs", "vrd", "inm"):
+        lines += echo(f"{t}_v_{node}", f"v(xea.{node})")
+    lines += echo(f"{t}_v_vref", "v(vref)") + echo(f"{t}_v_fb", "v(fb)") + echo(f"{t}_vgate", "v(gate)")
+    lines += echo(f"{t}_iadp", "@n.xpass.xmsns.nsg13_hv_pmos[ids]")
+    for q in PASS_OP:
+        lines += echo(f"{t}_pass_{q}", f"@n.xpass.xmpass.nsg13_hv_pmos[{q}]")
+    return lines
+
+
+def deck_ea(header, netlist_path, vdd, vdig, gates, ea_units, ea_groups, k):
+    """The amplifier with the DAC, the latch and the pass's gate and load sense, vout and the gate held
+    by sources (the gate where the pass bench put it at each load). fb is a source, moved by the
+    amplifier's output current over g_1 until the gate source takes no current. Vmo
+    reads the current the amplifier delivers into the gate, Vmf the current its fb pin draws."""
+    pair = [n for n, g in ea_groups.items() if g == "pair_a"]
+    g1 = " + ".join(f"@n.xea.{n}.n{ea_units[n][4]}[gm]" for n in pair)
+    lines = head("the amplifier with its real load, vout and the gate held", header, netlist_path)
+    lines += [*sources(vdd, vdig),
+              f"Cwr vref 0 {k['wires']['vref']:.6g}", f"Cwi ibias 0 {k['wires']['ibias']:.6g}",
+              "XEA vbat 0 vref fbe vout ibias iadp vbat 0 0 vbat eaout cmp dside trim_a trim_b idac dolma_ea",
+              "Vmf fb fbe 0",
+              "XDAC vbat 0 idac vbat 0 vbat 0 0 0 0 0 0 vbat vbat vbat vbat vbat trim_a trim_b dolma_dac",
+              "XLATCH vbat vdig 0 dside cmp 0 dec dolma_latch",
+              "Vmo eaout gate 0", "XPASS vbat 0 gate vout fbd iadp vbat 0 dolma_pass",
+              f"Cwg gate 0 {k['wires']['gate']:.6g}", f"Cwf fbd 0 {k['wires']['fb']:.6g}",
+              "Vhold vout 0 dc 1.2 ac 0", f"Vgate gate 0 dc {gates[NOISE_LOAD]:.6g} ac 0",
+              "Vfb fb 0 dc 1.0 ac 0", "Hn no 0 Vmo 1", *control()]
+    for i in LOADS:
+        t = tag(i)
+        lines += [f"* load {i * 1e3:g} mA", f"alter vgate dc = {gates[i]:.6g}", "op",
+                  "* fb where the amplifier's output current is nulled: two Newton steps on g_1"]
+        for _ in range(2):
+            lines += [f"let fb_ = v(fb) - i(vmo)/({g1})", "alter vfb dc = $&fb_", "op"]
+        lines += echo(f"{t}_iout", "i(vmo)")
+        lines += ea_probes(t, ea_units, ea_groups)
+        if i == NOISE_LOAD:
+            lines += [*echo("dac_unit_ids", "@n.xdac.xu0_0.nsg13_hv_nmos[ids]"),
+                      *echo("dac_unit_gm", "@n.xdac.xu0_0.nsg13_hv_nmos[gm]")]
+        for run, src in (("fb", "vfb"), ("g", "vgate"), ("o", "vhold"), ("b", "vbat")):
+            lines += [f"alter {src} acmag=1", AC,
+                      f"wrdata ea_{t}_{run}.txt {cplx('i(vmo)', 'i(vmf)')}", f"alter {src} acmag=0"]
+        if i == NOISE_LOAD:
+            lines += ["alter vfb acmag=1", f"noise v(no) vfb {NOISE}", "setplot previous",
+                      "set filetype=ascii", "write ea_noise.raw all", "set filetype=binary",
+                      "alter vfb acmag=0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_unit(header, netlist_path, unit, diode, bias, v, vdd):
+    """A copy unit, the sense diode and the sense bias at the amplifier's 10 mA voltages; each one's
+    drain current read by a 1 Ohm current-controlled source (noiseless)."""
     return "\n".join([
-        "* model: drain-current noise of a multiplier unit and of its sense bias", f".include {header}",
-        f".include {netlist}",
-        f"Vgu gu 0 dc {bias['vgs_u']:.6g} ac 1", f"Vdu du0 0 {bias['vds_u']:.6g}", "Vmu du du0 0",
-        f"XU du gu 0 0 {unit_line}", "Hu ou 0 Vmu 1",
-        f"Vsb sb 0 {bias['vbat']:.6g}", f"Vgb gb 0 dc {bias['vbat'] - bias['vsg_b']:.6g} ac 1",
-        f"Vdb db0 0 {bias['vbat'] - bias['vsd_b']:.6g}", "Vmb db0 db 0",
-        f"XB db gb sb sb {bias_line}", "Hb ob 0 Vmb 1",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
-        *echo("unit_ids", "i(vmu)"), *echo("bias_ids", "i(vmb)"),
-        "noise v(ou) vgu dec 25 1 1meg", "setplot previous", "wrdata unit_noise.txt onoise_spectrum",
-        "noise v(ob) vgb dec 25 1 1meg", "setplot previous", "wrdata bias_noise.txt onoise_spectrum",
+        *head("drain-current noise of a multiplier unit, its sense diode and its sense bias",
+              header, netlist_path),
+        f"Vsa sa 0 dc {v['sa']:.6g} ac 1", f"Vka ka0 0 {v['ka']:.6g}", "Vmu ka0 ka 0",
+        f"Vsd sd0 0 {v['sd']:.6g}", "Vmd sd0 sd 0", f"Vsb vbat 0 {vdd}",
+        f"Vbs vbs 0 dc {v['vbs']:.6g} ac 1", f"Vsa2 sab 0 {v['sa']:.6g}", "Vmb sab0 sab 0",
+        *unit,
+        *diode, *[ln.replace(" sa vbs ", " sab0 vbs ") for ln in bias],
+        "Hu ou 0 Vmu 1", "Hd od 0 Vmd 1", "Hb ob 0 Vmb 1",
+        *control(), "op",
+        *echo("unit_ids", "i(vmu)"), *echo("diode_ids", "i(vmd)"), *echo("bias_ids", "i(vmb)"),
+        f"noise v(ou) vsa {NOISE}", "setplot previous", "wrdata unit_noise.txt onoise_spectrum",
+        f"noise v(od) vsa {NOISE}", "setplot previous", "wrdata diode_noise.txt onoise_spectrum",
+        f"noise v(ob) vbs {NOISE}", "setplot previous", "wrdata bias_noise.txt onoise_spectrum",
         ".endc", ".end"]) + "\n"
 
 
-def deck_div(header, netlist, vdd):
-    caps = {"cc": "w=18.3u l=18.3u", "cm": "w=62u l=62u", "cf": "w=57.7u l=57.7u", "cout": "w=81.65u l=81.65u"}
-    lines = ["* model: divider alone with its tap's load; one unit of each capacitor and resistor",
-             f".include {header}", f".include {netlist}", f"Vbat vbat 0 {vdd}",
-             "XPASS vbat 0 vbat vout fb iadp vbat 0 dolma_pass", "Riadp iadp 0 1meg",
-             "XW4 fb 0 cparasitic c=0.05p", "Vout vout 0 dc 1.2 ac 1"]
-    for name, size in caps.items():
-        lines += [f"V{name} n{name} 0 dc 0 ac 1", f"X{name} n{name} 0 cap_cmim {size}"]
-    lines += ["Vr1m nr1m 0 1", "Xr1m nr1m 0 0 rhigh w=0.5u l=340u",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
-              *echo("div_fb", "v(fb)"), *echo("div_i", "-i(vout)"), *echo("r1m_i", "-i(vr1m)"),
-              "ac lin 1 1meg 1meg"]
-    for name in caps:
+def deck_sw(header, netlist_path, switch_lines, v, c_in, vdd):
+    """The input switches alone: fb and vref held, the pair's gate capacitance on inm."""
+    return "\n".join([
+        *head("the input switches, fb and vref held", header, netlist_path),
+        f"Vfb fb 0 dc {v['fb']:.6g} ac 1", f"Vref vref 0 {v['vref']:.6g}",
+        f"Vrh run_h 0 {vdd}", "Vrl run_hb 0 0", f"Vbat vbat 0 {vdd}",
+        *switch_lines, f"Cin inm 0 {c_in:.6g}", *control(), "op", *echo("sw_inm", "v(inm)"),
+        f"noise v(inm) vfb {NOISE}", "setplot previous", "wrdata sw_noise.txt inoise_spectrum",
+        ".endc", ".end"]) + "\n"
+
+
+def deck_div(header, netlist_path, vdd, k):
+    """The divider alone with its tap's wire; one instance of each capacitor size and resistor."""
+    lines = [*head("divider alone; one unit of each capacitor and resistor", header, netlist_path),
+             f"Vbat vbat 0 {vdd}", "XPASS vbat 0 vbat vout fb iadp vbat 0 dolma_pass",
+             "Riadp iadp 0 1meg", f"Cwf fb 0 {k['wires']['fb']:.6g}", "Vout vout 0 dc 1.2 ac 1",
+             "Iz 0 fb dc 0 ac 0"]
+    for name, c in k["caps"].items():
+        lines += [f"V{name} n{name} 0 dc 0 ac 1",
+                  f"X{name} n{name} 0 cap_cmim w={c['unit_w']:.6g}u l={c['unit_l']:.6g}u"]
+    for name, line in k["resistors"].items():
+        lines += [f"V{name} r{name} 0 1", f"X{name} r{name} 0 0 {line}"]
+    lines += [*control(), "op", *echo("div_fb", "v(fb)"), *echo("div_i", "-i(vout)")]
+    for name in k["resistors"]:
+        lines += echo(f"res_{name}", f"1/(-i(v{name}))")
+    lines += ["ac lin 1 1meg 1meg"]
+    for name in k["caps"]:
         lines += echo(f"cap_{name}", f"abs(imag(i(v{name})))/(2*pi*1e6)")
-    lines += ["ac dec 20 1 1g", "wrdata div_ac.txt real(v(fb)) imag(v(fb))",
-              "noise v(fb) vout dec 25 1 1meg", "setplot previous",
+    lines += [AC, "wrdata div_ac.txt real(v(fb)) imag(v(fb))",
+              "alter vout acmag=0", "alter iz acmag=1", AC, "wrdata div_z.txt real(v(fb)) imag(v(fb))",
+              "alter iz acmag=0", "alter vout acmag=1",
+              f"noise v(fb) vout {NOISE}", "setplot previous",
               "wrdata div_noise.txt onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def deck_reg(header, netlist, top, vdd, vdig):
+def deck_reg(header, netlist_path, top, vdd, vdig):
     return "\n".join([
-        "* model: the whole regulator's output noise at 10 mA", f".include {header}",
-        f".include {netlist}", f".include {top}", *sources(vdd, vdig, vref_ac=1),
-        CORE.format(fb_div="fb", fb_ea="fb"), f"Rload vout 0 {rload(NOISE_LOAD)}",
-        ".nodeset v(vout)=1.2", ".control", "set num_threads=1", "set wr_singlescale",
-        "set wr_vecnames", "op", *echo("reg_vout", "v(vout)"),
-        "noise v(vout) vrefs dec 25 1 1meg", "setplot previous",
-        "wrdata reg_noise.txt onoise_spectrum", ".endc", ".end"]) + "\n"
+        *head("the whole regulator's output noise at 10 mA", header, netlist_path, top),
+        *sources(vdd, vdig, vref_ac=1),
+        CORE.format(ea_out="gate", gate="gate", fb_div="fb", fb_ea="fb"),
+        f"Rload vout 0 {rload(NOISE_LOAD)}", ".nodeset v(vout)=1.2", *control(), "op",
+        *echo("reg_vout", "v(vout)"), f"noise v(vout) vrefs {NOISE}", "setplot previous",
+        "wrdata reg_noise.txt onoise_spectrum", "set filetype=ascii", "write reg_noise.raw all",
+        ".endc", ".end"]) + "\n"
+
+
+def deck_tr(header, netlist_path, top, vdd, vdig):
+    """The whole regulator: loop gain at 0.1 mA with the double injection of benches/loop.sp at fb
+    and at the gate, then supply rejection at 20 mA as benches/psrr.sp."""
+    return "\n".join([
+        *head("the whole regulator's loop at 0.1 mA and supply rejection at 20 mA", header,
+              netlist_path, top),
+        f".param rload={rload(model.LIGHT)}", *sources(vdd, vdig),
+        CORE.format(ea_out="ea_out", gate="gate", fb_div="fb_div", fb_ea="fb_ea"),
+        "Rload vout 0 {rload}", ".nodeset v(vout)=1.2",
+        "Vf fb_ea fb_div dc 0 ac 0", "If 0 fb_ea dc 0 ac 0",
+        "Vg gate ea_out dc 0 ac 0", "Ig 0 gate dc 0 ac 0", *control(), "op",
+        *echo("light_vout", "v(vout)"),
+        "alter vf acmag=1", "ac dec 30 0.01 1g", "let tv_f = -v(fb_div)/v(fb_ea)", "alter vf acmag=0",
+        "alter if acmag=1", "ac dec 30 0.01 1g", "let ti_f = i(vf)/(1 - i(vf))", "alter if acmag=0",
+        "alter vg acmag=1", "ac dec 30 0.01 1g", "let tv_g = -v(ea_out)/v(gate)", "alter vg acmag=0",
+        "alter ig acmag=1", "ac dec 30 0.01 1g", "let ti_g = i(vg)/(1 - i(vg))", "alter ig acmag=0",
+        "let t_f = (ac1.tv_f*ac2.ti_f - 1)/(ac1.tv_f + ac2.ti_f + 2)",
+        "let t_g = (ac3.tv_g*ac4.ti_g - 1)/(ac3.tv_g + ac4.ti_g + 2)",
+        "let db_f = db(t_f)", "let ph_f = 180/pi*cph(t_f)", "let db_g = db(t_g)",
+        "let ph_g = 180/pi*cph(t_g)", "wrdata tr_loop.txt db_f ph_f db_g ph_g",
+        f"alterparam rload={rload(model.HEAVY)}", "reset", "op", *echo("heavy_vout", "v(vout)"),
+        "alter vbat acmag=1", "ac dec 20 10 10meg", "let rej = -db(v(vout)/v(vbat))",
+        "wrdata tr_psrr.txt rej", ".endc", ".end"]) + "\n"
 
 
 # ---- running and reading ------------------------------------------------------------------------
@@ -274,6 +465,13 @@ def run_deck(run, name, text):
     return values(result.stdout, name)
 
 
+def run_decks(run, decks):
+    """Several decks side by side, PARALLEL at once: name -> printed values."""
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        jobs = {name: pool.submit(run_deck, run, name, text) for name, text in decks.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
 def values(text, name):
     out = {}
     for line in text.splitlines():
@@ -289,6 +487,12 @@ def values(text, name):
     return out
 
 
+def need(printed, key, deck):
+    if key not in printed:
+        raise BenchError(f"{deck} printed no {key}")
+    return printed[key]
+
+
 def table(path, columns):
     """Columns of a wrdata file (wr_singlescale, wr_vecnames): frequency then the named ones."""
     try:
@@ -300,9 +504,18 @@ def table(path, columns):
     return rows
 
 
+def complex_table(path, n):
+    """Frequency and n complex columns of a wrdata file of real and imaginary pairs."""
+    rows = table(path, 2 * n)
+    return rows[:, 0], [rows[:, 1 + 2 * k] + 1j * rows[:, 2 + 2 * k] for k in range(n)]
+
+
 def raw_ascii(path):
     """Vectors of an ngspice ascii raw file (one real plot): name -> array."""
-    text = Path(path).read_text().splitlines()
+    try:
+        text = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise BenchError(f"{path}: unreadable: {e}") from None
     names, k = [], 0
     nvars = npoints = None
     while k < len(text):
@@ -326,7 +539,10 @@ def raw_ascii(path):
         parts = line.split()
         if not parts:
             continue
-        numbers.append(float(parts[-1]))
+        try:
+            numbers.append(float(parts[-1]))
+        except ValueError:
+            raise BenchError(f"{path}: not a number: {line.strip()!r}") from None
     data = np.array(numbers)
     if data.size != nvars * npoints:
         raise BenchError(f"{path}: {data.size} values, want {nvars * npoints}")
@@ -336,21 +552,50 @@ def raw_ascii(path):
 
 def device_totals(vectors):
     """Each device's whole output noise density: the onoise_ vectors no shorter one heads."""
-    names = sorted(n for n in vectors if n.startswith("onoise_n."))
+    names = sorted(n for n in vectors if n.startswith("onoise_") and n != "onoise_spectrum"
+                   and not n.startswith("onoise_total"))
     heads = set(names)
     totals = {}
     for n in names:
         parent = any(n.startswith(h) and len(n) > len(h) and n[len(h)] in "_ " for h in heads if h != n)
         if not parent:
-            totals[n[len("onoise_n."):].rsplit(".", 1)[0]] = vectors[n]
+            # ngspice names an element inside instances TYPE.X1.X2.ELEMENT (TYPE its first letter):
+            # the device is the instance path X1.X2; an element of the deck itself is its own name
+            parts = n[len("onoise_"):].split(".")
+            totals[".".join(parts[1:-1]) if len(parts) > 2 else parts[-1]] = vectors[n]
     return totals
+
+
+def shares(path, term):
+    """Noise power (per Hz, at the noise run's output) of each term of a raw file; the frequency
+    and the total output noise power. The terms must add up to the total."""
+    vec = raw_ascii(path)
+    if "frequency" not in vec or "onoise_spectrum" not in vec:
+        raise BenchError(f"{path}: no frequency or output spectrum")
+    terms = {}
+    for device, density in device_totals(vec).items():
+        name = term(device)
+        terms[name] = terms.get(name, 0) + density ** 2
+    total = vec["onoise_spectrum"] ** 2
+    if np.max(abs(sum(terms.values()) / total - 1)) > 0.02:
+        raise BenchError(f"{path}: the devices' shares do not add up to the output noise")
+    return vec["frequency"], terms, total
+
+
+def spectrum(f, power):
+    return {"f": [float(x) for x in f], "s": [float(x) for x in power]}
+
+
+def admittances(f, y):
+    return {"f": [float(x) for x in f], "re": [float(x) for x in np.real(y)],
+            "im": [float(x) for x in np.imag(y)]}
 
 
 def main():
     try:
         run = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         vdig = float(os.environ["SIGNOFF_VDIG"])
         temp = float(os.environ["SIGNOFF_TEMP"])
@@ -360,15 +605,18 @@ def main():
         return 1
     top = ROOT / "spice" / "dolma.spice"
     try:
-        params = measure(run, header, netlist, top, vdd, vdig, temp, corner)
+        params, transistors = measure(run, header, netlist_path, top, vdd, vdig, temp, corner)
         (run / "model_params.json").write_text(json.dumps(params, indent=1, sort_keys=True))
         p = model.load_params(run / "model_params.json")
         figures = model.figures(p)
-        f, v = table(run / "reg_noise.txt", 1).T
-        figures["transistor_noise_uvrms"] = 1e6 * noise.integrate(f, v)
+        figures.update(transistors)
         figures["noise_error_db"] = abs(20 * math.log10(figures["model_noise_uvrms"]
                                                         / figures["transistor_noise_uvrms"]))
-    except (BenchError, model.ModelError, noise.NoiseError, subprocess.TimeoutExpired) as e:
+        figures["pm_light_error_deg"] = figures["model_pm_light_deg"] - figures["transistor_pm_light_deg"]
+        figures["psrr_error_db"] = figures["model_psrr_100k_db"] - figures["transistor_psrr_100k_db"]
+        figures["model_loop_error_db"] = model.loop_error_db(p)
+    except (BenchError, model.ModelError, netlist.NetlistError, noise.NoiseError, loop.LoopError,
+            subprocess.TimeoutExpired) as e:
         print(f"model: {e}", file=sys.stderr)
         return 1
     for name, value in figures.items():
@@ -376,127 +624,187 @@ def main():
     return 0
 
 
-def measure(run, header, netlist, top, vdd, vdig, temp, corner):
-    text = Path(netlist).read_text()
-    cells = subckts(text)
-    for need in ("dolma_ea", "dolma_pass", "dolma_drv"):
-        if need not in cells:
-            raise BenchError(f"the netlist has no subcircuit {need}")
+def measure(run, header, netlist_path, top, vdd, vdig, temp, corner):
+    cells, core = read_cells(netlist_path, top)
     ea_units = mos(cells["dolma_ea"])
     ea_groups = classify_ea(ea_units)
-    drv_units = mos(cells["dolma_drv"])
-    for g in ("pair_a", "pair_b", "sense_diode", "copies", "sense_bias", "top_a", "mirror_in"):
+    for g in ("pair_a", "pair_b", "sense_diode", "copies", "sense_bias", "top_a", "mirror_in",
+              "switch", "ibias_diode", "replica"):
         if g not in ea_groups.values():
             raise BenchError(f"no device of the amplifier reads as {g}")
-    lines = {name: (nets, kind, params) for name, nets, kind, params in cells["dolma_ea"]}
+    k = constants(cells, core, ea_units, ea_groups)
+    names = lambda group: {n for n, g in ea_groups.items() if g == group}
+    ibias_lines = lines_of(cells["dolma_ea"], names("ibias_diode"), "ib")
 
-    ol = run_deck(run, "model_ol", deck_ol(header, netlist, top, vdd, vdig, ea_units, ea_groups,
-                                           drv_units))
-    div = run_deck(run, "model_div", deck_div(header, netlist, vdd))
-    reg = run_deck(run, "model_reg", deck_reg(header, netlist, top, vdd, vdig))
-    if abs(reg.get("reg_vout", 0) - VOUT) > REGULATED or abs(ol.get("noise_vout", 0) - VOUT) > REGULATED:
-        raise BenchError("the regulator does not regulate at 10 mA")
+    # the pass bench first (it sets each load's gate), then everything else side by side
+    pd = run_deck(run, "model_pd", deck_pd(header, netlist_path, vdd, ibias_lines, k))
+    gates = {i: need(pd, f"{tag(i)}_vgate", "model_pd") for i in LOADS}
+    for i in LOADS:
+        if abs(need(pd, f"{tag(i)}_ihold", "model_pd") - i) > 1e-6 + 1e-3 * i:
+            raise BenchError(f"model_pd: the vout source takes {pd[tag(i) + '_ihold']:.4g} A at "
+                             f"{i * 1e3:g} mA")
+    decks = {"model_ea": deck_ea(header, netlist_path, vdd, vdig, gates, ea_units, ea_groups, k),
+             "model_div": deck_div(header, netlist_path, vdd, k),
+             "model_reg": deck_reg(header, netlist_path, top, vdd, vdig),
+             "model_tr": deck_tr(header, netlist_path, top, vdd, vdig)}
+    out = run_decks(run, decks)
+    ea, div, reg, tr = out["model_ea"], out["model_div"], out["model_reg"], out["model_tr"]
+    for key, deck in (("reg_vout", reg), ("light_vout", tr), ("heavy_vout", tr)):
+        if abs(need(deck, key, "the whole-regulator deck") - VOUT) > REGULATED:
+            raise BenchError(f"the regulator does not regulate ({key} = {deck[key]:.3f} V)")
 
-    # operating point of each load, summed over each group's units
+    # unit and switch benches at the amplifier's 10 mA voltages
+    t = tag(NOISE_LOAD)
+    v = {n: need(ea, f"{t}_v_{n}", "model_ea") for n in ("sa", "sd", "ka", "vbs", "fb", "vref")}
+    unit = sorted(names("copies"))[0]
+    unit_lines = lines_of(cells["dolma_ea"], {unit}, "u")
+    diode_lines = lines_of(cells["dolma_ea"], names("sense_diode"), "d")
+    bias_lines = lines_of(cells["dolma_ea"], names("sense_bias"), "b")
+    switch_lines = lines_of(cells["dolma_ea"], names("switch"), "s")
+    c_in = sum(need(ea, f"{t}_ea_{n}_cgg", "model_ea") for n in names("pair_a"))
+    out = run_decks(run, {"model_unit": deck_unit(header, netlist_path, unit_lines, diode_lines,
+                                                  bias_lines, v, vdd),
+                          "model_sw": deck_sw(header, netlist_path, switch_lines, v, c_in, vdd)})
+    unit_run = out["model_unit"]
+
     loads = []
     for i in LOADS:
-        t = tag(i)
-        try:
-            point = {"iload": i, "vout": ol[f"{t}_vout"], "vgate": ol[f"{t}_vgate"]}
-            for q in PASS_OP:
-                point[f"pass_{q}"] = ol[f"{t}_pass_{q}"]
-            for name in ("xmbl", "xmpd", "xmpu"):
-                for q in ("gm", "gds", "ids", "cgg"):
-                    point[f"{name}_{q}"] = ol[f"{t}_{name}_{q}"]
-            for group in sorted(set(ea_groups.values()) - {"other", "cascode_line"}):
-                for q in ("gm", "gds", "ids", "cgg", "cdd"):
-                    point[f"{group}_{q}"] = sum(ol[f"{t}_ea_{n}_{q}"] for n, g in ea_groups.items()
-                                                if g == group)
-        except KeyError as e:
-            raise BenchError(f"model_ol printed no {e.args[0]}") from None
-        if abs(point["vout"] - VOUT) > REGULATED:
-            raise BenchError(f"vout is {point['vout']:.3f} V at {i * 1e3:g} mA in the open-loop bench")
-        ol_ac = table(run / f"ol_{t}.txt", 2)
-        sup = table(run / f"sup_{t}.txt", 4)
-        point["ac_f"] = ol_ac[:, 0].tolist()
-        point["ac_re"] = ol_ac[:, 1].tolist()
-        point["ac_im"] = ol_ac[:, 2].tolist()
-        point["gate_follow"] = float(abs(complex(sup[0, 3], sup[0, 4])))
-        point["sup_f"] = sup[:, 0].tolist()
-        point["sup_gate_re"] = sup[:, 3].tolist()
-        point["sup_gate_im"] = sup[:, 4].tolist()
-        loads.append(point)
+        loads.append(load_point(run, i, pd, ea, ea_groups))
 
-    # the multiplier's units at the regulator's 10 mA voltages
-    volts = ol_node_voltages(run)
-    unit = next(n for n, g in ea_groups.items() if g == "copies")
-    bias = next(n for n, g in ea_groups.items() if g == "sense_bias")
-    u_nets, u_kind, u_params = lines[unit]
-    b_nets, b_kind, b_params = lines[bias]
-    geometry = lambda kind, p: kind + " " + " ".join(f"{k}={v}" for k, v in p.items())
-    vb = {"vgs_u": volts["sa"], "vds_u": volts["sd"], "vbat": vdd,
-          "vsg_b": vdd - volts["vbs"], "vsd_b": vdd - volts["sa"]}
-    unit_run = run_deck(run, "model_unit", deck_unit(header, netlist, geometry(u_kind, u_params),
-                                                     geometry(b_kind, b_params), vb))
+    # noise: the amplifier's devices as short-circuit currents at the gate, the pass bench's at the
+    # gate and vout
+    f_ea, ea_terms, ea_total = shares(run / "ea_noise.raw", lambda d: term_of(d, ea_groups))
+    gate_terms = {name: spectrum(f_ea, s) for name, s in ea_terms.items()
+                  if name not in ("multiplier", "switch", "other")}
+    closure = {name: spectrum(f_ea, s) for name, s in ea_terms.items()}
+    closure["total"] = spectrum(f_ea, ea_total)
+    f_g, pd_gate, _ = shares(run / "pd_noise_gate.raw", pd_term_of)
+    f_o, pd_vout, _ = shares(run / "pd_noise_vout.raw", pd_term_of)
     fu, su = table(run / "unit_noise.txt", 1).T
-    fb_, sb = table(run / "bias_noise.txt", 1).T
-
-    # noise of the open-loop bench: each device's share referred to fb by the open-loop gain
-    vec = raw_ascii(run / "ol_noise.raw")
-    f = vec.get("frequency")
-    if f is None or "onoise_spectrum" not in vec or "inoise_spectrum" not in vec:
-        raise BenchError("ol_noise.raw has no frequency or spectra")
-    gain2 = (vec["onoise_spectrum"] / vec["inoise_spectrum"]) ** 2
-    totals = device_totals(vec)
-    terms = {}
-    for path, density in totals.items():
-        name = term_of(path, ea_groups)
-        terms[name] = terms.get(name, 0) + density ** 2
-    covered = sum(terms.values())
-    if np.max(abs(covered / vec["onoise_spectrum"] ** 2 - 1)) > 0.02:
-        raise BenchError("the devices' shares do not add up to the open-loop output noise")
-    fitted = {}
-    for name, power in terms.items():
-        if name in ("multiplier", "divider"):
-            continue
-        fitted[name] = model.fit_noise(f, power / gain2)
+    fd, sd = table(run / "diode_noise.txt", 1).T
+    fbn, sbn = table(run / "bias_noise.txt", 1).T
+    fs, ss = table(run / "sw_noise.txt", 1).T
     div_f, div_v = table(run / "div_noise.txt", 1).T
     div_ac = table(run / "div_ac.txt", 2)
+    div_z = table(run / "div_z.txt", 2)
+    if not np.allclose(div_z[:, 0], div_ac[:, 0]):
+        raise BenchError("div_z.txt and div_ac.txt have different frequencies")
 
+    for key in ["div_fb", "div_i"] + [f"cap_{n}" for n in k["caps"]] + [f"res_{n}" for n in k["resistors"]]:
+        need(div, key, "model_div")
+    caps = {n: {**c, "c": div[f"cap_{n}"] * c["units"] * c["area_um2"] / (c["units"] * c["unit_w"] * c["unit_l"])}
+            for n, c in k["caps"].items()}
+    dac_unit = dac_geometry(cells["dolma_dac"])
     params = {
         "corner": corner, "vdd": vdd, "temp": temp, "vout": VOUT,
-        "kx": 10, "loads": loads,
-        "noise_terms": fitted,
-        "multiplier": {"unit": model.fit_noise(fu, su ** 2), "bias": model.fit_noise(fb_, sb ** 2),
-                       "unit_ids": unit_run["unit_ids"], "bias_ids": -unit_run["bias_ids"]},
-        "divider": {**model.fit_noise(div_f, div_v ** 2), "beta": div["div_fb"] / 1.2,
-                    "g": div["div_i"] / 1.2,
-                    "ac_f": div_ac[:, 0].tolist(), "ac_re": div_ac[:, 1].tolist(),
-                    "ac_im": div_ac[:, 2].tolist()},
-        "caps": {"cc": div["cap_cc"], "cm": 2 * div["cap_cm"], "cf": 2 * div["cap_cf"],
-                 "cout": 20 * div["cap_cout"]},
-        "r1m": 1.0 / div["r1m_i"],
-        "transistor_ol_noise": {"f": f.tolist(), "in": (vec["onoise_spectrum"] ** 2 / gain2).tolist()},
+        "kx": k["kx"], "sink_ratio": k["sink_ratio"], "copy_units": k["copy_units"],
+        "diode_units": k["diode_units"],
+        "caps": caps, "resistors": {n: div[f"res_{n}"] for n in k["resistors"]},
+        "wires": k["wires"],
+        "floor": need(pd, "0ma_ipass", "model_pd"),
+        "replica_dv": v["vref"] - need(ea, f"{t}_v_vrd", "model_ea"),
+        "loads": loads,
+        "noise": {
+            "gate": {**gate_terms, **{f"{n}_pd": spectrum(f_g, s) for n, s in pd_gate.items()
+                                      if n == "driver"}},
+            "vout": {n: spectrum(f_o, s) for n, s in pd_vout.items() if n in ("pass", "driver")},
+            "fb": {"divider": spectrum(div_f, div_v ** 2), "switch": spectrum(fs, ss ** 2)},
+            "unit": spectrum(fu, su ** 2), "diode": spectrum(fd, sd ** 2), "bias": spectrum(fbn, sbn ** 2),
+            "ea_closure": closure,
+        },
+        "multiplier": {"unit_ids": unit_run.get("unit_ids"), "diode_ids": unit_run.get("diode_ids"),
+                       "bias_ids": unit_run.get("bias_ids")},
+        "divider": {"beta": div["div_fb"] / VOUT, "g": div["div_i"] / VOUT, "f": div_ac[:, 0].tolist(),
+                    "ratio_re": div_ac[:, 1].tolist(), "ratio_im": div_ac[:, 2].tolist(),
+                    "z_re": div_z[:, 1].tolist(), "z_im": div_z[:, 2].tolist()},
         "mismatch": model.kit_mismatch(header),
         "areas": areas(ea_units, ea_groups),
-        "dac": {**dac_unit(cells.get("dolma_dac", [])), "unit_ids": abs(ol["dac_unit_ids"]),
-                "unit_gm": ol["dac_unit_gm"]},
+        "dac": {**dac_unit, "unit_ids": abs(need(ea, "dac_unit_ids", "model_ea")),
+                "unit_gm": need(ea, "dac_unit_gm", "model_ea")},
     }
-    params["loop_fit"] = model.fit_loop(params)
-    params["loop_fit"]["k_vbat"] = model.fit_supply(params)
-    return params
+
+    # the transistors' own figures
+    f_reg, v_reg = table(run / "reg_noise.txt", 1).T
+    freq, loops = loop.read_sweep(run / "tr_loop.txt")
+    light = loop.report(run / "tr_loop.txt")
+    rej = table(run / "tr_psrr.txt", 1)
+    params["transistors"] = {
+        "noise": spectrum(f_reg, v_reg ** 2),
+        "loop_light": {"f": freq.tolist(), **{f"{n}_db": db.tolist() for n, (db, _) in loops.items()},
+                       **{f"{n}_deg": ph.tolist() for n, (_, ph) in loops.items()}},
+        "psrr_heavy": {"f": rej[:, 0].tolist(), "db": rej[:, 1].tolist()},
+    }
+    reg_terms = reg_shares(run / "reg_noise.raw", ea_groups)
+    params["transistors"]["terms"] = {n: spectrum(f, s) for n, (f, s) in reg_terms.items()}
+    transistors = {
+        "transistor_noise_uvrms": 1e6 * noise.integrate(f_reg, v_reg),
+        "transistor_pm_light_deg": light["pm_deg"],
+        "transistor_psrr_100k_db": float(np.interp(5.0, np.log10(rej[:, 0]), rej[:, 1])),
+    }
+    return params, transistors
 
 
-def ol_node_voltages(run):
-    """Node voltages of the amplifier at 10 mA, from the noise run's operating point in the log."""
-    text = (run / "model_ol.log").read_text()
-    out = {}
-    for node in ("sa", "sd", "vbs"):
-        m = re.findall(rf"^\s*{node}_v\s*=\s*(\S+)", text, re.M)
-        if not m:
-            raise BenchError(f"model_ol printed no {node}_v")
-        out[node] = float(m[-1])
-    return out
+def reg_shares(path, ea_groups):
+    """The whole regulator's noise at vout by the model's terms, for the comparison table only."""
+    def term(d):
+        parts = d.split(".")
+        if parts[0] in ("rref", "rbias"):
+            return {"rref": "reference", "rbias": "bias"}[parts[0]]
+        if parts[0] != "xcore" or len(parts) < 2:
+            return "other"
+        block = parts[1]
+        if block == "xea" and len(parts) >= 3:
+            return NOISE_TERM.get(ea_groups.get(parts[2], "other"), "bias")
+        if block == "xpass":
+            if len(parts) >= 3 and parts[2] == "xmsns":
+                return "sense"
+            return "divider" if len(parts) >= 3 and parts[2].startswith("xr") else "pass"
+        return {"xdrv": "driver", "xdac": "dac"}.get(block, "other")
+    f, terms, _ = shares(path, term)
+    return {n: (f, s) for n, s in terms.items()}
+
+
+def load_point(run, i, pd, ea, ea_groups):
+    """One load's operating point and block admittances."""
+    t = tag(i)
+    if abs(need(ea, f"{t}_iout", "model_ea")) > NULLED:
+        raise BenchError(f"model_ea: the amplifier still puts {ea[t + '_iout']:.3g} A into the gate "
+                         f"source at {i * 1e3:g} mA")
+    point = {"iload": i, "vgate": pd[f"{t}_vgate"], "iadp": need(ea, f"{t}_iadp", "model_ea")}
+    for q in PASS_OP:
+        point[f"pass_{q}"] = need(pd, f"{t}_pass_{q}", "model_pd")
+    for q in ("gm", "gds", "ids", "cgg"):
+        point[f"xmbl_{q}"] = need(pd, f"{t}_xmbl_{q}", "model_pd")
+    for group in sorted(set(ea_groups.values()) - {"other", "cascode_line"}):
+        for q in EA_OP:
+            point[f"{group}_{q}"] = sum(need(ea, f"{t}_ea_{n}_{q}", "model_ea")
+                                        for n, g in ea_groups.items() if g == group)
+
+    # the amplifier: its output current per volt on fb, on the gate, on vout, on vbat (all held)
+    f, (gm, y_in) = complex_table(run / f"ea_{t}_fb.txt", 2)
+    _, (io_g, _) = complex_table(run / f"ea_{t}_g.txt", 2)
+    _, (io_o, _) = complex_table(run / f"ea_{t}_o.txt", 2)
+    _, (io_b, _) = complex_table(run / f"ea_{t}_b.txt", 2)
+    point["ea"] = {"f": f.tolist()}
+    for name, y in (("y_out", -io_g), ("gm", gm), ("y_vout", io_o), ("y_sup", io_b), ("y_in", y_in)):
+        point["ea"][f"{name}_re"] = np.real(y).tolist()
+        point["ea"][f"{name}_im"] = np.imag(y).tolist()
+
+    # the pass and the driver: the current each draws from the gate and vout per volt on each
+    pdt = {}
+    for run_name in ("g", "o", "b"):
+        fp, cols = complex_table(run / f"pd_{t}_{run_name}.txt", 6)
+        pdt[run_name] = cols
+    drive = {"g": pdt["g"][4], "o": pdt["o"][5], "b": None}
+    point["pd"] = {"f": fp.tolist()}
+    for block, (cg, co) in (("pass", (0, 1)), ("drv", (2, 3))):
+        for run_name in ("g", "o", "b"):
+            scale = drive[run_name] if drive[run_name] is not None else 1.0
+            for node, col in (("g", cg), ("o", co)):
+                y = pdt[run_name][col] / scale
+                point["pd"][f"{block}_{node}{run_name}_re"] = np.real(y).tolist()
+                point["pd"][f"{block}_{node}{run_name}_im"] = np.imag(y).tolist()
+    return point
 
 
 def areas(units, groups):
@@ -510,11 +818,13 @@ def areas(units, groups):
     return out
 
 
-def dac_unit(cell):
-    for name, nets, kind, params in cell:
-        if name.startswith("xu0_") and kind == "sg13_hv_nmos":
-            return {"area": model.si(params["w"]) * model.si(params["l"]) * 1e12, "units": 63}
-    raise BenchError("the netlist has no DAC unit XU0_0")
+def dac_geometry(cell):
+    units = [d for d in cell.devices if d.model == "sg13_hv_nmos" and re.fullmatch(r"xu\d+_\d+", d.name)]
+    if not units:
+        raise BenchError("the DAC has no units XU<bit>_<k>")
+    first = units[0]
+    return {"area": netlist.number(first.params["w"]) * netlist.number(first.params["l"]) * 1e12,
+            "units": len(units)}
 
 
 if __name__ == "__main__":

@@ -156,6 +156,11 @@ def margins(freq, gain_db, phase_deg, stable=True):
 def report(path):
     """Figures for every break, and pm_deg, the worst margin of the closed loop over all breaks."""
     freq, loops = read_sweep(path)
+    return judge(freq, loops)
+
+
+def judge(freq, loops):
+    """report() on curves in memory: loops is a dict of name -> (dB, degrees) arrays over freq."""
     read = {}
     closed = None
     for name, (db, ph) in loops.items():

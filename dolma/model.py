@@ -1,42 +1,63 @@
 """The model of DOLMA: output noise, input offset before and after trim, loop gain, margin and PSRR.
 
-Loop (small signal, three nodes: the gate g, vout o and the multiplier's sense node a):
+Every parameter comes from block benches at one corner (benches/model.py): operating points, the
+admittances each block presents at its pins with the other pins held, each device's noise, and the
+netlist's own counts and sizes. Nothing is fitted to the whole regulator.
 
-    g:  (G_o + s(C_g + C_m + C_gd)) v_g - (s(C_m + C_gd) + g_d H_d) v_o - k_x g_s M v_a
-            = g_1 (1 + M)/2 v_fb + (a_0 G_o + s (C_gs + k_b C_x + C_f)) v_bat
-    o:  (g_p - s(C_m + C_gd)) v_g + (G_L + g_ds + G_div + G_b + s(C_L + C_m + C_gd + C_c)) v_o
-            - s C_c v_a = (g_p + g_ds) v_bat
-    a:  -s C_c v_o + (g_s + s(C_d + C_c)) v_a = 0
+Loop (small signal). Nodes: e, the amplifier's output; g, the pass gate; o, vout; a, the multiplier's
+sense node. e and g are one net, joined by a 0 V link whose current i_l flows from g to e (the gate
+break opens it as benches/loop.sp does). With s = j 2 pi f and v_fb = beta(f) v_o + v_n:
 
-with g_1 the input pair's gm (each side), C_x the gate's capacitance beyond the pass (fitted), k_b
-its share returned to vbat (fitted to the open-loop supply gain at the gate), C_f the supply
-feed-forward capacitor, whose current s C_f v_bat reaches the gate through node B's sink cascode and
-the output cascode (their pole, near 4 MHz, left out), M = 1/(1 + s/w_m) the output mirror's pole on the A side,
-k_x = 10 copies of the sense diode's current (g_s, node capacitance C_d) into folding node A, the
-pass's g_p and g_ds at the load, the driver's path g_d H_d (H = s tau/(1 + s tau), its 1 MOhm
-coupling) and the bleeder's G_b = g_ds,b + g_m,b alpha H_b. The open-loop gain is A = v_o/v_fb,
-the loop gain T = -beta A with beta the divider's ratio, and the phase margin is the worst over
-every 0 dB crossing of T. PSRR is -20 log |v_o/v_bat| with the loop closed.
+    e:  Y_o v_e + s C_m (v_e - v_o) - g_k M v_a - i_l = G_m v_fb + Y_s v_b
+    g:  (Y_P,gg + Y_D,gg + s C_wg) v_g + (Y_P,go + Y_D,go) v_o + i_l = -(Y_P,gb + Y_D,gb) v_b
+    o:  (Y_P,og + Y_D,og) v_g + s C_m (v_o - v_e) + (Y_P,oo + Y_D,oo + G_L + s (C_out + C_wo)) v_o
+            + s C_c (v_o - v_a) = -(Y_P,ob + Y_D,ob) v_b
+    a:  -s C_c v_o + (g_s + s (C_d + C_c)) v_a = 0
+    link: v_g - v_e = 0
 
-Noise, referred to fb, each term white S_w and flicker corner f_c: S(f) = S_w (1 + f_c/f). The pair,
-loads, mirrors, node B's sink, the input switch, bias lines, DAC, pass and driver are fitted from the
-open-loop bench; the multiplier's is its equation with one unit's drain-current noise S_u and the
-sense bias's S_b (the sense diode is a unit of its copies):
+The amplifier: G_m = g_1 (1 + M)/2 from the input pair's gm g_1 (each side), M = 1/(1 + s/w_m) the
+output mirror's pole on the A side (w_m = gm/C of its diode); the multiplier's copies g_k (their gm,
+k_x = W/L of the copies over the sense diode's, 10 copy units a diode) driven by the sense node, whose
+diode g_s and node capacitance C_d (diode, copies and bias) sit under C_c; C_c and C_m read from the
+netlist (units times one unit's measured capacitance). Y_o is the amplifier's output admittance less
+s C_m and Y_s its supply current per volt on vbat, both measured by the amplifier bench with fb and
+vout held. The pass block (Y_P: the pass, its load sense, clamp and the divider's load on vout) and the
+driver (Y_D: detectors, replica, output devices and the bleeder) are each the current the block draws
+from the gate and from vout per volt on the gate, on vout and on vbat, measured by the pass bench
+with both held. C_out is the output array (units times one unit), C_wg and C_wo the core's wire
+estimates, G_L the load, beta(f) the divider's AC ratio with its tap's wire.
 
-    S_mult = (k_x^2 (S_u + S_b) + k_x S_u) / g_1^2
+Each load's admittances are tables over frequency; between the bench's loads the model interpolates
+in log(I + I_floor), I_floor the pass current at no load (measured by the pass bench).
 
-and the divider's is its .noise at fb. At vout: v_out^2(f) = |A/(1 + T)|^2 sum S(f).
+Margins: the fb break is T_f = -beta A with A = v_o/v_fb; the gate break is Middlebrook's double
+injection at the link, T_g = (T_v T_i - 1)/(T_v + T_i + 2) with T_v = -v_e/v_g for a voltage in the
+link and T_i = i_l/(1 - i_l) for a unit current into g, as the transistor bench computes it. The phase
+margin is the worst over every 0 dB crossing of both. PSRR is -20 log |v_o/v_b| with the loop closed.
+
+Noise. Every term is a power spectrum taken where it enters, and reaches vout through its own closed
+loop transfer (each term's sources are independent):
+    at e (A^2/Hz): the amplifier's devices as short-circuit currents at its output, grouped into
+        pair, loads, mirrors, sink, bias, dac: their share of .noise at the gate in the amplifier
+        bench over |Z_gate|^2, Z_gate its measured gate impedance; the copies, n_u S_u at node A,
+        reach e through M;
+    at a (A^2/Hz): the sense diode's and the sense bias's drain-current noise (unit bench);
+    at g and o (A^2/Hz): the driver's short-circuit noise current into the gate and into vout and
+        the pass's drain noise into vout (pass bench);
+    at fb (V^2/Hz): the divider's (its bench) and the input switches' (their bench).
+v_out^2(f) = sum over terms of S(f) |H(f)|^2.
 
 Offset (Pelgrom, sigma): a group of units of total gate area W L, current I and gm carries a current
 error sigma_I^2 = (g_m A_VT)^2/(W L) + (I A_beta)^2/(W L); each node-A or -B current error is
 referred to the input by g_1, the multiplier's sense diode and bias by k_x, node B's sink by its
-copy ratio 2. After trim: the SAR keeps each bit while the offset less the DAC's level is positive;
-the DAC's level is LSB (c - 31.5) from 63 units with their own errors, LSB = 2 I_unit / g_1, so an
-ideal search leaves a residual uniform in [0, LSB), half an LSB on average.
+copy ratio k_b (both W/L ratios from the netlist). After trim: the SAR keeps each bit while the offset
+less the DAC's level is positive; the DAC's level is LSB (c - 31.5) from 63 units with their own
+errors, LSB = 2 I_unit / g_1; the step's scale error is the replica pair's offset over the voltage
+across its gates (measured at the op).
 
 Figures: model_noise_uvrms (10 Hz to 100 kHz, 10 mA), model_pm_light_deg and model_pm_heavy_deg
 (0.1 and 20 mA), model_pm_noload_deg, model_psrr_100k_db (20 mA), model_offset_sigma_mv (before
-trim), model_lsb_mv, model_loop_fit_db (rms misfit of the open-loop gain, dB).
+trim), model_lsb_mv.
 """
 import json
 import math
@@ -44,41 +65,23 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares, nnls
 
-from dolma import noise
+from dolma import loop, noise
 
-KX = 10
 FMIN, FMAX = 10.0, 1e5
 LIGHT, HEAVY = 1e-4, 2e-2
 NOISE_LOAD = 1e-2
-FLOOR = 34e-6          # pass current at no load: 10 uA divider and 24 uA bleeder
-C_BLEED_UM2 = 55.0 ** 2   # the bleeder's coupling capacitor, 55 um square
-C_DRV_UM2 = 32.0 ** 2     # the driver's input coupling, 32 um square
-C_OUT_UM2 = 81.65 ** 2    # one output capacitor unit
-WIRE_OUT = 1e-12          # vout wire estimate
-WIRE_GATE = 0.3e-12       # gate wire estimate
-VREF_REPLICA = 1.0 / 43   # the DAC reference replica's input, vref/43
 BITS = 6
-OP_KEYS = ["pass_gm", "pass_gds", "pass_cgg", "pass_cgs", "pass_cgd", "pass_cdd", "pass_cgsol",
-           "pass_cgdol", "xmbl_gm",
-           "xmbl_gds", "xmbl_cgg", "pair_a_gm", "pair_a_ids", "sense_diode_gm", "sense_diode_cgg",
-           "copies_cgg", "sense_bias_cdd", "mirror_in_gm", "mirror_in_cgg", "mirror_out_cgg",
-           "mirror_in_cdd", "gate_follow"]
+OP_KEYS = ["pass_gm", "pass_gds", "pair_a_gm", "pair_a_ids", "sense_diode_gm", "sense_diode_cgg",
+           "copies_gm", "copies_cgg", "sense_bias_cdd", "mirror_in_gm", "mirror_in_cgg",
+           "mirror_out_cgg", "mirror_in_cdd", "xmbl_gm", "xmbl_gds"]
+EA_TABLES = ("y_out", "gm", "y_vout", "y_sup", "y_in")
+PD_TABLES = tuple(f"{b}_{n}{r}" for b in ("pass", "drv") for n in "go" for r in "gob")
+GATE_TERMS = ("pair", "loads", "mirrors", "sink", "bias", "dac", "reference")
 
 
 class ModelError(ValueError):
     pass
-
-
-def si(text):
-    """A SPICE number with its scale letter: '12u' -> 1.2e-05."""
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-             "p": 1e-12, "f": 1e-15}
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", str(text).strip().lower())
-    if not m:
-        raise ModelError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * scale.get(m.group(2), 1.0)
 
 
 # ---- parameters --------------------------------------------------------------------------------
@@ -102,44 +105,82 @@ def _number(x, where):
     return x
 
 
+def _positive(x, where):
+    if _number(x, where) <= 0:
+        raise ModelError(f"{where}: {x!r} is not positive")
+    return x
+
+
+def _array(table, key, where, n=None):
+    a = table.get(key) if isinstance(table, dict) else None
+    if not isinstance(a, list) or len(a) < 10 or (n is not None and len(a) != n):
+        raise ModelError(f"{where}: no table {key}")
+    for x in a:
+        _number(x, f"{where} {key}")
+    return a
+
+
+def _check_spectrum(s, where):
+    f = _array(s, "f", where)
+    power = _array(s, "s", where, len(f))
+    if any(x <= 0 for x in f) or any(b <= a for a, b in zip(f, f[1:])):
+        raise ModelError(f"{where}: frequencies must be positive and rising")
+    if any(x < 0 for x in power):
+        raise ModelError(f"{where}: a negative noise power")
+
+
+def _check_admittances(t, keys, where):
+    f = _array(t, "f", where)
+    for key in keys:
+        _array(t, f"{key}_re", where, len(f))
+        _array(t, f"{key}_im", where, len(f))
+
+
 def check_params(p, where="parameters"):
     if not isinstance(p, dict):
         raise ModelError(f"{where}: not a table of parameters")
-    for key in ("kx", "loads", "noise_terms", "multiplier", "divider", "caps", "r1m", "mismatch",
-                "areas", "dac", "loop_fit", "vout"):
+    for key in ("kx", "sink_ratio", "copy_units", "loads", "noise", "caps", "wires", "floor",
+                "replica_dv", "divider", "mismatch", "areas", "dac", "vout"):
         if key not in p:
             raise ModelError(f"{where}: no {key}")
+    for key in ("kx", "sink_ratio", "copy_units", "floor", "replica_dv", "vout"):
+        _positive(p[key], f"{where}: {key}")
     if not isinstance(p["loads"], list) or len(p["loads"]) < 2:
         raise ModelError(f"{where}: loads must list at least two operating points")
-    for point in p["loads"]:
+    for q in p["loads"]:
+        here = f"{where}: load {q.get('iload')!r}"
         for key in ["iload"] + OP_KEYS:
-            _number(point.get(key), f"{where}: load {point.get('iload')!r} {key}")
-        for key in ("ac_f", "ac_re", "ac_im"):
-            if not isinstance(point.get(key), list) or len(point[key]) < 10:
-                raise ModelError(f"{where}: load {point['iload']!r} has no {key}")
-    for name, term in list(p["noise_terms"].items()) + [("divider", p["divider"]),
-                                                        ("unit", p["multiplier"].get("unit", {})),
-                                                        ("bias", p["multiplier"].get("bias", {}))]:
-        for key in ("white", "corner"):
-            if _number(term.get(key), f"{where}: noise term {name} {key}") < 0:
-                raise ModelError(f"{where}: noise term {name} has a negative {key}")
+            _number(q.get(key), f"{here} {key}")
+        _check_admittances(q.get("ea"), EA_TABLES, f"{here} amplifier")
+        _check_admittances(q.get("pd"), PD_TABLES, f"{here} pass and driver")
     for key in ("cc", "cm", "cout"):
-        if _number(p["caps"].get(key), f"{where}: caps {key}") <= 0:
-            raise ModelError(f"{where}: capacitor {key} is not positive")
-    if _number(p["caps"].get("cf"), f"{where}: caps cf") < 0:
-        raise ModelError(f"{where}: capacitor cf is negative")
-    for key in ("g_out", "c_extra", "g_drv"):
-        _number(p["loop_fit"].get(key), f"{where}: loop_fit {key}")
+        c = p["caps"].get(key)
+        if not isinstance(c, dict):
+            raise ModelError(f"{where}: no capacitor {key}")
+        _positive(c.get("c"), f"{where}: capacitor {key}")
+    for key in ("gate", "vout"):
+        if _number(p["wires"].get(key), f"{where}: wire {key}") < 0:
+            raise ModelError(f"{where}: wire {key} is negative")
+    n = p["noise"]
+    for node, names in (("gate", GATE_TERMS), ("vout", ("pass", "driver")), ("fb", ("divider", "switch"))):
+        if not isinstance(n.get(node), dict):
+            raise ModelError(f"{where}: no noise at {node}")
+        for name in names:
+            if name not in n[node]:
+                raise ModelError(f"{where}: no noise term {name} at {node}")
+        for name, s in n[node].items():
+            _check_spectrum(s, f"{where}: noise term {name}")
+    for name in ("unit", "diode", "bias"):
+        _check_spectrum(n.get(name), f"{where}: noise of the multiplier's {name}")
+    _check_admittances(p["divider"], ("ratio", "z"), f"{where}: divider")
     for key in ("beta", "g"):
         _number(p["divider"].get(key), f"{where}: divider {key}")
     for key in ("unit_ids", "unit_gm", "area"):
-        if _number(p["dac"].get(key), f"{where}: dac {key}") <= 0:
-            raise ModelError(f"{where}: dac {key} is not positive")
+        _positive(p["dac"].get(key), f"{where}: dac {key}")
     for group, a in p["areas"].items():
-        if not isinstance(a, dict) or _number(a.get("area"), f"{where}: area of {group}") <= 0:
-            raise ModelError(f"{where}: the area of {group} is not positive")
-    _number(p["kx"], f"{where}: kx")
-    _number(p["r1m"], f"{where}: r1m")
+        if not isinstance(a, dict):
+            raise ModelError(f"{where}: the area of {group} is not a table")
+        _positive(a.get("area"), f"{where}: area of {group}")
 
 
 def kit_mismatch(header):
@@ -165,169 +206,183 @@ def kit_mismatch(header):
     return out
 
 
-# ---- noise -------------------------------------------------------------------------------------
+# ---- tables --------------------------------------------------------------------------------------
 
-def fit_noise(f, power, fmin=FMIN, fmax=FMAX):
-    """White level and flicker corner of S(f) = S_w (1 + f_c/f), fitted to power over the band with
-    equal weight on each point's relative error."""
-    f = np.asarray(f, float)
-    power = np.asarray(power, float)
-    band = (f >= fmin * (1 - 1e-6)) & (f <= fmax * (1 + 1e-6)) & (power > 0)
-    if band.sum() < 3:
-        raise ModelError("too few noise points in the band to fit")
-    a = np.column_stack([1 / power[band], 1 / (f[band] * power[band])])
-    (white, flicker), _ = nnls(a, np.ones(band.sum()))
-    if white <= 0 and flicker <= 0:
-        raise ModelError("noise fit found no white or flicker level")
-    if white <= 0:
-        white = flicker / fmax * 1e-3    # flicker alone: a white level far below the band
-    return {"white": float(white), "corner": float(flicker / white)}
+def _x(p, iload):
+    return math.log(max(iload, 0.0) + p["floor"])
 
 
-def term_power(term, f):
-    return term["white"] * (1 + term["corner"] / np.asarray(f, float))
+def _neighbours(p, iload):
+    """The two bench loads around iload and the weight of the upper one (log(I + floor))."""
+    loads = sorted(p["loads"], key=lambda q: q["iload"])
+    x = [_x(p, q["iload"]) for q in loads]
+    xi = min(max(_x(p, iload), x[0]), x[-1])
+    k = int(np.clip(np.searchsorted(x, xi) - 1, 0, len(x) - 2))
+    w = (xi - x[k]) / (x[k + 1] - x[k])
+    return loads[k], loads[k + 1], w
 
-
-def input_noise(p, f, load=NOISE_LOAD):
-    """Each term's power referred to fb (V^2/Hz) at frequencies f: a dict of arrays."""
-    pt = point(p, load)
-    g1 = pt["pair_a_gm"]
-    kx = p["kx"]
-    su = term_power(p["multiplier"]["unit"], f)
-    sb = term_power(p["multiplier"]["bias"], f)
-    out = {name: term_power(term, f) for name, term in p["noise_terms"].items()}
-    out["multiplier"] = (kx ** 2 * (su + sb) + kx * su) / g1 ** 2
-    out["divider"] = term_power(p["divider"], f)
-    return out
-
-
-def output_noise(p, f, load=NOISE_LOAD):
-    """Output noise density (V/rtHz) at f, and each term's power at the output."""
-    f = np.asarray(f, float)
-    h = closed_transfer(p, f, load)
-    terms = {name: s * abs(h) ** 2 for name, s in input_noise(p, f, load).items()}
-    return np.sqrt(sum(terms.values())), terms
-
-
-def output_rms(p, fmin=FMIN, fmax=FMAX, load=NOISE_LOAD):
-    f = np.logspace(math.log10(fmin), math.log10(fmax), 301)
-    v, _ = output_noise(p, f, load)
-    return noise.integrate(f, v, fmin, fmax)
-
-
-# ---- loop --------------------------------------------------------------------------------------
 
 def point(p, iload):
-    """Operating point quantities at any load, interpolated over the bench's loads in log(I)."""
-    loads = sorted(p["loads"], key=lambda q: q["iload"])
-    x = [math.log(q["iload"] + FLOOR) for q in loads]
-    xi = math.log(max(iload, 0.0) + FLOOR)
-    out = {key: float(np.interp(xi, x, [q[key] for q in loads])) for key in OP_KEYS}
+    """Operating point quantities at any load, interpolated over the bench's loads."""
+    lo, hi, w = _neighbours(p, iload)
+    out = {key: (1 - w) * lo[key] + w * hi[key] for key in lo if key not in ("ea", "pd")
+           and isinstance(lo[key], (int, float)) and key in hi}
     out["iload"] = iload
     return out
 
 
-def beta(p, f):
-    """The divider's ratio at f, complex, from its AC run (its DC value beyond the run)."""
-    d = p["divider"]
-    if "ac_f" not in d:
-        return np.full(np.shape(f), d["beta"], complex)
-    lf = np.log10(d["ac_f"])
-    x = np.log10(np.asarray(f, float))
-    re_ = np.interp(x, lf, d["ac_re"])
-    im_ = np.interp(x, lf, d["ac_im"])
-    return re_ + 1j * im_
+def _table(t, key, f):
+    """A complex table at frequencies f: log-frequency interpolation inside, and below its lowest
+    point a conductance and a capacitance (Re constant, Im in proportion to f)."""
+    tf = np.asarray(t["f"], float)
+    y = np.asarray(t[f"{key}_re"], float) + 1j * np.asarray(t[f"{key}_im"], float)
+    f = np.asarray(f, float)
+    lf = np.log10(np.clip(f, tf[0], tf[-1]))
+    out = np.interp(lf, np.log10(tf), y.real) + 1j * np.interp(lf, np.log10(tf), y.imag)
+    below = f < tf[0]
+    out[below] = y[0].real + 1j * y[0].imag * f[below] / tf[0]
+    return out
 
 
-def elements(p, pt, fit=None):
-    """The loop's element values at one operating point."""
-    fit = fit or p["loop_fit"]
+def block(p, iload, kind, key, f):
+    """A block's admittance table (kind 'ea' or 'pd') at any load and frequencies f."""
+    lo, hi, w = _neighbours(p, iload)
+    return (1 - w) * _table(lo[kind], key, f) + w * _table(hi[kind], key, f)
+
+
+def power(s, f):
+    """A noise spectrum at frequencies f: log-log interpolation, its end values beyond its range."""
+    sf = np.asarray(s["f"], float)
+    sp = np.maximum(np.asarray(s["s"], float), 1e-60)
+    lf = np.log10(np.clip(np.asarray(f, float), sf[0], sf[-1]))
+    return 10 ** np.interp(lf, np.log10(sf), np.log10(sp))
+
+
+def beta(p, f, load=NOISE_LOAD):
+    """The divider's ratio at f with the amplifier's input on its tap: beta Z_in/(Z_in + Z_div),
+    beta and Z_div (its output impedance) from the divider bench, Y_in = 1/Z_in from the amplifier's."""
+    return _table(p["divider"], "ratio", f) * input_share(p, f, load)
+
+
+def input_share(p, f, load=NOISE_LOAD):
+    """The share of the divider's open-circuit voltage that reaches the amplifier's input."""
+    return 1 / (1 + _table(p["divider"], "z", f) * block(p, load, "ea", "y_in", f))
+
+
+# ---- loop --------------------------------------------------------------------------------------
+
+E, G, O, A, L = range(5)     # unknowns: v_e, v_g, v_o, v_a and the link current i_l
+
+
+def elements(p, iload, f):
+    """The loop's element values and block admittances at one load, on frequencies f."""
+    pt = point(p, iload)
+    f = np.asarray(f, float)
     caps = p["caps"]
-    density = caps["cout"] / 20 / C_OUT_UM2
-    c_bleed = density * C_BLEED_UM2
-    c_drv = density * C_DRV_UM2
+    y = {key: block(p, iload, "pd", key, f) for key in PD_TABLES}
     return {
-        "g1": pt["pair_a_gm"], "gs": pt["sense_diode_gm"], "kx": p["kx"],
+        "g1": pt["pair_a_gm"], "gs": pt["sense_diode_gm"], "gk": pt["copies_gm"],
         "cd": pt["sense_diode_cgg"] + pt["copies_cgg"] + pt["sense_bias_cdd"],
         "wm": pt["mirror_in_gm"] / (pt["mirror_in_cgg"] + pt["mirror_out_cgg"] + pt["mirror_in_cdd"]),
-        "go": fit["g_out"], "cg": pt["pass_cgg"] + pt["pass_cgsol"] + WIRE_GATE + fit["c_extra"],
-        "cgs": pt["pass_cgs"] + pt["pass_cgsol"], "cgd": max(-pt["pass_cgd"], 0.0) + pt["pass_cgdol"],
-        "cm": caps["cm"], "cc": caps["cc"], "cf": caps["cf"],
-        "gp": pt["pass_gm"], "gds": pt["pass_gds"], "gl": pt["iload"] / p["vout"],
-        "gdiv": p["divider"]["g"], "cl": caps["cout"] + WIRE_OUT + pt["pass_cdd"],
-        "gmb": pt["xmbl_gm"], "gdsb": pt["xmbl_gds"], "alpha_b": c_bleed / (c_bleed + pt["xmbl_cgg"]),
-        "tau_b": p["r1m"] * (c_bleed + pt["xmbl_cgg"]), "gd": fit["g_drv"], "tau_d": p["r1m"] * c_drv,
-        "a0": pt["gate_follow"], "cx_vbat": fit.get("k_vbat", 0.0) * fit["c_extra"],
+        "cm": caps["cm"]["c"], "cc": caps["cc"]["c"], "cout": caps["cout"]["c"],
+        "cwg": p["wires"]["gate"], "cwo": p["wires"]["vout"], "gl": iload / p["vout"],
+        "gm": block(p, iload, "ea", "gm", f),
+        "y_o": block(p, iload, "ea", "y_out", f) - 2j * np.pi * f * caps["cm"]["c"],
+        "y_s": block(p, iload, "ea", "y_sup", f),
+        **y,
     }
 
 
-def node_system(e, s):
-    """Y (n, 3, 3), and the input columns of v_fb and v_bat (n, 3), at complex frequencies s."""
-    s = np.asarray(s, complex)
+def node_system(e, f, closed=True, beta_f=None):
+    """The nodal system Y x = b at frequencies f: Y (n, 5, 5); the input columns of v_fb and v_b.
+    closed: v_fb = beta v_o folded into Y."""
+    s = 2j * np.pi * np.asarray(f, float)
     m = 1 / (1 + s / e["wm"])
-    hd = s * e["tau_d"] / (1 + s * e["tau_d"])
-    hb = s * e["tau_b"] / (1 + s * e["tau_b"])
-    gb = e["gdsb"] + e["gmb"] * e["alpha_b"] * hb
-    y = np.zeros(s.shape + (3, 3), complex)
-    y[..., 0, 0] = e["go"] + s * (e["cg"] + e["cm"] + e["cgd"])
-    y[..., 0, 1] = -s * (e["cm"] + e["cgd"]) - e["gd"] * hd
-    y[..., 0, 2] = -e["kx"] * e["gs"] * m
-    y[..., 1, 0] = e["gp"] - s * (e["cm"] + e["cgd"])
-    y[..., 1, 1] = e["gl"] + e["gds"] + e["gdiv"] + gb + s * (e["cl"] + e["cm"] + e["cgd"] + e["cc"])
-    y[..., 1, 2] = -s * e["cc"]
-    y[..., 2, 1] = -s * e["cc"]
-    y[..., 2, 2] = e["gs"] + s * (e["cd"] + e["cc"])
-    b_fb = np.zeros(s.shape + (3,), complex)
-    b_fb[..., 0] = e["g1"] * (1 + m) / 2
-    b_sup = np.zeros(s.shape + (3,), complex)
-    b_sup[..., 0] = e["a0"] * e["go"] + s * (e["cgs"] + e["cx_vbat"] + e["cf"])
-    b_sup[..., 1] = e["gp"] + e["gds"]
-    return y, b_fb, b_sup
+    gm = e["gm"]
+    fold = m * gm / (e["g1"] * (1 + m) / 2)     # node A's current to e: M times the folding loss
+    y = np.zeros(s.shape + (5, 5), complex)
+    y[..., E, E] = e["y_o"] + s * e["cm"]
+    y[..., E, O] = -s * e["cm"]
+    y[..., E, A] = -e["gk"] * fold
+    y[..., E, L] = -1
+    y[..., G, G] = e["pass_gg"] + e["drv_gg"] + s * e["cwg"]
+    y[..., G, O] = e["pass_go"] + e["drv_go"]
+    y[..., G, L] = 1
+    y[..., O, G] = e["pass_og"] + e["drv_og"]
+    y[..., O, E] = -s * e["cm"]
+    y[..., O, O] = (e["pass_oo"] + e["drv_oo"] + e["gl"] + s * (e["cout"] + e["cwo"] + e["cm"] + e["cc"]))
+    y[..., O, A] = -s * e["cc"]
+    y[..., A, O] = -s * e["cc"]
+    y[..., A, A] = e["gs"] + s * (e["cd"] + e["cc"])
+    y[..., L, G] = 1
+    y[..., L, E] = -1
+    b_fb = np.zeros(s.shape + (5,), complex)
+    b_fb[..., E] = gm
+    if closed:
+        y[..., E, O] -= gm * beta_f
+    b_sup = np.zeros(s.shape + (5,), complex)
+    b_sup[..., E] = e["y_s"]
+    b_sup[..., G] = -(e["pass_gb"] + e["drv_gb"])
+    b_sup[..., O] = -(e["pass_ob"] + e["drv_ob"])
+    return y, b_fb, b_sup, fold
 
 
 def _solve(y, b):
     return np.linalg.solve(y, b[..., None])[..., 0]
 
 
-def open_loop(p, f, load, fit=None):
+def system(p, f, load, closed=True):
+    f = np.asarray(f, float)
+    e = elements(p, load, f)
+    return node_system(e, f, closed, beta(p, f, load) if closed else None)
+
+
+def open_loop(p, f, load):
     """Open-loop gain fb -> vout."""
-    e = elements(p, point(p, load), fit)
-    y, b_fb, _ = node_system(e, 2j * np.pi * np.asarray(f, float))
-    return _solve(y, b_fb)[..., 1]
+    y, b_fb, _, _ = system(p, f, load, closed=False)
+    return _solve(y, b_fb)[..., O]
 
 
 def loop_gain(p, f, load):
-    return -beta(p, f) * open_loop(p, f, load)
-
-
-def _closed(p, f, load):
-    e = elements(p, point(p, load))
-    y, b_fb, b_sup = node_system(e, 2j * np.pi * np.asarray(f, float))
-    y = y.copy()
-    y[..., :, 1] -= b_fb * beta(p, f)[..., None]
-    return y, b_fb, b_sup
-
-
-def closed_transfer(p, f, load):
-    """vout per volt of noise at fb with the loop closed: A/(1 + T)."""
-    y, b_fb, _ = _closed(p, f, load)
-    return _solve(y, b_fb)[..., 1]
+    """The fb break: -beta A."""
+    return -beta(p, f, load) * open_loop(p, f, load)
 
 
 def loop_gain_gate(p, f, load):
-    """Loop gain broken at the pass's gm (the gate probe): the amplifier, multiplier, Cm and driver
-    loops stay closed around it, so it shows their peaking as well."""
-    y, b_fb, _ = _closed(p, f, load)
-    e = elements(p, point(p, load))
-    y[..., 1, 0] -= e["gp"]
+    """The gate break as the transistor bench takes it: Middlebrook's double injection at the link."""
+    y, _, _, _ = system(p, f, load)
+    bv = np.zeros(y.shape[:-1], complex)
+    bv[..., L] = 1                                   # 1 V in the link, gate side positive
+    xv = _solve(y, bv)
+    tv = -xv[..., E] / xv[..., G]
+    bi = np.zeros(y.shape[:-1], complex)
+    bi[..., G] = 1                                   # 1 A into the gate
+    il = _solve(y, bi)[..., L]
+    ti = il / (1 - il)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def loop_gain_pass(p, f, load):
+    """The return ratio of the pass's gm (the loop opened at the pass's controlled current, the
+    amplifier, multiplier, Cm and driver loops closed around it): for the comparison only."""
+    y, _, _, _ = system(p, f, load)
+    gp = point(p, load)["pass_gm"]
+    y = y.copy()
+    y[..., O, G] -= gp
     drive = np.zeros(y.shape[:-1], complex)
-    drive[..., 1] = -e["gp"]
-    return -_solve(y, drive)[..., 0]
+    drive[..., O] = -gp
+    return -_solve(y, drive)[..., G]
 
 
 def psrr_db(p, f, load):
-    y, _, b_sup = _closed(p, f, load)
-    return -20 * np.log10(abs(_solve(y, b_sup)[..., 1]))
+    y, _, b_sup, _ = system(p, f, load)
+    return -20 * np.log10(abs(_solve(y, b_sup)[..., O]))
+
+
+def closed_transfer(p, f, load):
+    """vout per volt at fb with the loop closed: A/(1 + T)."""
+    y, b_fb, _, _ = system(p, f, load)
+    return _solve(y, b_fb)[..., O]
 
 
 def wrap180(deg):
@@ -357,73 +412,90 @@ def phase_margin(f, t):
     return worst, where
 
 
+MARGIN_F = np.logspace(-3, 9, 1201)     # from below the dominant pole (near 0.3 Hz)
+
+
+def curves(f, breaks):
+    """(dB, continuous degrees) of each break's complex loop gain, as the loop bench writes them."""
+    return {name: (20 * np.log10(abs(t)), np.degrees(np.unwrap(np.angle(t)))) for name, t in breaks.items()}
+
+
+def margins(p, load, f=MARGIN_F):
+    """The loop bench's reading (dolma/loop.py, Nyquist over both breaks) of the model's fb and gate
+    breaks: pm_deg is the worst margin of the closed loop."""
+    try:
+        return loop.judge(f, curves(f, {"f": loop_gain(p, f, load), "g": loop_gain_gate(p, f, load)}))
+    except loop.LoopError as e:
+        raise ModelError(f"the model's loop at {load * 1e3:g} mA: {e}") from None
+
+
 def pm_at(p, load):
-    """Worst margin of the two breaks, at fb and at the pass's gm, and its frequency."""
-    f = np.logspace(-3, 9, 2401)     # from below the dominant pole (near 0.3 Hz)
-    return min(phase_margin(f, loop_gain(p, f, load)), phase_margin(f, loop_gain_gate(p, f, load)))
+    """Worst margin of the two breaks, at fb and at the gate, and its frequency."""
+    m = margins(p, load)
+    return m["pm_deg"], m["f_pm_hz"]
 
 
-def fit_loop(p):
-    """g_out, c_extra and g_drv fitted to the open-loop gain of every load (10 Hz to 100 MHz);
-    'misfit_db' is the rms of the complex log error in dB."""
-    data = []
-    for q in p["loads"]:
-        f = np.asarray(q["ac_f"])
-        keep = (f >= 10) & (f <= 1e8)
-        a = np.asarray(q["ac_re"])[keep] + 1j * np.asarray(q["ac_im"])[keep]
-        data.append((q["iload"], f[keep], a))
-    pt = point(p, NOISE_LOAD)
-    a10 = abs(next(a for i, _, a in data if i == NOISE_LOAD)[0])
-    g_load = NOISE_LOAD / p["vout"] + pt["pass_gds"] + p["divider"]["g"]
-    go0 = pt["pair_a_gm"] * pt["pass_gm"] / (a10 * g_load)
-
-    def unpack(x):
-        return {"g_out": go0 * math.exp(x[0]), "c_extra": 1e-12 * math.exp(x[1]),
-                "g_drv": 1e-6 * math.exp(x[2])}
-
-    def residual(x):
-        fit = unpack(x)
-        r = []
-        for load, f, a in data:
-            ratio = open_loop(p, f, load, fit) / a
-            r.append(np.log(abs(ratio)))
-            r.append(np.angle(ratio))
-        return np.concatenate(r)
-
-    sol = least_squares(residual, [0.0, 0.0, 1.0], bounds=([-5, -6, -6], [5, 4, 6]))
-    if not sol.success:
-        raise ModelError(f"loop fit failed: {sol.message}")
-    fit = unpack(sol.x)
-    fit["misfit_db"] = float(20 / math.log(10) * math.sqrt(np.mean(sol.fun ** 2)))
-    return fit
+def loop_error_db(p, fmin=10.0, fmax=1e8):
+    """rms complex-log difference (dB) of the model's two breaks against the transistors' at 0.1 mA,
+    from fmin to fmax: an agreement figure, nothing is fitted to it."""
+    t = p.get("transistors", {}).get("loop_light")
+    if not t:
+        raise ModelError("no transistor loop gain to compare with")
+    f = np.asarray(t["f"], float)
+    keep = (f >= fmin) & (f <= fmax)
+    f = f[keep]
+    r = []
+    for name, model_t in (("f", loop_gain(p, f, LIGHT)), ("g", loop_gain_gate(p, f, LIGHT))):
+        db = np.asarray(t[f"{name}_db"], float)[keep]
+        ph = np.radians(np.asarray(t[f"{name}_deg"], float)[keep])
+        ratio = model_t / (10 ** (db / 20) * np.exp(1j * ph))
+        r += [np.log(abs(ratio)), np.angle(ratio)]
+    return float(20 / math.log(10) * math.sqrt(np.mean(np.concatenate(r) ** 2)))
 
 
-def fit_supply(p):
-    """k_b, the share of the gate's extra capacitance returned to vbat, fitted to 1 - v_g/v_bat of
-    the open-loop supply gain at every load from 100 Hz to 10 MHz."""
-    data = []
-    for q in p["loads"]:
-        if "sup_f" not in q:
-            raise ModelError(f"load {q['iload']!r} has no open-loop supply gain")
-        f = np.asarray(q["sup_f"])
-        keep = (f >= 1e2) & (f <= 1e7)
-        g = np.asarray(q["sup_gate_re"])[keep] + 1j * np.asarray(q["sup_gate_im"])[keep]
-        data.append((q["iload"], f[keep], g))
+# ---- noise -------------------------------------------------------------------------------------
 
-    def residual(x):
-        fit = dict(p["loop_fit"], k_vbat=float(x[0]))
-        r = []
-        for load, f, g in data:
-            e = elements(p, point(p, load), fit)
-            y, _, b_sup = node_system(e, 2j * np.pi * f)
-            # what reaches vout is the pass's gm times 1 - v_g/v_bat: fit that, not v_g itself
-            r.append(abs(np.log((1 - _solve(y, b_sup)[..., 0]) / (1 - g))))
-        return np.concatenate(r)
+def noise_terms(p, f, load=NOISE_LOAD):
+    """Each term's power at vout (V^2/Hz) at frequencies f: a dict of arrays."""
+    f = np.asarray(f, float)
+    y, b_fb, _, m = system(p, f, load)
+    n = p["noise"]
 
-    sol = least_squares(residual, [0.5], bounds=([0.0], [1.0]))
-    if not sol.success:
-        raise ModelError(f"supply fit failed: {sol.message}")
-    return float(sol.x[0])
+    def through(node, scale=1.0):
+        b = np.zeros(y.shape[:-1], complex)
+        b[..., node] = scale
+        return abs(_solve(y, b)[..., O]) ** 2
+
+    at_e, at_g, at_o, at_a = through(E), through(G), through(O), through(A)
+    at_fb = abs(_solve(y, b_fb)[..., O]) ** 2
+    out = {name: power(s, f) * at_e for name, s in n["gate"].items() if not name.endswith("_pd")}
+    out["driver"] = (power(n["gate"]["driver_pd"], f) * at_g if "driver_pd" in n["gate"] else 0.0) \
+        + power(n["vout"]["driver"], f) * at_o
+    out["pass"] = power(n["vout"]["pass"], f) * at_o
+    out["divider"] = power(n["fb"]["divider"], f) * abs(input_share(p, f, load)) ** 2 * at_fb
+    out["switch"] = power(n["fb"]["switch"], f) * at_fb
+    out["multiplier"] = (p["copy_units"] * power(n["unit"], f) * abs(m) ** 2 * at_e
+                         + (power(n["diode"], f) + power(n["bias"], f)) * at_a)
+    return out
+
+
+def output_noise(p, f, load=NOISE_LOAD):
+    """Output noise density (V/rtHz) at f, and each term's power at the output."""
+    terms = noise_terms(p, f, load)
+    return np.sqrt(sum(terms.values())), terms
+
+
+def output_rms(p, fmin=FMIN, fmax=FMAX, load=NOISE_LOAD):
+    f = np.logspace(math.log10(fmin), math.log10(fmax), 301)
+    v, _ = output_noise(p, f, load)
+    return noise.integrate(f, v, fmin, fmax)
+
+
+def term_rms(p, fmin=FMIN, fmax=FMAX, load=NOISE_LOAD):
+    """Each term's integrated output noise (V rms)."""
+    f = np.logspace(math.log10(fmin), math.log10(fmax), 301)
+    _, terms = output_noise(p, f, load)
+    return {name: noise.integrate(f, np.sqrt(s * np.ones_like(f)), fmin, fmax) for name, s in terms.items()}
 
 
 # ---- offset --------------------------------------------------------------------------------------
@@ -438,15 +510,7 @@ def current_sigma(p, pt, group):
 
 def offset_terms(p, load=NOISE_LOAD):
     """Input-referred sigma (V) of each mismatch term at a load's operating point."""
-    pt = dict(point(p, load))
-    loads = sorted(p["loads"], key=lambda q: q["iload"])
-    x = [math.log(q["iload"] + FLOOR) for q in loads]
-    xi = math.log(load + FLOOR)
-    for group in p["areas"]:
-        for q in ("gm", "ids"):
-            key = f"{group}_{q}"
-            if key in loads[0]:
-                pt[key] = float(np.interp(xi, x, [r[key] for r in loads]))
+    pt = point(p, load)
     g1 = pt["pair_a_gm"]
     kx = p["kx"]
     sig = lambda g: current_sigma(p, pt, g) if f"{g}_gm" in pt and g in p["areas"] else 0.0
@@ -456,7 +520,7 @@ def offset_terms(p, load=NOISE_LOAD):
         "mirrors": math.hypot(sig("mirror_in"), sig("mirror_out")) / g1,
         "multiplier": math.sqrt(kx ** 2 * (sig("sense_diode") ** 2 + sig("sense_bias") ** 2)
                                 + sig("copies") ** 2) / g1,
-        "sink": math.sqrt(4 * (sig("sink_bias") ** 2 + sig("sink_diode") ** 2)
+        "sink": math.sqrt(p["sink_ratio"] ** 2 * (sig("sink_bias") ** 2 + sig("sink_diode") ** 2)
                           + sig("sink_copies") ** 2) / g1,
     }
     return terms
@@ -497,11 +561,12 @@ def dac_unit_sigma(p):
 
 
 def step_scale_sigma(p):
-    """Relative error of the DAC's step from its reference replica's offset against vref/43."""
+    """Relative error of the DAC's step from its reference replica's offset against the voltage
+    across its gates (vref less the replica's tap, measured at the op)."""
     a = p["areas"].get("replica")
     if not a:
         return 0.0
-    return p["mismatch"]["nmos"]["avt"] * math.sqrt(2 / a["area"]) / VREF_REPLICA
+    return p["mismatch"]["nmos"]["avt"] * math.sqrt(2 / a["area"]) / p["replica_dv"]
 
 
 def monte_carlo(p, n, seed, limit=1.5e-3):
@@ -528,6 +593,7 @@ def figures(p):
         "model_psrr_100k_db": float(psrr_db(p, np.array([1e5]), HEAVY)[0]),
         "model_offset_sigma_mv": 1e3 * offset_sigma(p),
         "model_lsb_mv": 1e3 * lsb(p),
-        "model_loop_fit_db": p["loop_fit"].get("misfit_db", float("nan")),
+        "model_kx": p["kx"],
+        "model_floor_ua": 1e6 * p["floor"],
     }
     return out

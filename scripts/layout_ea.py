@@ -20,6 +20,9 @@ import gdstk
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dolma import netlist  # noqa: E402
 
 # layers (layer, datatype) of SG13G2
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
@@ -66,37 +69,19 @@ class LayoutError(RuntimeError):
 # ---- netlist ----
 
 def si(value):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", value.strip().lower())
-    if not match:
-        raise LayoutError(f"not a number: {value!r}")
-    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+    try:
+        return netlist.number(value)
+    except netlist.NetlistError as e:
+        raise LayoutError(str(e)) from None
 
 
 def read_subckt(path, name="dolma_ea"):
     """Ports and devices of one subcircuit: (ports, [(name, nets, model, params)])."""
-    text = Path(path).read_text()
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    ports, devices, inside = None, [], False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = words[2:], True
-        elif words[0].lower() == ".ends" and inside:
-            break
-        elif inside and words[0][0] in "Xx":
-            params = dict(w.split("=", 1) for w in words if "=" in w)
-            plain = [w for w in words[1:] if "=" not in w]
-            devices.append((words[0], plain[:-1], plain[-1], params))
-    if ports is None:
-        raise LayoutError(f"{path}: no subcircuit {name}")
-    return ports, devices
+    try:
+        cell = netlist.subckt(netlist.read_file(path), name)
+    except netlist.NetlistError as e:
+        raise LayoutError(f"{path}: {e}") from None
+    return cell.ports, [d for d in cell.devices if d.name[0] in "Xx"]
 
 
 # ---- kit cells through klayout, one at a time ----

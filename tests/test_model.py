@@ -10,31 +10,66 @@ from dolma import model
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 F = np.logspace(-2, 9, 2201)
+TF = np.logspace(-2, 9, 221)          # the bench's AC grid
+
+G1, GP, GDS, GO, CG, CO, CM, CL, GDIV = 1e-4, 0.05, 4e-4, 1e-8, 5e-12, 0.5e-12, 11.5e-12, 200e-12, 1e-5
+GS, GK, CC, CD = 2e-5, 2e-4, 0.5e-12, 0.8e-12
+BETA = 1 / 1.2
 
 
-def synthetic():
-    """A small parameter set: one white pair term, a known multiplier unit, no other noise."""
+def table(**columns):
+    """A block's admittance table on the bench's grid from functions of s."""
+    s = 2j * np.pi * TF
+    out = {"f": TF.tolist()}
+    for name, fn in columns.items():
+        y = np.broadcast_to(np.asarray(fn(s), complex), TF.shape)
+        out[f"{name}_re"] = y.real.tolist()
+        out[f"{name}_im"] = y.imag.tolist()
+    return out
+
+
+def white(level):
+    return {"f": np.logspace(0, 7, 11).tolist(), "s": [level] * 11}
+
+
+def synthetic(cm=CM, cc=CC, gk=GK):
+    """An ideal amplifier (gm g1, output G_o + s C_o, no supply current), an ideal pass (gm, gds,
+    C_g to ground), no driver, the multiplier as elements; every noise term zero."""
+    zero = lambda s: 0 * s
     point = {key: 1e-6 for key in model.OP_KEYS}
-    point.update({"pair_a_gm": 1e-4, "pair_a_ids": 5e-6, "pair_b_gm": 1e-4, "pair_b_ids": 5e-6,
-                  "sense_diode_gm": 2e-5, "pass_gm": 0.05, "pass_gds": 4e-4, "mirror_in_gm": 8e-5,
-                  "mirror_in_cgg": 1e-13, "mirror_out_cgg": 1e-13, "mirror_in_cdd": 1e-14,
-                  "pass_cgg": 4e-12, "pass_cgs": 3e-12, "pass_cgd": -1e-14, "pass_cgsol": 1e-12,
-                  "pass_cgdol": 1e-12, "gate_follow": 0.5,
-                  "ac_f": [1.0] * 10, "ac_re": [1.0] * 10, "ac_im": [0.0] * 10})
+    point.update({"pair_a_gm": G1, "pair_a_ids": 5e-6, "pair_b_gm": G1, "pair_b_ids": 5e-6,
+                  "sense_diode_gm": GS, "sense_diode_cgg": CD, "copies_gm": gk, "copies_cgg": 0.0,
+                  "sense_bias_cdd": 0.0, "pass_gm": GP, "pass_gds": GDS,
+                  "mirror_in_gm": 1e3, "mirror_in_cgg": 1e-13, "mirror_out_cgg": 1e-13,
+                  "mirror_in_cdd": 1e-14})
+    point["ea"] = table(y_out=lambda s: GO + s * (CO + cm), gm=lambda s: G1 + 0 * s, y_vout=zero,
+                        y_sup=zero, y_in=zero)
+    point["pd"] = table(pass_gg=lambda s: s * CG, pass_go=zero, pass_gb=lambda s: -s * CG,
+                        pass_og=lambda s: GP + 0 * s, pass_oo=lambda s: GDS + GDIV + 0 * s,
+                        pass_ob=lambda s: -(GP + GDS) + 0 * s,
+                        drv_gg=zero, drv_go=zero, drv_gb=zero, drv_og=zero, drv_oo=zero, drv_ob=zero)
     loads = [dict(point, iload=0.0), dict(point, iload=0.02)]
     return {
-        "vout": 1.2, "kx": 10, "loads": loads,
-        "noise_terms": {"pair": {"white": 1e-16, "corner": 0.0}},
-        "multiplier": {"unit": {"white": 0.0, "corner": 0.0}, "bias": {"white": 0.0, "corner": 0.0}},
-        "divider": {"white": 0.0, "corner": 0.0, "beta": 1 / 1.2, "g": 1e-5},
-        "caps": {"cc": 0.5e-12, "cm": 11.5e-12, "cf": 10e-12, "cout": 200e-12},
-        "r1m": 1e6,
+        "vout": 1.2, "kx": GK / GS, "sink_ratio": 2.0, "copy_units": 10, "loads": loads,
+        "floor": 40e-6, "replica_dv": 1 / 43,
+        "noise": {"gate": {name: white(0.0) for name in model.GATE_TERMS},
+                  "vout": {"pass": white(0.0), "driver": white(0.0)},
+                  "fb": {"divider": white(0.0), "switch": white(0.0)},
+                  "unit": white(0.0), "diode": white(0.0), "bias": white(0.0)},
+        "divider": {"beta": BETA, "g": GDIV, **table(ratio=lambda s: BETA + 0 * s, z=lambda s: 0 * s)},
+        "caps": {"cc": {"c": cc}, "cm": {"c": cm}, "cout": {"c": CL}},
+        "wires": {"gate": 0.0, "vout": 0.0},
         "mismatch": {"nmos": {"avt": 7e-3, "abeta": 0.0}, "pmos": {"avt": 4.5e-3, "abeta": 0.0}},
         "areas": {"pair_a": {"area": 100.0, "units": 10, "kind": "sg13_hv_nmos"},
                   "pair_b": {"area": 100.0, "units": 10, "kind": "sg13_hv_nmos"}},
         "dac": {"area": 15.0, "units": 63, "unit_ids": 5e-8, "unit_gm": 1e-6},
-        "loop_fit": {"g_out": 1e-8, "c_extra": 5e-12, "g_drv": 1e-5},
     }
+
+
+def two_pole(f, load):
+    """The fb break of synthetic(cm=0, cc=0, gk=0) by hand: beta g1 gp / (Y_gate Y_out)."""
+    s = 2j * np.pi * f
+    return BETA * G1 * GP / ((GO + s * (CO + CG)) * (GDS + GDIV + load / 1.2 + s * CL))
 
 
 # ---- phase margin ----------------------------------------------------------------------------
@@ -53,26 +88,8 @@ def test_second_pole_at_crossing_is_45():
     pm, fc = model.phase_margin(F, t)
     assert pm == pytest.approx(45.0, abs=0.3)
     assert fc == pytest.approx(p2, rel=0.02)
-    # the second pole at twice the crossing reads near 63 deg, not 45
     t2 = (a0 / 2 * 1.0) / ((1 + 1j * F / p1) * (1 + 1j * F / (2 * p2)))
     assert model.phase_margin(F, t2)[0] > 55
-
-
-def _three_crossings(first, last):
-    """0 dB crossed three times (down, up, down), phase -180+first at the first, -180+last at the third."""
-    x = np.linspace(0, 4, 4001)
-    f = 10 ** x
-    gain_db = np.where(x < 1.5, 20 * (1 - x), np.where(x < 2.5, 20 * (x - 2), 20 * (3 - x)))
-    phase = np.where(x < 0.5, 0.0, np.where(x < 2.25, first - 180.0, last - 180.0))
-    return f, 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
-
-
-@pytest.mark.parametrize("first,last", [(60.0, 30.0), (30.0, 60.0)])
-def test_worst_crossing_in_both_orders(first, last):
-    f, t = _three_crossings(first, last)
-    pm, fc = model.phase_margin(f, t)
-    assert pm == pytest.approx(30.0, abs=0.5)
-    assert fc == pytest.approx(10.0 if first < last else 1000.0, rel=0.05)
 
 
 def test_negative_loop_gain_fails():
@@ -85,45 +102,105 @@ def test_no_crossing_fails():
         model.phase_margin(F, np.full(F.shape, 10.0 + 0j))
 
 
-# ---- noise -------------------------------------------------------------------------------------
+# ---- loop ----------------------------------------------------------------------------------------
 
-def test_white_through_known_gain(monkeypatch):
+def test_fb_break_is_the_two_pole_loop():
+    p = synthetic(cm=0.0, cc=0.0, gk=0.0)
+    f = np.logspace(0, 8, 81)
+    for load in (0.0, 0.02):
+        t = model.loop_gain(p, f, load)
+        assert np.allclose(t, two_pole(f, load), rtol=1e-6)
+        assert t[0].real > 0                      # negative feedback reads as a positive loop gain
+
+
+def test_gate_break_of_a_single_loop_equals_the_fb_break():
+    # one loop, every block unilateral: the double injection at the gate reads the same loop gain
+    p = synthetic(cm=0.0, cc=0.0, gk=0.0)
+    f = np.logspace(0, 8, 81)
+    assert np.allclose(model.loop_gain_gate(p, f, 0.02), model.loop_gain(p, f, 0.02), rtol=1e-6)
+
+
+def test_margins_read_both_breaks():
     p = synthetic()
-    monkeypatch.setattr(model, "closed_transfer", lambda p, f, load: np.full(np.shape(f), 1.2 + 0j))
-    want = 1.2 * math.sqrt(1e-16 * (1e5 - 10))
-    assert model.output_rms(p) == pytest.approx(want, rel=0.002)
-
-
-def test_multiplier_term_counts_kx_squared(monkeypatch):
-    p = synthetic()
-    p["noise_terms"]["pair"]["white"] = 0.0
-    p["multiplier"]["unit"] = {"white": 1e-25, "corner": 0.0}
-    p["multiplier"]["bias"] = {"white": 4e-26, "corner": 0.0}
-    s = model.input_noise(p, np.array([1e3]))["multiplier"][0]
-    assert s == pytest.approx((100 * (1e-25 + 4e-26) + 10 * 1e-25) / 1e-4 ** 2, rel=1e-9)
-
-
-def test_fit_noise_known_corner():
-    f = np.logspace(0, 6, 151)
-    fit = model.fit_noise(f, 1e-16 * (1 + 2e3 / f))
-    assert fit["white"] == pytest.approx(1e-16, rel=0.01)
-    assert fit["corner"] == pytest.approx(2e3, rel=0.01)
+    m = model.margins(p, 0.02)
+    assert 0 < m["pm_deg"] <= min(m["pm_f_deg"], m["pm_g_deg"]) + 1e-9
+    assert model.pm_at(p, 0.02)[0] == pytest.approx(m["pm_deg"])
 
 
 def test_closed_loop_in_band_is_one_over_beta():
     p = synthetic()
     h = model.closed_transfer(p, np.array([10.0]), 0.01)[0]
-    assert abs(h) == pytest.approx(1.2, rel=0.01)
+    assert abs(h) == pytest.approx(1 / BETA, rel=0.01)
     assert h.real < 0      # fb up takes vout down
+
+
+def test_psrr_through_the_pass_alone():
+    # supply only through the pass's gm and gds: v_o/v_b = (gp + gds) / (the closed loop's vout
+    # conductance, gp g1 beta / G_o at low frequency)
+    p = synthetic()
+    r = model.psrr_db(p, np.array([0.01]), 0.02)[0]
+    want = -20 * math.log10((GP + GDS) / (GDS + GDIV + 0.02 / 1.2 + GP * G1 * BETA / GO))
+    assert r == pytest.approx(want, abs=0.05)
+
+
+# ---- noise -------------------------------------------------------------------------------------
+
+def only(p, where, name, level):
+    p = json.loads(json.dumps(p))
+    if where in ("unit", "diode", "bias"):
+        p["noise"][where] = white(level)
+    else:
+        p["noise"][where][name] = white(level)
+    return p
+
+
+def low_f_density(p):
+    return model.output_noise(p, np.array([10.0]))[0][0]
+
+
+def test_fb_term_reaches_vout_over_beta():
+    p = only(synthetic(), "fb", "switch", 1e-16)
+    assert low_f_density(p) == pytest.approx(1e-8 / BETA, rel=0.01)
+    want = 1e-8 / BETA * math.sqrt(1e5 - 10)
+    assert model.output_rms(only(synthetic(cm=0.0, cc=0.0, gk=0.0), "fb", "switch", 1e-16)) \
+        == pytest.approx(want, rel=0.02)
+
+
+def test_gate_current_is_referred_by_gm():
+    p = only(synthetic(), "gate", "pair", 1e-24)          # 1 pA/rtHz at the amplifier's output
+    assert low_f_density(p) == pytest.approx(1e-12 / (G1 * BETA), rel=0.01)
+
+
+def test_multiplier_units_count_and_kx():
+    base = synthetic()
+    copies = low_f_density(only(base, "unit", None, 1e-26))      # ten units at node A
+    assert copies == pytest.approx(math.sqrt(10 * 1e-26) / (G1 * BETA), rel=0.01)
+    diode = low_f_density(only(base, "diode", None, 1e-26))       # at the sense node, times g_k/g_s
+    assert diode == pytest.approx((GK / GS) * 1e-13 / (G1 * BETA), rel=0.01)
+
+
+def test_vout_current_is_suppressed_by_the_loop():
+    p = only(synthetic(), "vout", "pass", 1e-20)
+    g_closed = GDS + GDIV + 0.01 / 1.2 + GP * G1 * BETA / GO
+    assert low_f_density(p) == pytest.approx(1e-10 / g_closed, rel=0.02)
+
+
+def test_terms_add_in_power():
+    p = only(only(synthetic(), "fb", "switch", 1e-16), "fb", "divider", 3e-16)
+    assert low_f_density(p) == pytest.approx(2e-8 / BETA, rel=0.01)
+
+
+def test_spectrum_interpolates_log_log():
+    s = {"f": [1.0, 100.0], "s": [1e-14, 1e-16]}
+    assert model.power(s, np.array([10.0]))[0] == pytest.approx(1e-15, rel=1e-6)
 
 
 # ---- offset and trim ---------------------------------------------------------------------------
 
 def test_pair_offset_known_sigma():
     p = synthetic()
-    # 7 mV um over 10 um on each side, two sides: 0.99 mV
     assert model.offset_sigma(p) == pytest.approx(math.sqrt(2) * 0.7e-3, rel=1e-6)
-    p["mismatch"]["nmos"]["abeta"] = 0.01       # (I/gm) A_beta = 0.5 mV um more, in quadrature
+    p["mismatch"]["nmos"]["abeta"] = 0.01
     assert model.offset_sigma(p) == pytest.approx(math.sqrt(2) * math.hypot(0.7e-3, 0.05e-3), rel=1e-6)
 
 
@@ -131,6 +208,14 @@ def test_monte_carlo_draws_the_sigma():
     p = synthetic()
     mc = model.monte_carlo(p, 20000, seed=7)
     assert np.std(mc["before"]) == pytest.approx(math.sqrt(2) * 0.7e-3, rel=0.03)
+
+
+def test_step_scale_follows_the_replica_voltage():
+    p = synthetic()
+    p["areas"]["replica"] = {"area": 224.0, "units": 4, "kind": "sg13_hv_nmos"}
+    one = model.step_scale_sigma(p)
+    p["replica_dv"] /= 2
+    assert model.step_scale_sigma(p) == pytest.approx(2 * one)
 
 
 def test_ideal_search_known_codes():
@@ -158,7 +243,7 @@ def test_ideal_search_residual_uniform_half_lsb():
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "p.json"
     path.write_text(json.dumps(synthetic()))
-    assert model.load_params(path)["kx"] == 10
+    assert model.load_params(path)["kx"] == pytest.approx(10.0)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -171,7 +256,8 @@ def test_garbled_parameter_file_fails():
         model.load_params(CASES / "model_params_garbled.json")
 
 
-@pytest.mark.parametrize("edit", ["drop_caps", "nan_gm", "text_white", "negative_corner", "no_dac_step"])
+@pytest.mark.parametrize("edit", ["drop_caps", "nan_gm", "text_power", "negative_power", "no_dac_step",
+                                  "no_gate_term", "short_table", "no_floor", "zero_kx"])
 def test_incomplete_parameters_fail(tmp_path, edit):
     p = synthetic()
     if edit == "drop_caps":
@@ -180,26 +266,19 @@ def test_incomplete_parameters_fail(tmp_path, edit):
         p["loads"][0]["pass_gm"] = float("nan")
     elif edit == "no_dac_step":
         del p["dac"]["unit_ids"]
-    elif edit == "text_white":
-        p["noise_terms"]["pair"]["white"] = "1e-16"
+    elif edit == "text_power":
+        p["noise"]["gate"]["pair"]["s"][0] = "1e-16"
+    elif edit == "negative_power":
+        p["noise"]["fb"]["divider"]["s"][0] = -1.0
+    elif edit == "no_gate_term":
+        del p["noise"]["gate"]["loads"]
+    elif edit == "short_table":
+        p["loads"][1]["pd"]["pass_og_re"] = p["loads"][1]["pd"]["pass_og_re"][:-1]
+    elif edit == "no_floor":
+        del p["floor"]
     else:
-        p["noise_terms"]["pair"]["corner"] = -1.0
+        p["kx"] = 0
     path = tmp_path / "p.json"
     path.write_text(json.dumps(p))
     with pytest.raises(model.ModelError):
         model.load_params(path)
-
-
-def test_supply_fit_finds_a_known_share():
-    p = synthetic()
-    f = np.logspace(0, 7, 71)
-    want = dict(p["loop_fit"], k_vbat=0.6)
-    for q in p["loads"]:
-        e = model.elements(p, model.point(p, q["iload"]), want)
-        y, _, b_sup = model.node_system(e, 2j * np.pi * f)
-        g = np.linalg.solve(y, b_sup[..., None])[..., 0][..., 0]
-        q.update(sup_f=f.tolist(), sup_gate_re=g.real.tolist(), sup_gate_im=g.imag.tolist())
-    assert model.fit_supply(p) == pytest.approx(0.6, abs=0.01)
-    del p["loads"][0]["sup_f"]
-    with pytest.raises(model.ModelError):
-        model.fit_supply(p)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dolma import model
+from dolma import model, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -13,25 +13,87 @@ bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
 
-def test_units_read_by_their_nets():
-    cells = bench.subckts((CASES / "model_ea_units.spice").read_text())
+def ea_groups(path):
+    cells = netlist.read_file(path, lower=True)
     units = bench.mos(cells["dolma_ea"])
+    return cells, units, bench.classify_ea(units)
+
+
+def test_units_read_by_their_nets():
+    _, units, groups = ea_groups(CASES / "model_ea_units.spice")
     assert "x20" not in units                       # a capacitor is no MOS unit
     assert units["x40"][5:] == pytest.approx((12e-6, 2e-6))   # continuation line read
-    groups = bench.classify_ea(units)
     assert groups == {"x14": "pair_a", "x30": "pair_b", "x1": "copies", "x40": "sense_diode",
                       "x41": "sense_bias", "x6": "top_a", "x15": "top_b", "x7": "mirror_out",
                       "x29": "switch", "x25": "replica"}
 
 
+def constants(text=None):
+    path = CASES / "model_cells.spice"
+    if text is not None:
+        path = Path(text)
+    cells, core = bench.read_cells(path, path)
+    units = bench.mos(cells["dolma_ea"])
+    return bench.constants(cells, core, units, bench.classify_ea(units))
+
+
+def test_constants_read_from_the_netlist():
+    k = constants()
+    assert k["kx"] == pytest.approx(4.0)            # four copy units per sense diode
+    assert k["copy_units"] == 4 and k["diode_units"] == 1
+    assert k["sink_ratio"] == pytest.approx(2.0)
+    assert k["caps"]["cm"]["units"] == 2            # both orders of the nets
+    assert k["caps"]["cm"]["area_um2"] == pytest.approx(2 * 62.0 ** 2)
+    assert k["caps"]["cout"]["units"] == 3
+    assert k["caps"]["cb"]["unit_w"] == pytest.approx(55.0)
+    assert k["resistors"]["rb"] == "rhigh w=0.5u l=340u"   # the inline comment is not read
+    assert k["wires"] == {"gate": pytest.approx(0.3e-12), "vout": pytest.approx(1e-12),
+                          "fb": pytest.approx(0.05e-12), "vref": 0.0, "ibias": 0.0}
+
+
+def test_an_edit_to_the_cell_moves_kx(tmp_path):
+    text = (CASES / "model_cells.spice").read_text().replace(
+        "XMSA sd sa gnd gnd sg13_hv_nmos w=12u l=2u", "XMSA sd sa gnd gnd sg13_hv_nmos w=3u l=2u")
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    assert constants(path)["kx"] == pytest.approx(16.0)      # a quarter-size diode: four times kx
+
+
+def test_a_missing_capacitor_fails(tmp_path):
+    text = (CASES / "model_cells.spice").read_text().replace("XCC vout sa cap_cmim w=18.3u l=18.3u\n", "")
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        constants(path)
+
+
+def test_a_garbled_size_fails(tmp_path):
+    text = (CASES / "model_cells.spice").read_text().replace("XKA3 ka sa gnd gnd sg13_hv_nmos w=12u",
+                                                            "XKA3 ka sa gnd gnd sg13_hv_nmos w=1.2.0u")
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(netlist.NetlistError):
+        constants(path)
+
+
+def test_the_driver_cell_reads_past_its_comments():
+    drv = netlist.read_file(ROOT / "spice" / "dolma_drv.spice", lower=True)["dolma_drv"]
+    units = bench.mos(drv)
+    assert units["xmbl"][:5] == ("vout", "xb", "gnd", "gnd", "sg13_hv_nmos")
+    assert units["xmbl"][5:] == pytest.approx((56e-6, 4e-6))
+    assert bench.resistor_between(drv, "ibias", "xb").startswith("rhigh w=0.5u l=")
+
+
 def test_noise_term_of_each_path():
     groups = {"x14": "pair_a", "x40": "sense_diode", "x99": "other"}
-    assert bench.term_of("xcore.xea.x14", groups) == "pair"
-    assert bench.term_of("xcore.xea.x40", groups) == "multiplier"
-    assert bench.term_of("xcore.xea.x99", groups) == "bias"
-    assert bench.term_of("xcore.xpass.xr2a", groups) == "divider"
-    assert bench.term_of("xcore.xpass.xmpass", groups) == "pass"
-    assert bench.term_of("xcore.xdrv.xmpd", groups) == "driver"
+    assert bench.term_of("xea.x14", groups) == "pair"
+    assert bench.term_of("xea.x40", groups) == "multiplier"
+    assert bench.term_of("xea.x99", groups) == "bias"
+    assert bench.term_of("xdac.xu0_0", groups) == "dac"
+    assert bench.term_of("rref", groups) == "reference"
+    assert bench.pd_term_of("xpass.xmpass") == "pass"
+    assert bench.pd_term_of("xpass.xr2a") == "pass_block"
+    assert bench.pd_term_of("xdrv.xmpd") == "driver"
 
 
 def test_device_totals_skip_their_parts():
@@ -41,10 +103,13 @@ def test_device_totals_skip_their_parts():
                "onoise_n.xcore.xea.x14.nsg13_hv_nmos_idid": one,
                "onoise_n.xcore.xpass.xr1.nr1": 3 * one,
                "onoise_n.xcore.xpass.xr1.nr1_body thermal noise": one,
+               "onoise_r.xcore.xc00.r1": 4 * one,
+               "onoise_rref": 5 * one,
                "onoise_spectrum": one}
     totals = bench.device_totals(vectors)
-    assert sorted(totals) == ["xcore.xea.x14", "xcore.xpass.xr1"]
+    assert sorted(totals) == ["rref", "xcore.xc00", "xcore.xea.x14", "xcore.xpass.xr1"]
     assert totals["xcore.xpass.xr1"][0] == 3
+    assert totals["rref"][0] == 5
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):
@@ -60,6 +125,13 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         bench.table(short, 1)
 
 
+def test_complex_table_pairs_columns(tmp_path):
+    path = tmp_path / "c.txt"
+    path.write_text("frequency a b c d\n" + "".join(f"{k} {k} {-k} 2 0.5\n" for k in range(1, 12)))
+    f, (a, b) = bench.complex_table(path, 2)
+    assert a[2] == 3 - 3j and b[0] == 2 + 0.5j and f[-1] == 11
+
+
 def test_garbled_raw_fails(tmp_path):
     raw = tmp_path / "n.raw"
     raw.write_text("Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tfrequency\tfrequency\n"
@@ -68,13 +140,20 @@ def test_garbled_raw_fails(tmp_path):
         bench.raw_ascii(raw)
 
 
-def test_worst_of_two_breaks_in_both_orders(monkeypatch):
-    one = lambda p, f, load: 1e4 / (1 + 1j * f / 10.0)                               # 90 deg
-    two = lambda p, f, load: (np.sqrt(2) * 1e4) / ((1 + 1j * f / 10.0) * (1 + 1j * f / 1e5))  # 45 deg
-    for fb, gate in ((one, two), (two, one)):
-        monkeypatch.setattr(model, "loop_gain", fb)
-        monkeypatch.setattr(model, "loop_gain_gate", gate)
-        assert model.pm_at({}, 0.0)[0] == pytest.approx(45.0, abs=0.5)
+def test_decks_hold_what_they_claim():
+    k = constants()
+    pd = bench.deck_pd("h.spice", "n.spice", 2.5, ["XIB ibias ibias 0 0 sg13_hv_nmos w=5u l=4u"], k)
+    assert "Vmdg gate gd 0" in pd and "Vhold vout 0 dc 1.2 ac 0" in pd
+    assert pd.count("meas dc vg_") == len(bench.LOADS)     # each load's gate from one DC sweep
+    assert "set num_threads=1" in pd
+    gates = {i: 1.5 for i in bench.LOADS}
+    units = {"x1": ("sd", "sa", "gnd", "gnd", "sg13_hv_nmos", 1e-6, 1e-6),
+             "x2": ("trim_a", "inm", "tail", "gnd", "sg13_hv_nmos", 1e-6, 1e-6)}
+    ea = bench.deck_ea("h.spice", "n.spice", 2.5, 1.2, gates, units,
+                       {"x1": "sense_diode", "x2": "pair_a"}, k)
+    assert "Vmf fb fbe 0" in ea and "Vmo eaout gate 0" in ea and "XDRV" not in ea
+    assert "i(vmo)/(@n.xea.x2.nsg13_hv_nmos[gm])" in ea       # fb nulls the output on g_1
+    assert "noise v(no) vfb" in ea
 
 
 def test_incomplete_environment_fails(monkeypatch):
