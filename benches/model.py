@@ -319,10 +319,12 @@ def ea_probes(t, ea_units, ea_groups):
 
 
 def deck_ea(header, netlist_path, vdd, vdig, gates, ea_units, ea_groups, k):
-    """The amplifier with the DAC, the latch and the pass's gate and load sense, vout and the gate held
-    by sources (the gate where the pass bench put it at each load). fb is a source, moved by the
-    amplifier's output current over g_1 until the gate source takes no current. Vmo
-    reads the current the amplifier delivers into the gate, Vmf the current its fb pin draws."""
+    """The amplifier with the DAC, the latch and the pass's gate and load sense. vout, the gate and the
+    amplifier's output are held by sources, the last two at the voltage the pass bench found for the
+    gate at each load, each with its own source so that the load sense's path (gate to the adaptive
+    tail) reads apart from the output's own admittance. fb is a source, moved by the amplifier's
+    output current over g_1 until Veo takes no current. Veo reads the current the amplifier
+    delivers, Vmf the current its fb pin draws."""
     pair = [n for n, g in ea_groups.items() if g == "pair_a"]
     g1 = " + ".join(f"@n.xea.{n}.n{ea_units[n][4]}[gm]" for n in pair)
     lines = head("the amplifier with its real load, vout and the gate held", header, netlist_path)
@@ -332,24 +334,25 @@ def deck_ea(header, netlist_path, vdd, vdig, gates, ea_units, ea_groups, k):
               "Vmf fb fbe 0",
               "XDAC vbat 0 idac vbat 0 vbat 0 0 0 0 0 0 vbat vbat vbat vbat vbat trim_a trim_b dolma_dac",
               "XLATCH vbat vdig 0 dside cmp 0 dec dolma_latch",
-              "Vmo eaout gate 0", "XPASS vbat 0 gate vout fbd iadp vbat 0 dolma_pass",
+              f"Veo eaout 0 dc {gates[NOISE_LOAD]:.6g} ac 0", "XPASS vbat 0 gate vout fbd iadp vbat 0 dolma_pass",
               f"Cwg gate 0 {k['wires']['gate']:.6g}", f"Cwf fbd 0 {k['wires']['fb']:.6g}",
               "Vhold vout 0 dc 1.2 ac 0", f"Vgate gate 0 dc {gates[NOISE_LOAD]:.6g} ac 0",
-              "Vfb fb 0 dc 1.0 ac 0", "Hn no 0 Vmo 1", *control()]
+              "Vfb fb 0 dc 1.0 ac 0", "Hn no 0 Veo 1", *control()]
     for i in LOADS:
         t = tag(i)
-        lines += [f"* load {i * 1e3:g} mA", f"alter vgate dc = {gates[i]:.6g}", "op",
+        lines += [f"* load {i * 1e3:g} mA", f"alter vgate dc = {gates[i]:.6g}",
+                  f"alter veo dc = {gates[i]:.6g}", "op",
                   "* fb where the amplifier's output current is nulled: two Newton steps on g_1"]
         for _ in range(2):
-            lines += [f"let fb_ = v(fb) - i(vmo)/({g1})", "alter vfb dc = $&fb_", "op"]
-        lines += echo(f"{t}_iout", "i(vmo)")
+            lines += [f"let fb_ = v(fb) - i(veo)/({g1})", "alter vfb dc = $&fb_", "op"]
+        lines += echo(f"{t}_iout", "i(veo)")
         lines += ea_probes(t, ea_units, ea_groups)
         if i == NOISE_LOAD:
             lines += [*echo("dac_unit_ids", "@n.xdac.xu0_0.nsg13_hv_nmos[ids]"),
                       *echo("dac_unit_gm", "@n.xdac.xu0_0.nsg13_hv_nmos[gm]")]
-        for run, src in (("fb", "vfb"), ("g", "vgate"), ("o", "vhold"), ("b", "vbat")):
+        for run, src in (("fb", "vfb"), ("e", "veo"), ("g", "vgate"), ("o", "vhold"), ("b", "vbat")):
             lines += [f"alter {src} acmag=1", AC,
-                      f"wrdata ea_{t}_{run}.txt {cplx('i(vmo)', 'i(vmf)')}", f"alter {src} acmag=0"]
+                      f"wrdata ea_{t}_{run}.txt {cplx('i(veo)', 'i(vmf)')}", f"alter {src} acmag=0"]
         if i == NOISE_LOAD:
             lines += ["alter vfb acmag=1", f"noise v(no) vfb {NOISE}", "setplot previous",
                       "set filetype=ascii", "write ea_noise.raw all", "set filetype=binary",
@@ -782,11 +785,13 @@ def load_point(run, i, pd, ea, ea_groups):
 
     # the amplifier: its output current per volt on fb, on the gate, on vout, on vbat (all held)
     f, (gm, y_in) = complex_table(run / f"ea_{t}_fb.txt", 2)
+    _, (io_e, _) = complex_table(run / f"ea_{t}_e.txt", 2)
     _, (io_g, _) = complex_table(run / f"ea_{t}_g.txt", 2)
     _, (io_o, _) = complex_table(run / f"ea_{t}_o.txt", 2)
     _, (io_b, _) = complex_table(run / f"ea_{t}_b.txt", 2)
     point["ea"] = {"f": f.tolist()}
-    for name, y in (("y_out", -io_g), ("gm", gm), ("y_vout", io_o), ("y_sup", io_b), ("y_in", y_in)):
+    for name, y in (("y_out", -io_e), ("y_sense", io_g), ("gm", gm), ("y_vout", io_o), ("y_sup", io_b),
+                    ("y_in", y_in)):
         point["ea"][f"{name}_re"] = np.real(y).tolist()
         point["ea"][f"{name}_im"] = np.imag(y).tolist()
 

@@ -8,20 +8,23 @@ Loop (small signal). Nodes: e, the amplifier's output; g, the pass gate; o, vout
 sense node. e and g are one net, joined by a 0 V link whose current i_l flows from g to e (the gate
 break opens it as benches/loop.sp does). With s = j 2 pi f and v_fb = beta(f) v_o + v_n:
 
-    e:  Y_o v_e + s C_m (v_e - v_o) - g_k M v_a - i_l = G_m v_fb + Y_s v_b
+    e:  Y_o v_e - Y_n v_g + s C_m (v_e - v_o) - g_k M F v_a - i_l = G_m v_fb + Y_s v_b
     g:  (Y_P,gg + Y_D,gg + s C_wg) v_g + (Y_P,go + Y_D,go) v_o + i_l = -(Y_P,gb + Y_D,gb) v_b
     o:  (Y_P,og + Y_D,og) v_g + s C_m (v_o - v_e) + (Y_P,oo + Y_D,oo + G_L + s (C_out + C_wo)) v_o
             + s C_c (v_o - v_a) = -(Y_P,ob + Y_D,ob) v_b
     a:  -s C_c v_o + (g_s + s (C_d + C_c)) v_a = 0
     link: v_g - v_e = 0
 
-The amplifier: G_m = g_1 (1 + M)/2 from the input pair's gm g_1 (each side), M = 1/(1 + s/w_m) the
-output mirror's pole on the A side (w_m = gm/C of its diode); the multiplier's copies g_k (their gm,
-k_x = W/L of the copies over the sense diode's, 10 copy units a diode) driven by the sense node, whose
-diode g_s and node capacitance C_d (diode, copies and bias) sit under C_c; C_c and C_m read from the
-netlist (units times one unit's measured capacitance). Y_o is the amplifier's output admittance less
-s C_m and Y_s its supply current per volt on vbat, both measured by the amplifier bench with fb and
-vout held. The pass block (Y_P: the pass, its load sense, clamp and the divider's load on vout) and the
+The amplifier: G_m, its output current per volt on fb, is the amplifier bench's measured table; the
+element form g_1 (1 + M)/2 from the input pair's gm g_1 (each side) and M = 1/(1 + s/w_m), the output
+mirror's pole on the A side (w_m = gm/C of its diode), reads 8% above it in band, and F = G_m /
+(g_1 (1 + M)/2) is taken as the folding nodes' loss and poles on the copies' path too. The
+multiplier's copies g_k (their gm; k_x = W/L of the copies over the sense diode's, 10 copy units a
+diode) are driven by the sense node, whose diode g_s and node capacitance C_d (diode, copies and bias)
+sit under C_c; C_c and C_m are read from the netlist (units times one unit's measured capacitance).
+Y_o is the amplifier's output admittance less s C_m, Y_n its output current per volt on the gate
+through the pass's load sense and the adaptive tail, Y_s its supply current per volt on vbat, all
+measured by the amplifier bench with fb, vout, the gate and its own output held. The pass block (Y_P: the pass, its load sense, clamp and the divider's load on vout) and the
 driver (Y_D: detectors, replica, output devices and the bleeder) are each the current the block draws
 from the gate and from vout per volt on the gate, on vout and on vbat, measured by the pass bench
 with both held. C_out is the output array (units times one unit), C_wg and C_wo the core's wire
@@ -75,7 +78,7 @@ BITS = 6
 OP_KEYS = ["pass_gm", "pass_gds", "pair_a_gm", "pair_a_ids", "sense_diode_gm", "sense_diode_cgg",
            "copies_gm", "copies_cgg", "sense_bias_cdd", "mirror_in_gm", "mirror_in_cgg",
            "mirror_out_cgg", "mirror_in_cdd", "xmbl_gm", "xmbl_gds"]
-EA_TABLES = ("y_out", "gm", "y_vout", "y_sup", "y_in")
+EA_TABLES = ("y_out", "y_sense", "gm", "y_vout", "y_sup", "y_in")
 PD_TABLES = tuple(f"{b}_{n}{r}" for b in ("pass", "drv") for n in "go" for r in "gob")
 GATE_TERMS = ("pair", "loads", "mirrors", "sink", "bias", "dac", "reference")
 
@@ -289,6 +292,7 @@ def elements(p, iload, f):
         "gm": block(p, iload, "ea", "gm", f),
         "y_o": block(p, iload, "ea", "y_out", f) - 2j * np.pi * f * caps["cm"]["c"],
         "y_s": block(p, iload, "ea", "y_sup", f),
+        "y_sense": block(p, iload, "ea", "y_sense", f),
         **y,
     }
 
@@ -302,6 +306,7 @@ def node_system(e, f, closed=True, beta_f=None):
     fold = m * gm / (e["g1"] * (1 + m) / 2)     # node A's current to e: M times the folding loss
     y = np.zeros(s.shape + (5, 5), complex)
     y[..., E, E] = e["y_o"] + s * e["cm"]
+    y[..., E, G] = -e["y_sense"]
     y[..., E, O] = -s * e["cm"]
     y[..., E, A] = -e["gk"] * fold
     y[..., E, L] = -1

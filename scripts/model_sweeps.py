@@ -125,6 +125,44 @@ def source_state():
     return commit, bool(dirty)
 
 
+PREAMBLE = """
+## How the model is built
+
+dolma/model.py composes the regulator from its blocks, each measured alone by the model bench
+(benches/model.py, `signoff sim signoff/dolma.toml model --corner C`) at that corner; nothing is fitted
+to the whole regulator, whose .noise, loop and supply rejection the same bench runs only to compare.
+
+| block bench (deck) | what it measures | where it enters the model |
+|---|---|---|
+| amplifier (model_ea): dolma_ea with the DAC, the latch and the pass's gate and load sense; vout and the gate held by sources, fb nulling the output current | at each load: the output current per volt on fb (G_m), on the gate (Y_o + s C_m), on vout and on vbat (Y_s); fb's input admittance; the operating point of every device; at 10 mA each device's short-circuit noise current at the output | G_m, Y_o, Y_s at node e; the pair, loads, mirrors, sink, bias, dac, reference and sense terms as currents at e |
+| pass with driver (model_pd): dolma_pass and dolma_drv, vout and the gate held; a DC sweep of the gate sets each load | each block's current drawn from the gate and from vout per volt on the gate, on vout and on vbat (0 V meters on its pins); the pass and bleeder operating points and the no-load pass current | Y_P and Y_D at nodes g and o; the driver's noise current into the gate and into vout, the pass's drain noise into vout |
+| multiplier unit (model_unit): one copy unit, the sense diode and the sense bias at the amplifier bench's 10 mA voltages | each one's drain-current noise | copies: n_u S_u at node A (to e through M); diode and bias at the sense node a |
+| input switches (model_sw): both switches, fb and vref held, the pair's gate capacitance on inm | noise at inm referred to fb | a voltage at fb |
+| divider (model_div): the divider in dolma_pass with its tap's wire; one unit of each capacitor size and each driver resistor the netlist names | the AC ratio beta, the tap's output impedance, .noise at fb; C_c, C_m, C_out (units times one unit), the driver's and bleeder's resistors | beta(f) loaded by the amplifier's input; a voltage at fb |
+| whole regulator (model_reg, model_tr) | .noise at 10 mA with each device's share; the loop at 0.1 mA broken at fb and at the gate as benches/loop.sp; PSRR at 20 mA as benches/psrr.sp | comparison only |
+
+The netlist gives k_x (W/L of the copies over the sense diode's), node B's sink ratio, each
+capacitor's size and unit count, the driver's and bleeder's resistors and the core's wire estimates,
+read by dolma/netlist.py from $SIGNOFF_NETLIST and spice/dolma.spice; the no-load pass current and
+the voltage across the DAC replica's gates are measured at the operating point.
+
+Loop, four nodes (e the amplifier's output, g the gate, o vout, a the multiplier's sense node; e and g
+one net through a 0 V link whose current i_l the gate break opens), v_fb = beta v_o:
+
+    e:  Y_o v_e + s C_m (v_e - v_o) - g_k M F v_a - i_l = G_m v_fb + Y_s v_b
+    g:  (Y_P,gg + Y_D,gg + s C_wg) v_g + (Y_P,go + Y_D,go) v_o + i_l = -(Y_P,gb + Y_D,gb) v_b
+    o:  (Y_P,og + Y_D,og) v_g + s C_m (v_o - v_e) + (Y_P,oo + Y_D,oo + G_L + s (C_out + C_wo)) v_o
+            + s C_c (v_o - v_a) = -(Y_P,ob + Y_D,ob) v_b
+    a:  -s C_c v_o + (g_s + s (C_d + C_c)) v_a = 0
+
+with M = 1/(1 + s/w_m) the output mirror's pole, F = G_m / (g_1 (1 + M)/2) the folding nodes' loss
+and poles as the measured G_m shows them, g_k the copies' gm, g_s and C_d the sense diode's gm and
+node capacitance. The fb break is -beta A; the gate break is the double injection of the loop bench,
+(T_v T_i - 1)/(T_v + T_i + 2) at the link. Output noise is the sum over the terms of each term's
+power times the squared closed-loop transfer from where it enters to vout.
+"""
+
+
 def report(results, benches, params, path, state):
     commit, dirty = state
     date = datetime.date.today().isoformat()
@@ -136,22 +174,28 @@ def report(results, benches, params, path, state):
         f"Written by `make model-sweeps` (scripts/model_sweeps.py) on commit {commit}"
         f"{' with uncommitted changes' if dirty else ''}, {date}. Every figure below is from the "
         "model, parameters from the model bench at each corner on the schematic blocks with the "
-        "extracted amplifier; the transistor column is the whole regulator's .noise that the same "
-        "bench ran.",
+        "extracted amplifier, unless it names the transistors: those are the whole regulator's, "
+        "run by the same bench (.noise at 10 mA; the loop at 0.1 mA as benches/loop.sp; PSRR at "
+        "20 mA as benches/psrr.sp).",
         "",
         "| figure | " + " | ".join(cs) + " |",
         "|---|" + "---|" * len(cs),
         row("output noise 10 Hz to 100 kHz, 10 mA, model (uVrms)", "{:.2f}", lambda c: 1e6 * results[c]["rms"]),
         row("the same, transistors by .noise (uVrms)", "{:.2f}", lambda c: benches[c].get("transistor_noise_uvrms", math.nan)),
-        row("model against transistors (dB)", "{:.2f}", lambda c: benches[c].get("noise_error_db", math.nan)),
+        row("model against transistors (dB, row model_noise)", "{:.3f}", lambda c: benches[c].get("noise_error_db", math.nan)),
+        row("phase margin at 0.1 mA, model (deg, worst of both breaks)", "{:.1f}", lambda c: benches[c].get("model_pm_light_deg", math.nan)),
+        row("the same, transistors (deg)", "{:.1f}", lambda c: benches[c].get("transistor_pm_light_deg", math.nan)),
+        row("PSRR at 100 kHz, 20 mA, model (dB)", "{:.1f}", lambda c: benches[c].get("model_psrr_100k_db", math.nan)),
+        row("the same, transistors (dB)", "{:.1f}", lambda c: benches[c].get("transistor_psrr_100k_db", math.nan)),
+        row("loop gain at 0.1 mA, both breaks, 10 Hz to 100 MHz, model against transistors (dB rms)", "{:.2f}",
+            lambda c: benches[c].get("model_loop_error_db", math.nan)),
         row("output noise 1 Hz to 10 MHz, model (uVrms)", "{:.2f}", lambda c: 1e6 * results[c]["rms_wide"]),
         row("phase margin, worst over 0 to 20 mA (deg)", "{:.1f}", lambda c: results[c]["pm"].min()),
         row("... at the load (mA)", "{:.1f}", lambda c: 1e3 * LOADS[np.argmin(results[c]["pm"])]),
-        row("phase margin at 0.1 mA (deg)", "{:.1f}", lambda c: results[c]["pm"][1]),
         row("phase margin at 20 mA (deg)", "{:.1f}", lambda c: results[c]["pm"][-1]),
-        row("PSRR at 100 kHz, 20 mA (dB)", "{:.1f}",
-            lambda c: float(np.interp(5.0, np.log10(results[c]["fp"]), results[c]["psrr"][2e-2]))),
         row("PSRR, least from 10 Hz to 10 MHz, 20 mA (dB)", "{:.1f}", lambda c: results[c]["psrr"][2e-2].min()),
+        row("k_x, read from the netlist", "{:.2f}", lambda c: params[c]["kx"]),
+        row("pass current at no load (uA), measured", "{:.1f}", lambda c: 1e6 * params[c]["floor"]),
         row("offset before trim at calibration (adaptive tail off), sigma (mV)", "{:.2f}", lambda c: 1e3 * np.std(results[c]["mc"]["before"])),
         row("DAC step, input-referred (mV)", "{:.3f}", lambda c: 1e3 * model.lsb(params[c])),
         row("offset after trim, mean (mV)", "{:.3f}", lambda c: 1e3 * np.mean(results[c]["mc"]["after"])),
@@ -161,9 +205,12 @@ def report(results, benches, params, path, state):
         f"Offsets are {SEEDS} seeds of one numpy draw (seed {SEED}) at each corner: the offset before "
         "trim at the calibration operating point, then the SAR search with each DAC unit's own error "
         "and the step's scale error from the reference replica. The phase margin is the worst of the "
-        "fb break and the gate break (at the pass's gm) over every 0 dB crossing, in 0.1 mA steps.",
+        "fb break and the gate break (double injection at the gate, as the loop bench) over every "
+        "0 dB crossing, judged by dolma/loop.py, in 0.1 mA steps.",
         "",
-        "Noise terms at the output, 10 Hz to 100 kHz, 10 mA (uVrms, from the model):",
+        "Noise terms at the output, 10 Hz to 100 kHz, 10 mA (uVrms): the model's, and in brackets "
+        "the transistors' (the whole regulator's .noise, each device's share summed by the same "
+        "grouping):",
         "",
         "| term | " + " | ".join(cs) + " |",
         "|---|" + "---|" * len(cs),
@@ -171,11 +218,18 @@ def report(results, benches, params, path, state):
     f = np.logspace(1, 5, 301)
     shares = {c: model.output_noise(params[c], f)[1] for c in cs}
     from dolma import noise
+
+    def transistors(c, name):
+        s = params[c].get("transistors", {}).get("terms", {}).get(name)
+        return 1e6 * noise.integrate(f, np.sqrt(model.power(s, f))) if s else math.nan
+
     for name in sorted(shares[cs[0]], key=lambda n: -np.sum(shares[cs[0]][n])):
         lines.append(f"| {name} | " + " | ".join(
-            f"{1e6 * noise.integrate(f, np.sqrt(shares[c][name])):.2f}" for c in cs) + " |")
+            f"{1e6 * noise.integrate(f, np.sqrt(shares[c][name] * np.ones_like(f))):.2f} "
+            f"({transistors(c, name):.2f})" for c in cs) + " |")
     lines += ["", "![Model noise](plots/model_noise.png)", "![Model margin](plots/model_pm.png)",
-              "![Model PSRR](plots/model_psrr.png)", "![Model offset](plots/model_offset.png)", ""]
+              "![Model PSRR](plots/model_psrr.png)", "![Model offset](plots/model_offset.png)", "",
+              *PREAMBLE.strip("\n").splitlines(), ""]
     path.write_text("\n".join(lines))
 
 

@@ -42,7 +42,7 @@ def synthetic(cm=CM, cc=CC, gk=GK):
                   "sense_bias_cdd": 0.0, "pass_gm": GP, "pass_gds": GDS,
                   "mirror_in_gm": 1e3, "mirror_in_cgg": 1e-13, "mirror_out_cgg": 1e-13,
                   "mirror_in_cdd": 1e-14})
-    point["ea"] = table(y_out=lambda s: GO + s * (CO + cm), gm=lambda s: G1 + 0 * s, y_vout=zero,
+    point["ea"] = table(y_out=lambda s: GO + s * (CO + cm), y_sense=zero, gm=lambda s: G1 + 0 * s, y_vout=zero,
                         y_sup=zero, y_in=zero)
     point["pd"] = table(pass_gg=lambda s: s * CG, pass_go=zero, pass_gb=lambda s: -s * CG,
                         pass_og=lambda s: GP + 0 * s, pass_oo=lambda s: GDS + GDIV + 0 * s,

@@ -151,8 +151,8 @@ def test_decks_hold_what_they_claim():
              "x2": ("trim_a", "inm", "tail", "gnd", "sg13_hv_nmos", 1e-6, 1e-6)}
     ea = bench.deck_ea("h.spice", "n.spice", 2.5, 1.2, gates, units,
                        {"x1": "sense_diode", "x2": "pair_a"}, k)
-    assert "Vmf fb fbe 0" in ea and "Vmo eaout gate 0" in ea and "XDRV" not in ea
-    assert "i(vmo)/(@n.xea.x2.nsg13_hv_nmos[gm])" in ea       # fb nulls the output on g_1
+    assert "Vmf fb fbe 0" in ea and "Veo eaout 0 dc 1.5 ac 0" in ea and "XDRV" not in ea
+    assert "i(veo)/(@n.xea.x2.nsg13_hv_nmos[gm])" in ea       # fb nulls the output on g_1
     assert "noise v(no) vfb" in ea
 
 

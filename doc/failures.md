@@ -683,6 +683,55 @@ still agrees on noise (0.07, 0.04 and 0.12 dB at tt, slow_cold and fast_hot, mod
 edc11af), but its open-loop fit is 4.1 to 4.3 dB rms off, against 3.5 to 3.7 dB before. Open: the
 detectors, the replica and the output devices as terms of their own, from a block bench.
 
+**The model was met by construction.** Every noise term but the multiplier's and the divider's
+came from the .noise of the whole core opened at fb, and the loop's output conductance, extra gate
+capacitance (12.7 pF at tt), driver conductance and supply share were fitted to that deck's AC, so the
+0.06 dB agreement showed little; kx, the capacitor sizes, the unit counts, the driver's 1 MOhm and
+its coupling, the no-load current (34 uA typed, 40 uA measured) and vref/43 were typed in. Fix: each
+block has its own deck (the amplifier with vout and the gate held, the pass with the driver with both
+held, one multiplier unit with its diode and bias, the input switches, the divider), each term enters
+the model where it enters the circuit, and the constants are read from the netlist through
+dolma/netlist.py. Model bench, tt, commit c2552e2 plus the corner fixes below: 26.75 against 26.67
+uVrms (0.03 dB), every term within 0.1 uVrms of the whole regulator's share.
+
+**The gate-break margin that read 5 to 12 deg low up to 5 mA, explained.** Two causes, both gone
+with the block benches. The fitted 12.7 pF of extra gate capacitance was not there: the pass block
+and the driver load the gate with 5.0 pF at 10 mA (their meters in the pass bench) and the wire with
+0.3 pF; put back into the new model it takes 4.2, 3.6, 6.9 deg off the gate break at 0, 0.1 and 1 mA
+(tt). And the old break was the return ratio of the pass's gm, the bench's is a double injection at
+the gate: 0.2 to 2.8 deg lower from 0 to 20 mA in the new model. The model's gate break is now the
+bench's double injection; at 0.1 mA the model reads 60.2 deg against 60.3 (tt).
+
+**The amplifier's element transconductance read 8% high.** g_1 (1 + M)/2 from the pair's gm against
+the measured short-circuit transconductance: 0.92 of it in band at tt (the folding nodes' own
+conductance takes part of the pair's current) and 6 deg of lag at 3 MHz, 21 deg at 10 MHz (the
+folding nodes' poles). With it, the amplifier's terms read 0.7 dB low (loads 9.02 against 9.78 uVrms).
+Fix: G_m is the amplifier bench's measured table; the copies' path takes the same folding factor.
+
+**The fb break lagged the transistors' by 22 deg at 3 MHz.** The divider's tap (16.7 kOhm) drives the
+switch and the pair's gate, which the divider bench did not load. Fix: the amplifier bench measures
+its fb pin's admittance, the divider bench its tap's output impedance, and beta is taken through
+their division: -161 against -163 deg at 3 MHz, 0.1 mA, tt.
+
+**A choke's current read as the amplifier's input admittance.** The first amplifier bench set fb's DC
+through a 1 GH choke and its AC through 1 F, and the choke's current (5e-5 A per volt of gate at
+0.01 Hz) flowed in the same source, so the input admittance, and beta with it, were wrong below 1 Hz
+(the fb break at +48 deg at 0.01 Hz). Fix: a 0 V meter on the amplifier's fb pin.
+
+**The pass bench's gate servo did not converge at slow_cold and fast_hot.** A behavioural source set
+the gate at 1e6 V/A from the vout source's current (tt converged; slow_cold stopped on "timestep too
+small", fast_hot gave 300 V on the gate). At tt it also passed vbat's AC through its choke into the
+gate, and the driver's supply current came out as noise (the model's PSRR jagged by 15 dB between
+neighbouring points). Fix: the gate is a plain source; one DC sweep of it finds each load's voltage
+(`meas ... when i(vhold)=I`). The amplifier bench's gate is a source at that voltage too, and fb is
+moved by two Newton steps on g_1 until the amplifier puts under 1 nA into it.
+
+**The amplifier's output conductance is negative at 10 and 20 mA.** The load sense feeds the
+adaptive tail, and the return of its current does not quite cancel it, so with vout held the gate
+sees -4.7e-8 S at 10 mA (tt) against +2.7e-8 S at 0.1 mA; the open loop then has a right-half-plane
+pole and the fb break starts at 180 deg. Not a fault: the closed loop is stable, and the model's
+margins are read by dolma/loop.py over both breaks (Nyquist), as the loop bench's are.
+
 ## Controller and recalibration
 
 **The first recalibration would have taken vout to 0.** The first calibration clamps the gate to
