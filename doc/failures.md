@@ -730,7 +730,12 @@ moved by two Newton steps on g_1 until the amplifier puts under 1 nA into it.
 adaptive tail, and the return of its current does not quite cancel it, so with vout held the gate
 sees -4.7e-8 S at 10 mA (tt) against +2.7e-8 S at 0.1 mA; the open loop then has a right-half-plane
 pole and the fb break starts at 180 deg. Not a fault: the closed loop is stable, and the model's
-margins are read by dolma/loop.py over both breaks (Nyquist), as the loop bench's are.
+margins are read by dolma/loop.py over both breaks (Nyquist), as the loop bench's are. Taken first as
+part of the output admittance, this path put the gate break's low-frequency gain 1.7 dB (tt) and
+6.2 dB (slow_cold) above the transistors', because the double injection at the gate opens it (the
+load sense hangs on the gate, the output on ea_out). Fix: the amplifier bench holds its output and
+the gate on separate sources and reads the path as its own term, Y_n v_g at node e: 98.6 against 98.6
+dB at 1 Hz, tt.
 
 ## Controller and recalibration
 
