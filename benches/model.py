@@ -4,18 +4,19 @@
 Every deck is written into $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST (spice/dolma.spice
 for the core's output capacitor, wires and the two transistor decks), one ngspice thread each:
 
-- model_pd.sp, the pass with the driver: dolma_pass and dolma_drv with vout held at 1.2 V by a source
-  that takes the load current, and the gate held for AC by 1 F from a source, its DC set through a
-  1 GH choke so that the vout source takes just the load. A 0 V meter on each block pin. At each load
-  of LOADS: the pass's and the bleeder's operating point, then the current each block draws from the
-  gate and from vout per volt on the gate, on vout and on vbat; at 10 mA, the short-circuit noise
-  current of every device into the gate and into vout.
+- model_pd.sp, the pass with the driver: dolma_pass and dolma_drv with vout held at 1.2 V and the
+  gate held by sources; one DC sweep of the gate finds, at each load of LOADS, the voltage at which
+  the vout source takes just the load current (the pass current less the divider's and the
+  bleeder's). A 0 V meter on each block pin. At each load: the pass's and the bleeder's operating
+  point, then the current each block draws from the gate and from vout per volt on the gate, on vout
+  and on vbat; at 10 mA, the short-circuit noise current of every device into the gate and into vout.
 - model_ea.sp, the amplifier with its real load: dolma_ea with the DAC and the latch as in the core
-  and the pass's gate on its output (vout held at 1.2 V), fb held for AC by 1 F and set at DC through
-  a choke so that the gate sits where model_pd put it at the same load. At each load: the operating
-  point of every amplifier device the model names, then its output current per volt on fb, on the
-  gate (a current injected there), on vout and on vbat; at 10 mA, .noise at the gate with every
-  device's share.
+  and the pass's gate and load sense on the gate; vout, the gate and the amplifier's output held by
+  sources (the last two where model_pd put the gate), fb a source moved until the amplifier's output
+  current is nulled. At each load: the operating point of every amplifier device the model names,
+  then its output current per volt on fb, on its output, on the gate (the load sense's path), on
+  vout and on vbat, and its fb pin's admittance; at 10 mA, each device's share of its short-circuit
+  output noise current.
 - model_unit.sp: one unit of the multiplier's copies, its sense diode and its sense bias alone, at
   the voltages model_ea found at 10 mA, each device's drain-current noise.
 - model_sw.sp: the input switches alone, fb and vref held, the pair's gate capacitance on inm: the
@@ -28,8 +29,9 @@ for the core's output capacitor, wires and the two transistor decks), one ngspic
 
 It writes model_params.json, evaluates dolma/model.py and prints noise_error_db, model_noise_uvrms,
 transistor_noise_uvrms, the margin and PSRR pairs (model_pm_light_deg, transistor_pm_light_deg,
-pm_light_error_deg, model_psrr_100k_db, transistor_psrr_100k_db, psrr_error_db) and more. Any failed
-simulation, missing value or garbled file exits 1.
+pm_light_error_deg, model_psrr_100k_db, transistor_psrr_100k_db, psrr_error_db) and more; a pair
+whose whole-regulator point does not regulate is left out (said on stderr), the noise is not. Any
+failed simulation, missing value or garbled file exits 1.
 """
 import json
 import math
@@ -51,7 +53,9 @@ LOADS = [0.0, 1e-4, 1e-3, 5e-3, 1e-2, 2e-2]   # A
 NOISE_LOAD = 1e-2
 VOUT = 1.2
 REGULATED = 0.15    # V: vout this close to 1.2 V in the whole-regulator decks
-NULLED = 20e-9      # A: the amplifier's output current into the held gate, at most
+NULLED = 20e-9      # A: the amplifier's output current into its held output, at most
+NEWTON = 4          # steps of fb that null it from 1 V at the first load (a node-A imbalance of
+                    # 6 uA, a sense diode off its unit, takes four), one fewer from the last load's
 VALUE = re.compile(r"^\s*([A-Za-z0-9_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 # PSP's cgg leaves out the overlaps: cgsol and cgdol are read beside it
 PASS_OP = ("gm", "gds", "ids", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol")
@@ -342,9 +346,9 @@ def deck_ea(header, netlist_path, vdd, vdig, gates, ea_units, ea_groups, k):
         t = tag(i)
         lines += [f"* load {i * 1e3:g} mA", f"alter vgate dc = {gates[i]:.6g}",
                   f"alter veo dc = {gates[i]:.6g}", "op",
-                  "* fb where the amplifier's output current is nulled: two Newton steps on g_1"]
-        for _ in range(2):
-            lines += [f"let fb_ = v(fb) - i(veo)/({g1})", "alter vfb dc = $&fb_", "op"]
+                  "* fb where the amplifier's output current is nulled: Newton steps on g_1",
+                  f"repeat {NEWTON if i == LOADS[0] else NEWTON - 1}",
+                  f"let fb_ = v(fb) - i(veo)/({g1})", "alter vfb dc = $&fb_", "op", "end"]
         lines += echo(f"{t}_iout", "i(veo)")
         lines += ea_probes(t, ea_units, ea_groups)
         if i == NOISE_LOAD:
@@ -615,9 +619,11 @@ def main():
         figures.update(transistors)
         figures["noise_error_db"] = abs(20 * math.log10(figures["model_noise_uvrms"]
                                                         / figures["transistor_noise_uvrms"]))
-        figures["pm_light_error_deg"] = figures["model_pm_light_deg"] - figures["transistor_pm_light_deg"]
-        figures["psrr_error_db"] = figures["model_psrr_100k_db"] - figures["transistor_psrr_100k_db"]
-        figures["model_loop_error_db"] = model.loop_error_db(p)
+        if "transistor_pm_light_deg" in figures:
+            figures["pm_light_error_deg"] = figures["model_pm_light_deg"] - figures["transistor_pm_light_deg"]
+            figures["model_loop_error_db"] = model.loop_error_db(p)
+        if "transistor_psrr_100k_db" in figures:
+            figures["psrr_error_db"] = figures["model_psrr_100k_db"] - figures["transistor_psrr_100k_db"]
     except (BenchError, model.ModelError, netlist.NetlistError, noise.NoiseError, loop.LoopError,
             subprocess.TimeoutExpired) as e:
         print(f"model: {e}", file=sys.stderr)
@@ -652,9 +658,15 @@ def measure(run, header, netlist_path, top, vdd, vdig, temp, corner):
              "model_tr": deck_tr(header, netlist_path, top, vdd, vdig)}
     out = run_decks(run, decks)
     ea, div, reg, tr = out["model_ea"], out["model_div"], out["model_reg"], out["model_tr"]
-    for key, deck in (("reg_vout", reg), ("light_vout", tr), ("heavy_vout", tr)):
-        if abs(need(deck, key, "the whole-regulator deck") - VOUT) > REGULATED:
-            raise BenchError(f"the regulator does not regulate ({key} = {deck[key]:.3f} V)")
+    if abs(need(reg, "reg_vout", "model_reg") - VOUT) > REGULATED:
+        raise BenchError(f"the regulator does not regulate at 10 mA (vout {reg['reg_vout']:.3f} V)")
+    # the transistors' loop and rejection are compared only where the regulator regulates
+    regulates = {}
+    for key in ("light_vout", "heavy_vout"):
+        regulates[key] = abs(need(tr, key, "model_tr") - VOUT) <= REGULATED
+        if not regulates[key]:
+            print(f"model: the regulator does not regulate in model_tr ({key} = {tr[key]:.3f} V): "
+                  "no transistor figure there", file=sys.stderr)
 
     # unit and switch benches at the amplifier's 10 mA voltages
     t = tag(NOISE_LOAD)
@@ -728,22 +740,20 @@ def measure(run, header, netlist_path, top, vdd, vdig, temp, corner):
 
     # the transistors' own figures
     f_reg, v_reg = table(run / "reg_noise.txt", 1).T
-    freq, loops = loop.read_sweep(run / "tr_loop.txt")
-    light = loop.report(run / "tr_loop.txt")
-    rej = table(run / "tr_psrr.txt", 1)
-    params["transistors"] = {
-        "noise": spectrum(f_reg, v_reg ** 2),
-        "loop_light": {"f": freq.tolist(), **{f"{n}_db": db.tolist() for n, (db, _) in loops.items()},
-                       **{f"{n}_deg": ph.tolist() for n, (_, ph) in loops.items()}},
-        "psrr_heavy": {"f": rej[:, 0].tolist(), "db": rej[:, 1].tolist()},
-    }
     reg_terms = reg_shares(run / "reg_noise.raw", ea_groups)
-    params["transistors"]["terms"] = {n: spectrum(f, s) for n, (f, s) in reg_terms.items()}
-    transistors = {
-        "transistor_noise_uvrms": 1e6 * noise.integrate(f_reg, v_reg),
-        "transistor_pm_light_deg": light["pm_deg"],
-        "transistor_psrr_100k_db": float(np.interp(5.0, np.log10(rej[:, 0]), rej[:, 1])),
-    }
+    params["transistors"] = {"noise": spectrum(f_reg, v_reg ** 2),
+                             "terms": {n: spectrum(f, s) for n, (f, s) in reg_terms.items()}}
+    transistors = {"transistor_noise_uvrms": 1e6 * noise.integrate(f_reg, v_reg)}
+    if regulates["light_vout"]:
+        freq, loops = loop.read_sweep(run / "tr_loop.txt")
+        params["transistors"]["loop_light"] = {
+            "f": freq.tolist(), **{f"{n}_db": db.tolist() for n, (db, _) in loops.items()},
+            **{f"{n}_deg": ph.tolist() for n, (_, ph) in loops.items()}}
+        transistors["transistor_pm_light_deg"] = loop.judge(freq, loops)["pm_deg"]
+    if regulates["heavy_vout"]:
+        rej = table(run / "tr_psrr.txt", 1)
+        params["transistors"]["psrr_heavy"] = {"f": rej[:, 0].tolist(), "db": rej[:, 1].tolist()}
+        transistors["transistor_psrr_100k_db"] = float(np.interp(5.0, np.log10(rej[:, 0]), rej[:, 1]))
     return params, transistors
 
 

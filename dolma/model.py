@@ -17,18 +17,20 @@ break opens it as benches/loop.sp does). With s = j 2 pi f and v_fb = beta(f) v_
 
 The amplifier: G_m, its output current per volt on fb, is the amplifier bench's measured table; the
 element form g_1 (1 + M)/2 from the input pair's gm g_1 (each side) and M = 1/(1 + s/w_m), the output
-mirror's pole on the A side (w_m = gm/C of its diode), reads 8% above it in band, and F = G_m /
+mirror's pole on the A side (w_m = gm/C of its diode), reads 8% above it in band at tt, and F = G_m /
 (g_1 (1 + M)/2) is taken as the folding nodes' loss and poles on the copies' path too. The
 multiplier's copies g_k (their gm; k_x = W/L of the copies over the sense diode's, 10 copy units a
 diode) are driven by the sense node, whose diode g_s and node capacitance C_d (diode, copies and bias)
 sit under C_c; C_c and C_m are read from the netlist (units times one unit's measured capacitance).
 Y_o is the amplifier's output admittance less s C_m, Y_n its output current per volt on the gate
 through the pass's load sense and the adaptive tail, Y_s its supply current per volt on vbat, all
-measured by the amplifier bench with fb, vout, the gate and its own output held. The pass block (Y_P: the pass, its load sense, clamp and the divider's load on vout) and the
-driver (Y_D: detectors, replica, output devices and the bleeder) are each the current the block draws
-from the gate and from vout per volt on the gate, on vout and on vbat, measured by the pass bench
-with both held. C_out is the output array (units times one unit), C_wg and C_wo the core's wire
-estimates, G_L the load, beta(f) the divider's AC ratio with its tap's wire.
+measured by the amplifier bench with fb, vout, the gate and its own output held. The pass block
+(Y_P: the pass, its load sense, clamp and the divider's load on vout) and the driver (Y_D: detectors,
+replica, output devices and the bleeder) are each the current the block draws from the gate and from
+vout per volt on the gate, on vout and on vbat, measured by the pass bench with both held. C_out is
+the output array (units times one unit), C_wg and C_wo the core's wire estimates, G_L the load, and
+beta(f) the divider's AC ratio with its tap's wire, times Z_in/(Z_in + Z_div): its output impedance
+(divider bench) into the amplifier's fb pin (amplifier bench).
 
 Each load's admittances are tables over frequency; between the bench's loads the model interpolates
 in log(I + I_floor), I_floor the pass current at no load (measured by the pass bench).
@@ -40,10 +42,10 @@ margin is the worst over every 0 dB crossing of both. PSRR is -20 log |v_o/v_b| 
 
 Noise. Every term is a power spectrum taken where it enters, and reaches vout through its own closed
 loop transfer (each term's sources are independent):
-    at e (A^2/Hz): the amplifier's devices as short-circuit currents at its output, grouped into
-        pair, loads, mirrors, sink, bias, dac: their share of .noise at the gate in the amplifier
-        bench over |Z_gate|^2, Z_gate its measured gate impedance; the copies, n_u S_u at node A,
-        reach e through M;
+    at e (A^2/Hz): the amplifier's devices as short-circuit currents at its output (its output held
+        in the amplifier bench), grouped into pair, loads, mirrors, sink, bias, dac, reference (the
+        bench's 1 kOhm reference source) and sense (the pass's load sense, through the adaptive
+        tail); the copies, n_u S_u at node A, reach e through M F;
     at a (A^2/Hz): the sense diode's and the sense bias's drain-current noise (unit bench);
     at g and o (A^2/Hz): the driver's short-circuit noise current into the gate and into vout and
         the pass's drain noise into vout (pass bench);
