@@ -327,10 +327,12 @@ def deck_ea(header, netlist_path, vdd, vdig, gates, ea_units, ea_groups, k):
     amplifier's output are held by sources, the last two at the voltage the pass bench found for the
     gate at each load, each with its own source so that the load sense's path (gate to the adaptive
     tail) reads apart from the output's own admittance. fb is a source, moved by the amplifier's
-    output current over g_1 until Veo takes no current. Veo reads the current the amplifier
+    output current over the pair's slope until Veo takes no current. Veo reads the current the amplifier
     delivers, Vmf the current its fb pin draws."""
-    pair = [n for n, g in ea_groups.items() if g == "pair_a"]
-    g1 = " + ".join(f"@n.xea.{n}.n{ea_units[n][4]}[gm]" for n in pair)
+    gm = {side: "(" + " + ".join(f"@n.xea.{n}.n{ea_units[n][4]}[gm]" for n, g in ea_groups.items()
+                                 if g == f"pair_{side}") + ")" for side in "ab"}
+    # the pair's differential slope, 2 g_a g_b/(g_a + g_b): g_1 at balance, and right off it
+    slope = f"2*{gm['a']}*{gm['b']}/({gm['a']} + {gm['b']})"
     lines = head("the amplifier with its real load, vout and the gate held", header, netlist_path)
     lines += [*sources(vdd, vdig),
               f"Cwr vref 0 {k['wires']['vref']:.6g}", f"Cwi ibias 0 {k['wires']['ibias']:.6g}",
@@ -346,9 +348,9 @@ def deck_ea(header, netlist_path, vdd, vdig, gates, ea_units, ea_groups, k):
         t = tag(i)
         lines += [f"* load {i * 1e3:g} mA", f"alter vgate dc = {gates[i]:.6g}",
                   f"alter veo dc = {gates[i]:.6g}", "op",
-                  "* fb where the amplifier's output current is nulled: Newton steps on g_1",
+                  "* fb where the amplifier's output current is nulled: Newton steps on the pair's slope",
                   f"repeat {NEWTON if i == LOADS[0] else NEWTON - 1}",
-                  f"let fb_ = v(fb) - i(veo)/({g1})", "alter vfb dc = $&fb_", "op", "end"]
+                  f"let fb_ = v(fb) - i(veo)/({slope})", "alter vfb dc = $&fb_", "op", "end"]
         lines += echo(f"{t}_iout", "i(veo)")
         lines += ea_probes(t, ea_units, ea_groups)
         if i == NOISE_LOAD:

@@ -16,9 +16,10 @@ break opens it as benches/loop.sp does). With s = j 2 pi f and v_fb = beta(f) v_
     link: v_g - v_e = 0
 
 The amplifier: G_m, its output current per volt on fb, is the amplifier bench's measured table; the
-element form g_1 (1 + M)/2 from the input pair's gm g_1 (each side) and M = 1/(1 + s/w_m), the output
-mirror's pole on the A side (w_m = gm/C of its diode), reads 8% above it in band at tt, and F = G_m /
-(g_1 (1 + M)/2) is taken as the folding nodes' loss and poles on the copies' path too. The
+element form g_d (1 + M), with g_d = g_a g_b/(g_a + g_b) the pair's differential slope (g_1/2 at
+balance, g_1 each side's gm) and M = 1/(1 + s/w_m) the output mirror's pole on the A side (w_m = gm/C
+of its diode), reads 8% above it in band at tt, and F = G_m / (g_d (1 + M)) is taken as the folding
+nodes' loss and poles on the copies' path too. The
 multiplier's copies g_k (their gm; k_x = W/L of the copies over the sense diode's, 10 copy units a
 diode) are driven by the sense node, whose diode g_s and node capacitance C_d (diode, copies and bias)
 sit under C_c; C_c and C_m are read from the netlist (units times one unit's measured capacitance).
@@ -77,7 +78,7 @@ FMIN, FMAX = 10.0, 1e5
 LIGHT, HEAVY = 1e-4, 2e-2
 NOISE_LOAD = 1e-2
 BITS = 6
-OP_KEYS = ["pass_gm", "pass_gds", "pair_a_gm", "pair_a_ids", "sense_diode_gm", "sense_diode_cgg",
+OP_KEYS = ["pass_gm", "pass_gds", "pair_a_gm", "pair_a_ids", "pair_b_gm", "sense_diode_gm", "sense_diode_cgg",
            "copies_gm", "copies_cgg", "sense_bias_cdd", "mirror_in_gm", "mirror_in_cgg",
            "mirror_out_cgg", "mirror_in_cdd", "xmbl_gm", "xmbl_gds"]
 EA_TABLES = ("y_out", "y_sense", "gm", "y_vout", "y_sup", "y_in")
@@ -287,6 +288,7 @@ def elements(p, iload, f):
     y = {key: block(p, iload, "pd", key, f) for key in PD_TABLES}
     return {
         "g1": pt["pair_a_gm"], "gs": pt["sense_diode_gm"], "gk": pt["copies_gm"],
+        "gd": pt["pair_a_gm"] * pt["pair_b_gm"] / (pt["pair_a_gm"] + pt["pair_b_gm"]),
         "cd": pt["sense_diode_cgg"] + pt["copies_cgg"] + pt["sense_bias_cdd"],
         "wm": pt["mirror_in_gm"] / (pt["mirror_in_cgg"] + pt["mirror_out_cgg"] + pt["mirror_in_cdd"]),
         "cm": caps["cm"]["c"], "cc": caps["cc"]["c"], "cout": caps["cout"]["c"],
@@ -305,7 +307,7 @@ def node_system(e, f, closed=True, beta_f=None):
     s = 2j * np.pi * np.asarray(f, float)
     m = 1 / (1 + s / e["wm"])
     gm = e["gm"]
-    fold = m * gm / (e["g1"] * (1 + m) / 2)     # node A's current to e: M times the folding loss
+    fold = m * gm / (e["gd"] * (1 + m))         # node A's current to e: M times the folding loss
     y = np.zeros(s.shape + (5, 5), complex)
     y[..., E, E] = e["y_o"] + s * e["cm"]
     y[..., E, G] = -e["y_sense"]

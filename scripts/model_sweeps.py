@@ -155,7 +155,7 @@ one net through a 0 V link whose current i_l the gate break opens), v_fb = beta 
             + s C_c (v_o - v_a) = -(Y_P,ob + Y_D,ob) v_b
     a:  -s C_c v_o + (g_s + s (C_d + C_c)) v_a = 0
 
-with M = 1/(1 + s/w_m) the output mirror's pole, F = G_m / (g_1 (1 + M)/2) the folding nodes' loss
+with M = 1/(1 + s/w_m) the output mirror's pole, F = G_m / (g_d (1 + M)) the folding nodes' loss
 and poles as the measured G_m shows them, g_k the copies' gm, g_s and C_d the sense diode's gm and
 node capacitance. The fb break is -beta A; the gate break is the double injection of the loop bench,
 (T_v T_i - 1)/(T_v + T_i + 2) at the link. Output noise is the sum over the terms of each term's

@@ -148,11 +148,12 @@ def test_decks_hold_what_they_claim():
     assert "set num_threads=1" in pd
     gates = {i: 1.5 for i in bench.LOADS}
     units = {"x1": ("sd", "sa", "gnd", "gnd", "sg13_hv_nmos", 1e-6, 1e-6),
-             "x2": ("trim_a", "inm", "tail", "gnd", "sg13_hv_nmos", 1e-6, 1e-6)}
+             "x2": ("trim_a", "inm", "tail", "gnd", "sg13_hv_nmos", 1e-6, 1e-6),
+             "x3": ("trim_b", "vref", "tail", "gnd", "sg13_hv_nmos", 1e-6, 1e-6)}
     ea = bench.deck_ea("h.spice", "n.spice", 2.5, 1.2, gates, units,
-                       {"x1": "sense_diode", "x2": "pair_a"}, k)
+                       {"x1": "sense_diode", "x2": "pair_a", "x3": "pair_b"}, k)
     assert "Vmf fb fbe 0" in ea and "Veo eaout 0 dc 1.5 ac 0" in ea and "XDRV" not in ea
-    assert "i(veo)/(@n.xea.x2.nsg13_hv_nmos[gm])" in ea       # fb nulls the output on g_1
+    assert "i(veo)/(2*(@n.xea.x2.nsg13_hv_nmos[gm])*(@n.xea.x3.nsg13_hv_nmos[gm])" in ea   # the pair's slope
     assert "noise v(no) vfb" in ea
 
 
