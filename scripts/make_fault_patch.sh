@@ -52,8 +52,9 @@ Deliberate test bug: the sense diode XMSA is drawn at w = 6 um, l = 1 um, the W/
 copies (XKA0..9, 12 um by 2 um) but a quarter of their unit's gate area, so it is no longer a unit
 of the array it drives. The shorter channel moves the copy ratio from 10 to about 16 (model bench,
 tt), so node A sinks some 6 uA more than node B's sink, and the diode's flicker noise, which the
-copies multiply, is no longer that of their unit, which is what the model takes it for: the
-model's noise falls 2.2 to 2.3 dB short of the transistors' at tt and fast_hot.
+copies multiply, is no longer that of their unit. The model follows it through its block benches
+(the diode's own noise and gm at its own size): 58.1 against 47.4 uVrms at tt, 63.8 against 55.3
+at fast_hot (1.76 and 1.24 dB, from 26.7 and 29.3 without the slip; model bench on 92db538).
 The offset it adds is beyond the trim's range, so the regulation row must fail with this patch
 applied (startup bench: 20.2, 12.1 and 26.4 mV at tt, slow_cold and fast_hot, against 12).
 TEXT

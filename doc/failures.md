@@ -737,6 +737,18 @@ load sense hangs on the gate, the output on ea_out). Fix: the amplifier bench ho
 the gate on separate sources and reads the path as its own term, Y_n v_g at node e: 98.6 against 98.6
 dB at 1 Hz, tt.
 
+**The planted sense-diode slip first moved the model 4 dB past the transistors.** With the diode
+at a quarter of its copies' unit (tests/faults/sense_diode_unit.patch), the node-A imbalance sets a
+36 mV input offset and the pair runs at 5.4 against 11.8 uA, but the model took the folding factor
+over g_1 (1 + M)/2 with g_1 the A side's gm alone, 23% above the pair's slope; with it the
+multiplier's three terms read 1.63 times the transistors' and the total 73.5 against 47.4 uVrms
+(3.8 dB, tt). The amplifier bench's fb, nulled by Newton steps on g_1, also stopped 56 to 247 nA off
+null at 0 mA. Fix: the pair's differential slope g_a g_b/(g_a + g_b) in both: 58.0 against 47.4
+uVrms (1.76 dB, tt, patched copy of 92db538 run on its own decks). What remains is the regulator's own
+state with the slip: it sits at 1.164 V at 10 mA where the model's blocks hold 1.2 V, and its
+mirrors, sink and driver terms move apart (driver 2.17 against 0.31 uVrms; the cause not traced). At slow_cold the slipped
+regulator reads 5840 uVrms at 10 mA (near the edge of regulation; the regulation row fails there).
+
 ## Controller and recalibration
 
 **The first recalibration would have taken vout to 0.** The first calibration clamps the gate to
