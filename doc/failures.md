@@ -656,7 +656,8 @@ extra gate capacitance, the driver's path) misses the transistors' gain by 3.5 t
 it below 10 Hz and above 5 MHz, with the driver's two coupling corners (106 kHz and 3.5 MHz) as one
 term. Attempt 2: the pass's gate overlaps, which PSP's cgg leaves out (0.51 pF each at 10 mA, tt),
 join its gate and Miller capacitances: no load 39.4, 0.1 mA 52.8 deg (gate break), 0.7 and 1.1 deg
-better. Still open; the fb break agrees within 6.4 deg at every load.
+better. Still open then; the fb break agrees within 6.4 deg at every load. Explained and mended
+with the block benches (below).
 
 **PSRR at 100 kHz, 20 mA read 22.1 dB against 26.5 dB on the transistors (tt; 22.5 and 21.3 dB
 against 25.4 and 26.7 at slow_cold and fast_hot).** Cause: the fitted extra gate capacitance (12.7 pF
@@ -680,8 +681,8 @@ caught by no row.
 model still takes the driver as one fitted conductance g_drv behind the former driver's input
 coupling (1 MOhm on a 32 um square), so that term is a fit, not the new circuit. The model bench
 still agrees on noise (0.07, 0.04 and 0.12 dB at tt, slow_cold and fast_hot, model bench on
-edc11af), but its open-loop fit is 4.1 to 4.3 dB rms off, against 3.5 to 3.7 dB before. Open: the
-detectors, the replica and the output devices as terms of their own, from a block bench.
+edc11af), but its open-loop fit is 4.1 to 4.3 dB rms off, against 3.5 to 3.7 dB before. Done since:
+the pass bench measures the whole driver (below).
 
 **The model was met by construction.** Every noise term but the multiplier's and the divider's
 came from the .noise of the whole core opened at fb, and the loop's output conductance, extra gate
@@ -691,8 +692,9 @@ its coupling, the no-load current (34 uA typed, 40 uA measured) and vref/43 were
 block has its own deck (the amplifier with vout and the gate held, the pass with the driver with both
 held, one multiplier unit with its diode and bias, the input switches, the divider), each term enters
 the model where it enters the circuit, and the constants are read from the netlist through
-dolma/netlist.py. Model bench, tt, commit c2552e2 plus the corner fixes below: 26.75 against 26.67
-uVrms (0.03 dB), every term within 0.1 uVrms of the whole regulator's share.
+dolma/netlist.py. make model-sweeps on 92db538: 26.72 against 26.67 uVrms at tt, 23.29 against
+23.19 at slow_cold, 29.23 against 29.31 at fast_hot (0.02, 0.04, 0.02 dB), every term within 0.2
+uVrms of the whole regulator's share of it.
 
 **The gate-break margin that read 5 to 12 deg low up to 5 mA, explained.** Two causes, both gone
 with the block benches. The fitted 12.7 pF of extra gate capacitance was not there: the pass block
@@ -700,7 +702,10 @@ and the driver load the gate with 5.0 pF at 10 mA (their meters in the pass benc
 0.3 pF; put back into the new model it takes 4.2, 3.6, 6.9 deg off the gate break at 0, 0.1 and 1 mA
 (tt). And the old break was the return ratio of the pass's gm, the bench's is a double injection at
 the gate: 0.2 to 2.8 deg lower from 0 to 20 mA in the new model. The model's gate break is now the
-bench's double injection; at 0.1 mA the model reads 60.2 deg against 60.3 (tt).
+bench's double injection. fb and gate breaks, model (model bench, make model-sweeps on 92db538)
+against the loop bench (tt, same tree): no load 51.6 / 48.0 against 51.6 / 47.2 deg, 0.1 mA 70.3 /
+60.3 against 70.5 / 60.3, 1 mA 83.6 / 83.1 against 84.0 / 83.6, 5 mA 85.4 / 102.2 against 85.8 /
+102.1, 20 mA 84.2 / 110.3 against 84.3 / 110.3.
 
 **The amplifier's element transconductance read 8% high.** g_1 (1 + M)/2 from the pair's gm against
 the measured short-circuit transconductance: 0.92 of it in band at tt (the folding nodes' own
