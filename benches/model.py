@@ -595,11 +595,6 @@ def spectrum(f, power):
     return {"f": [float(x) for x in f], "s": [float(x) for x in power]}
 
 
-def admittances(f, y):
-    return {"f": [float(x) for x in f], "re": [float(x) for x in np.real(y)],
-            "im": [float(x) for x in np.imag(y)]}
-
-
 def main():
     try:
         run = Path(os.environ["SIGNOFF_DIR"])
