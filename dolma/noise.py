@@ -46,6 +46,9 @@ def read_spectrum(path):
             raise NoiseError(f"{path}:{n}: frequency {f:g} Hz is not positive")
         if v < 0:
             raise NoiseError(f"{path}:{n}: negative noise density {v:g} V/rtHz")
+        if v == 0:
+            raise NoiseError(f"{path}:{n}: zero noise density at {f:g} Hz: no noise source "
+                             "reached the output")
         if rows and f <= rows[-1][0]:
             raise NoiseError(f"{path}:{n}: frequency {f:g} Hz does not rise "
                              f"(after {rows[-1][0]:g} Hz)")
@@ -58,9 +61,7 @@ def read_spectrum(path):
 
 def _segment(f0, f1, p0, p1):
     """Integral of power between two points, the power a power law of f between them
-    (exact for white and 1/f^a); trapezoid where a point is zero."""
-    if p0 <= 0 or p1 <= 0:
-        return 0.5 * (p0 + p1) * (f1 - f0)
+    (exact for white and 1/f^a)."""
     lr = math.log(f1 / f0)
     x = (math.log(p1 / p0) / lr + 1) * lr  # (b + 1) ln(f1/f0), P ~ f^b
     g = 1.0 if abs(x) < 1e-12 else math.expm1(x) / x
@@ -68,18 +69,31 @@ def _segment(f0, f1, p0, p1):
 
 
 def _at(f, p, fx):
-    """Power at fx on the same power law (linear where a point is zero)."""
+    """Power at fx on the same power law."""
     k = int(np.clip(np.searchsorted(f, fx) - 1, 0, len(f) - 2))
     f0, f1, p0, p1 = f[k], f[k + 1], p[k], p[k + 1]
-    if p0 <= 0 or p1 <= 0:
-        return p0 + (p1 - p0) * (fx - f0) / (f1 - f0)
     return p0 * (p1 / p0) ** (math.log(fx / f0) / math.log(f1 / f0))
 
 
 def integrate(f, v, fmin=FMIN, fmax=FMAX):
-    """RMS noise in V of density v (V/rtHz) at f (Hz), from fmin to fmax."""
+    """RMS noise in V of density v (V/rtHz) at f (Hz), from fmin to fmax. Every point must be a
+    positive finite density at a positive, rising frequency: a spectrum with a zero, negative or
+    undefined point is a failed analysis, never a quiet circuit."""
     f = np.asarray(f, dtype=float)
-    p = np.asarray(v, dtype=float) ** 2
+    v = np.asarray(v, dtype=float)
+    if f.ndim != 1 or f.shape != v.shape or len(f) < 2:
+        raise NoiseError(f"need frequencies and densities of one length, 2 points or more; "
+                         f"got {f.shape} and {v.shape}")
+    if not (np.all(np.isfinite(f)) and np.all(f > 0) and np.all(np.diff(f) > 0)):
+        raise NoiseError("frequencies must be positive, finite and rising")
+    bad = ~(np.isfinite(v) & (v > 0))
+    if bad.any():
+        k = int(np.argmax(bad))
+        raise NoiseError(f"noise density {v[k]:g} V/rtHz at {f[k]:g} Hz is not a positive finite "
+                         f"number ({int(bad.sum())} such points)")
+    p = v ** 2
+    if not np.all(p > 0):
+        raise NoiseError("noise density underflows to zero power")
     if not 0 < fmin < fmax:
         raise NoiseError(f"band {fmin:g}..{fmax:g} Hz is empty")
     if f[0] > fmin * (1 + EDGE_TOL) or f[-1] < fmax * (1 - EDGE_TOL):
@@ -89,6 +103,8 @@ def integrate(f, v, fmin=FMIN, fmax=FMAX):
     fb = np.concatenate(([fmin], f[inside], [fmax]))
     pb = np.concatenate(([_at(f, p, fmin)], p[inside], [_at(f, p, fmax)]))
     total = sum(_segment(fb[k], fb[k + 1], pb[k], pb[k + 1]) for k in range(len(fb) - 1))
+    if not (math.isfinite(total) and total > 0):
+        raise NoiseError(f"integrated power {total:g} V^2 is not a positive finite number")
     return math.sqrt(total)
 
 

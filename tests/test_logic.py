@@ -16,9 +16,38 @@ def test_counts_read_as_printed():
     assert bench_figures(bench_text(3, checks=47434)) == {"failures": 3, "checks": 47434}
 
 
+def reset_text(samples=144, bits="0" * 18, count=None):
+    count = bits.count("1") if count is None else count
+    return (f"reset test: {samples} samples, unknown output bits {bits}\n"
+            f"logic_unknown_outputs = {count}\n" + FINISH)
+
+
 def test_reset_count():
-    text = "reset test: 143 samples, unknown output bits 000011\nlogic_unknown_outputs = 2\n" + FINISH
-    assert reset_figures(text) == {"unknown_outputs": 2}
+    assert reset_figures(reset_text()) == {"unknown_outputs": 0}
+    assert reset_figures(reset_text(143, "0" * 16 + "11")) == {"unknown_outputs": 2}
+
+
+def test_reset_as_the_testbench_prints_it():
+    # the two lines of benches/dolma_ctrl_reset_tb.sv as vvp printed them on a clean run
+    text = ("reset test: 144 samples, unknown output bits 000000000000000000\n"
+            "logic_unknown_outputs = 0\n"
+            "/work/benches/dolma_ctrl_reset_tb.sv:83: $finish called at 142500000 (1ps)\n")
+    assert reset_figures(text) == {"unknown_outputs": 0}
+
+
+@pytest.mark.parametrize("text", [
+    reset_text(samples=0),                                   # nothing sampled after reset
+    reset_text(samples=0, bits="0" * 18, count=0),
+    reset_text(bits="0" * 6),                                # not the 18 output bits
+    reset_text(bits="0" * 16 + "11", count=1),               # bits set against the count
+    reset_text(bits="0" * 18, count=3),
+    "logic_unknown_outputs = 0\n" + FINISH,                  # no samples line at all
+    reset_text() + reset_text(),                             # printed twice
+    "reset test: many samples, unknown output bits 0\nlogic_unknown_outputs = 0\n" + FINISH,
+])
+def test_reset_without_samples_or_garbled_fails(text):
+    with pytest.raises(LogicError):
+        reset_figures(text)
 
 
 def test_fail_lines_must_match_the_count():

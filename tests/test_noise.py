@@ -62,12 +62,69 @@ def test_header_accepted(tmp_path):
     assert noise.vrms(p) == pytest.approx(100e-9 * math.sqrt(1e5 - 10), rel=1e-6)
 
 
-def test_zero_density(tmp_path):
+# spectra with no power, or with a point that is no positive finite density: an analysis that
+# failed, never a quiet circuit
+
+def test_all_zero_file_fails(tmp_path):
+    f = np.logspace(1, 5, 9)
+    p = wrdata(tmp_path / "s.txt", f, np.zeros_like(f))
+    with pytest.raises(noise.NoiseError, match="zero noise density"):
+        noise.vrms(p)
+
+
+def test_partly_zero_file_fails(tmp_path):
     f = np.logspace(1, 5, 9)
     v = np.full_like(f, 100e-9)
     v[4:] = 0.0
     p = wrdata(tmp_path / "s.txt", f, v)
-    assert 0 < noise.vrms(p) < 100e-9 * math.sqrt(1e5)
+    with pytest.raises(noise.NoiseError, match="zero noise density"):
+        noise.vrms(p)
+
+
+F9 = np.logspace(1, 5, 9)
+
+
+@pytest.mark.parametrize("v", [
+    np.zeros(9),                                     # all zero
+    np.where(np.arange(9) == 3, 0.0, 1e-7),          # one zero
+    np.where(np.arange(9) == 5, -1e-7, 1e-7),        # a negative point
+    np.where(np.arange(9) == 0, np.nan, 1e-7),       # a NaN at the band's lower edge
+    np.where(np.arange(9) == 8, np.inf, 1e-7),       # an infinite point
+    np.full(9, 1e-170),                              # a density whose power underflows to zero
+])
+def test_integrate_refuses(v):
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(F9, v)
+
+
+@pytest.mark.parametrize("f", [
+    np.array([10.0, 1e3, 1e3, 1e5]),                 # not rising
+    np.array([10.0, np.nan, 1e4, 1e5]),              # a NaN frequency
+    np.array([0.0, 10.0, 1e4, 1e5]),                 # zero frequency
+])
+def test_integrate_refuses_frequencies(f):
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(f, np.full(len(f), 1e-7))
+
+
+def test_integrate_refuses_shapes():
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(F9, np.full(8, 1e-7))
+    with pytest.raises(noise.NoiseError):
+        noise.integrate([10.0], [1e-7])
+
+
+def test_integrate_known_answers():
+    # white: 100 nV/rtHz over 10 Hz..100 kHz; 1/f power K/f: sqrt(K ln(1e4)), K = 1e-12 V^2
+    assert noise.integrate(F9, np.full(9, 100e-9)) == pytest.approx(100e-9 * math.sqrt(1e5 - 10), rel=1e-9)
+    assert noise.integrate(F9, 1e-6 / np.sqrt(F9)) == pytest.approx(1e-6 * math.sqrt(math.log(1e4)), rel=1e-9)
+    # a 1/f^2 power over a white floor: each integrated exactly, the powers add
+    white, k2 = 30e-9, 1e-8
+    v = np.sqrt(white ** 2 + k2 / F9 ** 2)
+    fine = np.logspace(1, 5, 2001)
+    exact = math.sqrt(white ** 2 * (1e5 - 10) + k2 * (1 / 10 - 1 / 1e5))
+    assert noise.integrate(fine, np.sqrt(white ** 2 + k2 / fine ** 2)) == pytest.approx(exact, rel=1e-4)
+    assert noise.integrate(F9, v) == pytest.approx(exact, rel=0.05)
 
 
 # files that must fail
@@ -91,6 +148,8 @@ def test_garbled_file():
     (" 1.0e+01  nan \n 1.0e+05  1.0e-07 \n", "not finite"),
     (" 1.0e+01  1.0e-07 \n 1.0e+05  inf \n", "not finite"),
     (" 1.0e+01  -1.0e-07 \n 1.0e+05  1.0e-07 \n", "negative noise density"),
+    (" 1.0e+01  0.0e+00 \n 1.0e+05  0.0e+00 \n", "zero noise density"),
+    (" 1.0e+01  1.0e-07 \n 1.0e+03  0.0e+00 \n 1.0e+05  1.0e-07 \n", "zero noise density"),
     (" 1.0e+01  1.0e-07 \n 1.0e+01  1.0e-07 \n 1.0e+05  1.0e-07 \n", "does not rise"),
     (" 1.0e+05  1.0e-07 \n 1.0e+01  1.0e-07 \n", "does not rise"),
     (" 0.0e+00  1.0e-07 \n 1.0e+05  1.0e-07 \n", "not positive"),
@@ -127,6 +186,14 @@ def test_cli():
     r = run(["-m", "dolma.noise", str(CASES / "noise_white_wide.txt"), "--fmin", "10", "--fmax", "199990"])
     assert r.returncode == 0, r.stderr
     assert uvrms(r.stdout) == pytest.approx(31.62 * math.sqrt(2), rel=0.005)
+
+
+def test_cli_fails_on_zero_spectrum(tmp_path):
+    p = wrdata(tmp_path / "s.txt", F9, np.zeros(9))
+    r = run(["-m", "dolma.noise", str(p)])
+    assert r.returncode != 0
+    assert r.stdout == ""
+    assert "zero noise density" in r.stderr
 
 
 @pytest.mark.parametrize("case, message", [("absent.txt", "no such spectrum file"),
