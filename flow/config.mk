@@ -1,4 +1,5 @@
-# ORFS design configuration of dolma_ctrl on IHP SG13G2 (run by flow/run.sh, never from $FLOW_HOME)
+# ORFS design configuration of dolma_ctrl on IHP SG13G2 (run by flow/run.sh, never from $FLOW_HOME):
+# the stock flow and platform, with the design's own sources, die, corners, margins and clock-tree clustering
 DOLMA_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export DESIGN_NAME = dolma_ctrl
@@ -20,21 +21,12 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
-# port delays are re-read once the tree is built (flow/post_cts.tcl)
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL = $(DOLMA_ROOT)/flow/post_cts.tcl
-export DOLMA_SDC = $(DOLMA_ROOT)/flow/dolma_ctrl.sdc
-
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' grid, and a lighter layer adjustment
-export MAKE_TRACKS   = $(DOLMA_ROOT)/flow/make_tracks.tcl
-export FASTROUTE_TCL = $(DOLMA_ROOT)/flow/fastroute.tcl
-
-# decap cells break the rules beside routed metal
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# nothing else is set: the post-CTS timing repair, the track grid, the global-routing adjustment and
+# the fill cells (decaps included) are the platform's own, as ORFS ships them
 
 export OR_SEED = 42
 export NUM_CORES ?= 2
