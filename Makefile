@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 PYPACKAGES := numpy scipy gdstk klayout matplotlib pytest
 PYDEPS := build/pydeps.stamp
 
-.PHONY: all deps gmid rtl layout sim flow test pytest signoff pending calibration-seeds crossings plots model-sweeps clean logic
+.PHONY: all deps gmid rtl layout sim flow test pytest signoff pending calibration-seeds crossings plots model-sweeps clean logic antenna op-report
 
 all: rtl
 
@@ -77,6 +77,17 @@ plots: rtl layout
 	signoff sim signoff/dolma.toml startup --corner tt
 	signoff sim signoff/dolma.toml recal --corner tt
 	$(PYTHON) scripts/plots.py
+
+# the kit's KLayout antenna deck on every drawn cell in build/gds, which signoff does not check: a
+# violation count per cell; fails on a violation, or if the deck cannot run or finds nothing on a
+# gate it is given with a planted antenna
+antenna: layout
+	$(PYTHON) scripts/antenna.py
+
+# every MOS device's region and |vds| - |vdsat| in the whole regulator (schematics) at 10 mA and
+# at no load, at each corner: printed, and written to doc/op_report.md
+op-report: deps
+	$(PYTHON) scripts/op_report.py
 
 # the controller's self-checking testbench and reset test in Icarus
 logic: deps

@@ -149,7 +149,9 @@ offset and a metastable window): 281 offsets a quarter LSB apart over the range 
 recalibration, the override and read-back, and a reset mid-search. benches/dolma_ctrl_reset_tb.sv
 holds every input unknown through reset, from power-up and from the middle of a recalibration, and
 counts the output bits that are ever unknown afterwards. flow/run.sh takes the RTL through the kit's
-stock OpenROAD flow to a routed block and times it alone at the slow and fast corners.
+stock OpenROAD flow to a routed block and times it alone at the slow and fast corners: flow/config.mk
+sets only the design's sources, die, corners, slack margins and clock-tree clustering, and the
+timing repair, track grid, routing adjustment and fill cells (decaps included) are the platform's.
 
 ## Set-up and commands
 
@@ -170,8 +172,14 @@ by `.ci/run`, so the two commands below need nothing else on a fresh machine.
   HOME it took 21 min 6 s on 8 cores (commit 3ca4bd8, 2026-12-25).
 - `make logic` runs the controller's testbench and reset test in Icarus.
 - `make flow` takes dolma_ctrl through the kit's stock OpenROAD flow to a routed block in build/flow
-  and times it at the slow and fast corners; it took 1.5 min with NUM_CORES = 2 here (2026-12-24).
+  and times it at the slow and fast corners; it took 1.9 min with NUM_CORES = 2 here (flow bench,
+  uncommitted tree over 1d520d4, 2026-12-25).
 - `make layout` writes build/gds/dolma_ea.gds and doc/plots/dolma_ea_layout.png.
+- `make antenna` runs the kit's KLayout antenna deck on every drawn cell in build/gds, which signoff
+  does not check, and prints each cell's violation count (signoff/pending, row antenna).
+- `make op-report` writes doc/op_report.md: every MOS device's region and |vds| - |vdsat| in the whole
+  regulator (schematics) at 10 mA and at no load at each corner, and the devices beyond the kit's
+  model cards' safe operating area.
 - `make plots` runs the typical-corner benches that the datasheet's curves come from and draws them.
 - `make crossings` runs each block's shortest bench and the whole start-up at the crossings of
   crossings/dolma_crossings.toml and writes doc/crossings.md; `make calibration-seeds` runs the
