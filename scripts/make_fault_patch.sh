@@ -1,6 +1,6 @@
 #!/bin/sh
 # Writes the planted faults' patches: tests/faults/multiplier_on_node_b.patch and
-# tests/faults/sense_diode_unit.patch from spice/dolma_ea.spice, tests/faults/layout_copy_drain.patch
+# tests/faults/multiplier_unit_area.patch from spice/dolma_ea.spice, tests/faults/layout_copy_drain.patch
 # from scripts/layout_ea.py and tests/faults/logic_keep_on_low.patch from rtl/dolma_ctrl.sv.
 set -e
 cd "$(dirname "$0")/.."
@@ -46,14 +46,15 @@ it on dec = 1, the opposite sense, so every code moves away from the offset it s
 The logic_bench row must fail with this patch applied.
 TEXT
 
-plant spice/dolma_ea.spice 's/^XMSA sd sa gnd gnd sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u$/XMSA sd sa gnd gnd sg13_hv_nmos w=6u l=1u as=1.8p ad=1.8p ps=12.6u pd=12.6u/' \
-  tests/faults/sense_diode_unit.patch <<'TEXT'
-Deliberate test bug: the sense diode XMSA is drawn at w = 6 um, l = 1 um, the W/L of its ten
-copies (XKA0..9, 12 um by 2 um) but a quarter of their unit's gate area, so it is no longer a unit
-of the array it drives. The shorter channel moves the copy ratio from 10 to about 16 (model bench,
-tt), so node A sinks some 6 uA more than node B's sink, and the diode's flicker noise, which the
-copies multiply, is no longer that of their unit, which is what the model takes it for: the
-model's noise falls 2.2 to 2.3 dB short of the transistors' at tt and fast_hot.
-The offset it adds is beyond the trim's range, so the regulation row must fail with this patch
-applied (startup bench: 20.2, 12.1 and 26.4 mV at tt, slow_cold and fast_hot, against 12).
+plant spice/dolma_ea.spice 's/^\(XMSA sd sa gnd gnd\|XKA[0-9] ka sa gnd gnd\) sg13_hv_nmos w=12u l=2u as=3.6p ad=3.6p ps=24.6u pd=24.6u$/\1 sg13_hv_nmos w=6u l=1u as=1.8p ad=1.8p ps=12.6u pd=12.6u/' \
+  tests/faults/multiplier_unit_area.patch <<'TEXT'
+Deliberate test bug: the multiplier's unit, the sense diode XMSA and its ten copies XKA0..9, is
+drawn at w = 6 um, l = 1 um in place of 12 um by 2 um: the same W/L at a quarter of the gate area.
+The eleven devices stay one array, so the copy ratio holds and the offset before trim stays inside
+the trim's range (8.8 mV at worst over 16 seeds at slow_cold, every trim row met), and the start-up
+calibrates and regulates (1.0 mV at tt). But the flicker noise of the diode and of its copies,
+which the multiplier copies into node A, grows fourfold in power: the output noise at 10 mA rises
+from 26.7, 23.2 and 29.3 to 39.9, 35.3 and 42.9 uVrms at tt, slow_cold and fast_hot, and the
+model bench follows it (39.9, 35.6 and 42.6 uVrms).
+The noise_datasheet row (at most 32 uVrms at 10 mA) must fail with this patch applied.
 TEXT
