@@ -27,7 +27,7 @@ XMM2 r1 d1 vbat vbat sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; co
 XMM3 r1 d1 vbat vbat sg13_hv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; unit 2
 XMS2 r1 ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; cancels the copied bias at r1, unit 1
 XMS4 r1 ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; unit 2
-XR1 vrep r1 gnd rhigh w=0.5u l=184u ; 500 kOhm: M*I*R = 0.5 V, M*Cs1*R = 0.5 us; R*C of r1 near 20 ns
+XR1 vrep r1 gnd rhigh w=0.5u l=184u ; about 600 kOhm at tt: M*I*R = 0.6 V, M*Cs1*R = 0.6 us; R*C of r1 near 20 ns
 XPK1 r1 run_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parks r1 at ground while run = 0
 XMPD gate r1 dgd gnd sg13_hv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u ; pull-down: 4.4 nA at 85 C, tens of uA with r1 0.6 V up
 XRDD dgd gnd gnd rppd w=1u l=31u ; 8 kOhm: linear above 4 uA, so -40 C (small nUt) does not overdrive the gate
@@ -37,7 +37,7 @@ XCS2 vout s2 cap_cmim w=36.6u l=36.6u ; Cs2 = 2 pF: a release rises at 0.1 to 0.
 XMB5 s2 vbpd vbat vbat sg13_hv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 0.5 uA source, as XMB2
 XMCP r2 gnd s2 vbat sg13_hv_pmos w=16u l=1u as=4.8p ad=4.8p ps=32.6u pd=32.6u ; gm/ID 20, 10 uS: 200 ns on Cs2; body on vbat leaves 0.7 V over r2
 XMS3 r2 ibias gnd gnd sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; cancels the bias at r2
-XR2 vrep r2 gnd rhigh w=0.5u l=460u ; 1.25 MOhm: Cs2*R = 2.5 us, 0.15 V/us lifts r2 0.37 V
+XR2 vrep r2 gnd rhigh w=0.5u l=460u ; about 1.5 MOhm at tt: Cs2*R = 3 us, 0.15 V/us lifts r2 0.45 V
 XPK2 r2 run_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parks r2 at ground while run = 0
 XMPS pu r2 dgs gnd sg13_hv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u ; sets the pull-up's current: XMPD's twin on vrep, so their rest currents cancel at the gate
 XRDS dgs gnd gnd rppd w=1u l=11.5u ; 3 kOhm: bounds the pull-up at ss, -40 C, 3.3 V, where it relaxed unbounded
@@ -46,6 +46,6 @@ XMPU gate pu vbat vbat sg13_hv_pmos w=20u l=0.5u as=6p ad=6p ps=40.6u pd=40.6u ;
 
 * minimum pass current: 28 uA from vout, its gate also coupled to vout
 XCB vout xb cap_cmim w=55u l=55u ; 4.4 pF: about 0.9 of a vout edge reaches xb
-XRB ibias xb gnd rhigh w=0.5u l=340u ; 1 MOhm from the ibias line
+XRB ibias xb gnd rhigh w=0.5u l=340u ; about 1.1 MOhm at tt from the ibias line
 XMBL vout xb gnd gnd sg13_hv_nmos w=56u l=4u as=16.8p ad=16.8p ps=112.6u pd=112.6u ; 11.2 times the ibias diode, 28 uA: no-load margin 46.6 deg at ss, -40 C
 .ends dolma_drv
