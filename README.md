@@ -89,37 +89,19 @@ after en on every one.
 
 ## The model
 
-dolma/model.py is the regulator's small-signal and mismatch model in numpy and scipy: output noise
-as a sum of terms (input pair, the multiplier's sense diode, copies and sense bias, folded loads and
-mirrors, node B's sink, the divider, the input switch, bias lines, DAC, pass and driver), each with
-its white level and flicker corner and shaped to vout by the closed loop; the loop gain at any load
-from a three-node model (gate, vout, the multiplier's sense node) with its margin over every 0 dB
-crossing and PSRR; the offset before trim from Pelgrom terms and after trim from a SAR search over
-a DAC with its units' errors. The model bench (benches/model.py, `signoff sim signoff/dolma.toml
-model --corner C`) takes its parameters from block benches at that corner (operating points, AC
-and .noise of the amplifier, pass and driver in open loop; one multiplier unit and its sense bias
-alone; the divider alone; one of each capacitor), writes them to model_params.json, and compares
-the model's integrated noise with the whole regulator's .noise, which it runs itself.
-
-| model bench (`make model-sweeps`, commit d7816ec) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| noise, 10 Hz to 100 kHz, 10 mA: model, µVrms | 26.84 | 23.49 | 29.09 |
-| the same, transistors, µVrms | 27.02 | 23.88 | 29.45 |
-| model against transistors (row model_noise, ≤ 2 dB) | 0.06 dB, met | 0.14 dB, met | 0.10 dB, met |
-| phase margin at 0.1 and 20 mA, model (worst of the fb and gate breaks) | 52.8°, 101.5° | 51.3°, 104.7° | 53.6°, 98.8° |
-| phase margin at no load, model | 39.4° | 37.8° | 40.7° |
-| PSRR at 100 kHz, 20 mA, model (transistors 26.5, 25.4, 26.7 dB) | 26.5 dB | 25.7 dB | 25.6 dB |
-| offset before trim at 10 mA, sigma, model, mV | 1.86 | 1.83 | 1.86 |
-
-These records predate the ground-referenced gate driver and the supply feed-forward. In the
-clean-clone run of 3ca4bd8 the model bench, with the new driver still taken as one fitted term
-behind the former driver's input coupling (doc/failures.md, "Model"), agrees with the transistors'
-noise within 0.07, 0.04 and 0.12 dB at tt, slow_cold and fast_hot. On d7816ec, at tt, the model's fb-break margin agreed with the loop bench's within 6.4° from no load to 20 mA,
-but its gate break (taken at the pass's gm) read 5 to 12° low up to 5 mA: 39.4 against 49.3° at no
-load and 52.8 against 58.0° at 0.1 mA; that is open (doc/failures.md, "Model"). Its PSRR at
-100 kHz, 20 mA agrees with the psrr bench's within 1.1 dB at the three corners. `make model-sweeps` records the
-model's long sweeps in doc/model.md: offset before and after calibration over 10,000 seeds with the
-yield against 1.5 mV, noise from 1 Hz to 10 MHz, margin from 0 to 20 mA and PSRR over frequency.
+dolma/model.py is the regulator's small-signal and mismatch model in numpy and scipy, composed from
+its blocks. The model bench (benches/model.py, `signoff sim signoff/dolma.toml model --corner C`)
+measures each block alone at that corner: the amplifier with the DAC and the pass gate's load,
+vout and the gate held; the pass with the gate driver; one multiplier unit, the sense diode and
+its bias; the input switches; the divider. Each noise term enters the loop where its block puts it
+(a current at the amplifier's output, at node A, at the gate or at vout, a voltage at fb), and the
+loop is four nodes built from the measured admittances. kx, the capacitors' sizes and unit counts
+and the wire estimates are read from the netlists by dolma/netlist.py, the one SPICE reader that the
+layout script uses too, so an edit to a cell moves the model. Nothing is fitted to the whole
+regulator: the same bench runs the whole regulator's .noise, its loop at 0.1 mA and its PSRR at
+100 kHz, 20 mA only to compare. doc/model.md (written by `make model-sweeps`) gives the blocks, the
+equations, each noise term beside the transistors' share, and the model's long sweeps: offset over
+10,000 seeds, noise to 10 MHz, margin over load and PSRR over frequency.
 
 ## The error amplifier's layout
 
