@@ -6,11 +6,17 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# a run's values for `make datasheet`, and the cores the long sweeps give signoff sim
+VALUES ?= build/signoff/dolma/spec/values.csv
+EA_VALUES ?= build/signoff/dolma_ea/spec/values.csv
+JOBS ?= 2
+
 # Python packages the benches, the layout script, the model and the tests import
 PYPACKAGES := numpy scipy gdstk klayout matplotlib pytest
 PYDEPS := build/pydeps.stamp
 
-.PHONY: all deps gmid rtl layout sim flow test pytest signoff pending calibration-seeds crossings plots model-sweeps clean logic
+.PHONY: all deps gmid rtl layout sim flow test pytest signoff pending calibration-seeds crossings plots model-sweeps clean logic \
+	datasheet cload-sweep tolerances
 
 all: rtl
 
@@ -56,23 +62,23 @@ flow:
 	bash flow/run.sh
 
 # the full transient calibration (start-up bench) on 16 mismatch seeds at each corner; too long for CI,
-# its last results are recorded in doc/calibration_seeds.md
+# written into doc/datasheet.md ("Output accuracy over mismatch") with its commit; doc/calibration_seeds.md
+# keeps the record of commit 22258c8
 calibration-seeds: rtl layout
-	mkdir -p build/seeds
-	@set -e; for c in tt slow_cold fast_hot; do \
-	  signoff sim signoff/dolma.toml startup --corner $$c --samples 16 | tee build/seeds/$$c.txt; done
+	$(PYTHON) scripts/sweeps.py seeds -j $(JOBS)
 
 # each block's shortest bench and the whole start-up at the crossings; too long for CI, recorded in
 # doc/crossings.md
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
-# doc/plots/*.png from typical-corner runs (needs matplotlib). The load-step bench exits 1 on its
-# rows still pending at tt; plots.py reads the wave it writes and fails if that is missing.
+# doc/plots/*.png from typical-corner runs, and PSRR at the three corners (needs matplotlib). The
+# load-step bench exits 1 on its rows still pending at tt; plots.py reads the wave it writes and fails
+# if that is missing.
 plots: rtl layout
 	signoff sim signoff/dolma.toml loop --corner tt
 	signoff sim signoff/dolma.toml noise --corner tt --at iload=1e-4,1e-2,2e-2
-	signoff sim signoff/dolma.toml psrr --corner tt --at iload=1e-4,1e-3,2e-2
+	signoff sim signoff/dolma.toml psrr --corner tt,slow_cold,fast_hot --at iload=1e-4,1e-3,2e-2
 	-signoff sim signoff/dolma.toml load_step --corner tt
 	signoff sim signoff/dolma.toml startup --corner tt
 	signoff sim signoff/dolma.toml recal --corner tt
@@ -86,6 +92,21 @@ logic: deps
 # parameters from a model bench run at each corner; too long for CI, recorded in doc/model.md
 model-sweeps: rtl layout
 	$(PYTHON) scripts/model_sweeps.py
+
+# the largest capacitance added at vout that keeps the loop's margin, over load and corner (loop
+# bench); too long for CI, written into doc/datasheet.md with its commit
+cload-sweep: rtl layout
+	$(PYTHON) scripts/sweeps.py cload -j $(JOBS)
+
+# start-up and loop benches with vref, ibias and the controller's clock off nominal; too long for CI,
+# written into doc/datasheet.md with its commit
+tolerances: rtl layout
+	$(PYTHON) scripts/sweeps.py tolerances -j $(JOBS)
+
+# the generated tables of doc/datasheet.md, README.md and doc/model.md from a run's values
+# (signoff run of signoff/dolma.toml and signoff/dolma_ea.toml)
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py --values $(VALUES) --ea-values $(EA_VALUES)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -3,19 +3,21 @@
 * standard cells on vdig.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param ten={vdig_delay+30u}
+* nominal reference, bias and controller clock; `make tolerances` takes them off nominal
+.param vref_v=1.0 ibias_a=2.5u fclk=1meg
 
 * supplies, reference and bias from the bench
 Vbat vbat 0 pwl(0 0 20u {vdd})
 Vdig vdig 0 pwl(0 0 {vdig_delay} 0 {vdig_delay+5u} {vdig*vdig_on})
-Vrefs vrefs 0 pwl(0 0 20u 1.0)
+Vrefs vrefs 0 pwl(0 0 20u {vref_v})
 Rref vrefs vref 1k
 * reference source impedance
-Ibias vbat ibias pwl(0 0 20u 2.5u)
+Ibias vbat ibias pwl(0 0 20u {ibias_a})
 Rbias vbat ibias 20meg
 * bias source output resistance
 
 * clock, reset, enable and a recalibration request (vdig domain)
-Vclk clk 0 pulse(0 {vdig*vdig_on} 0.5u 5n 5n 495n 1u)
+Vclk clk 0 pulse(0 {vdig*vdig_on} {0.5/fclk} 5n 5n {0.5/fclk-5n} {1/fclk})
 Vrstn rst_n 0 pwl(0 0 {vdig_delay+8u} 0 {vdig_delay+8.005u} {vdig*vdig_on})
 Ven en 0 pwl(0 0 {ten} 0 {ten+5n} {vdig*vdig_on})
 Vrecal recal 0 pwl(0 0 {recal_at} 0 {recal_at+5n} {vdig*vdig_on} {recal_at+2u} {vdig*vdig_on} {recal_at+2.005u} 0)

@@ -1,9 +1,11 @@
-* loop: loop gain at {iload}, 200 pF; Middlebrook double injection at fb and at the pass gate
+* loop: loop gain at {iload}, 200 pF and {cext} added at vout; Middlebrook double injection at fb and at the pass gate
 * The fb loop is the outer one; the gate probe also opens the multiplier's and Cm's local loops.
 .include $ROOT/spice/dolma.spice
-.param iload=10m vbat_ac=0 vref_ac=0 vbat_sweep=0
+.param iload=10m vbat_ac=0 vref_ac=0 vbat_sweep=0 cext=0
 .include $ROOT/benches/sources.inc
 Rload vout 0 {1.2/iload}
+Cext vout 0 {cext}
+* capacitance the user adds at vout beside the 200 pF on chip (0 unless `make cload-sweep` sets it)
 .nodeset v(vout)=1.2
 XCORE vbat vdig 0 vref ibias vout vbat 0 vbat 0 0 vbat 0
 + vbat 0 0 0 0 0 0 vbat vbat vbat vbat vbat dec ea_out gate fb_div fb_ea dolma_core

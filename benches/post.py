@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Post script of a bench: python3 benches/post.py MODULE FILE runs dolma.MODULE on $SIGNOFF_DIR/FILE."""
+"""Post script of a bench: python3 benches/post.py MODULE[:FUNCTION] FILE runs dolma.MODULE's main (or
+FUNCTION) on $SIGNOFF_DIR/FILE."""
 import importlib
 import os
 import sys
@@ -9,11 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        print("post: usage: post.py MODULE FILE", file=sys.stderr)
+        print("post: usage: post.py MODULE[:FUNCTION] FILE", file=sys.stderr)
         sys.exit(2)
     run = os.environ.get("SIGNOFF_DIR")
     if not run:
         print("post: SIGNOFF_DIR is not set", file=sys.stderr)
         sys.exit(1)
-    module = importlib.import_module(f"dolma.{sys.argv[1]}")
-    sys.exit(module.main([str(Path(run) / sys.argv[2])]))
+    name, _, function = sys.argv[1].partition(":")
+    module = importlib.import_module(f"dolma.{name}")
+    sys.exit(getattr(module, function or "main")([str(Path(run) / sys.argv[2])]))

@@ -2,6 +2,9 @@
 .include $ROOT/spice/dolma.spice
 .param vdig_delay=0 vdig_on=1 recal_at=1
 .include $ROOT/benches/enable.inc
+* the regulated target is 1.2 times vref: 1.2 V at the nominal 1.0 V, and with vref off nominal
+* (`make tolerances`) the error is the regulator's own
+.csparam vtarget={1.2*vref_v}
 
 * load: 120 ohm, 10 mA at 1.2 V
 Rload vout 0 120
@@ -13,17 +16,17 @@ tran 20n 160u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata startup_wave.txt v(vout) v(vbat) v(run) v(xdut.gate)
-let err = abs(v(vout) - 1.2)
+let err = abs(v(vout) - $&vtarget)
 meas tran vout_avg avg v(vout) from=150u to=160u
 meas tran vout_peak_v max v(vout)
-let vout_error_mv = 1000*abs(vout_avg - 1.2)
+let vout_error_mv = 1000*abs(vout_avg - $&vtarget)
 * settle: the last time |vout - 1.2 V| exceeds 1% after en rises (vectors, so that a run without
 * an enable or without regulation still prints its figures). Without an enable there is no
 * settling to time, so the figure is the whole run, 160 us, which fails the 100 us row.
 let en_hi = v(en) gt 0.5
 let en_seen = vecmax(en_hi)
 let t_en = vecmin(time + 1*(1 - en_hi))
-let out_band = err gt 0.012
+let out_band = err gt 0.01*$&vtarget
 let t_settle = vecmax(time*out_band)
 let settle_us = en_seen*(t_settle - t_en)*1e6 + (1 - en_seen)*160
 meas tran code_bit5 find v(trim5) at=159u

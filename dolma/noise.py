@@ -118,3 +118,60 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---- spot densities and the reference's share, for the noise bench's post ----------------------
+
+SPOTS_HZ = (1e3, 1e4, 1e5, 1e6)
+SPOT_NAMES = ("1k", "10k", "100k", "1m")
+BUDGETS_UVRMS = (("max", 60.0), ("stretch", 30.0))   # the specification's row and its stretch figure
+GAIN_FILE = "noise_gain.txt"                          # |vout/vref| beside the spectrum, same format
+
+
+def spot_density(f, v, fx):
+    """Density in V/rtHz at fx, on the power law between the two points around it (as integrate
+    takes it); fx must lie within the spectrum."""
+    f = np.asarray(f, dtype=float)
+    p = np.asarray(v, dtype=float) ** 2
+    if fx < f[0] * (1 - EDGE_TOL) or fx > f[-1] * (1 + EDGE_TOL):
+        raise NoiseError(f"spot {fx:g} Hz lies outside the spectrum {f[0]:g}..{f[-1]:g} Hz")
+    return math.sqrt(_at(f, p, min(max(fx, f[0]), f[-1])))
+
+
+def reference_budget(total, f, gain, budget, fmin=FMIN, fmax=FMAX):
+    """Largest rms noise at vref, white over fmin..fmax, that keeps vout within budget (V rms) beside
+    the regulator's own total: sqrt(budget^2 - total^2) over the band's rms gain from vref to vout.
+    Zero where the regulator alone reaches the budget."""
+    band_gain = integrate(f, gain, fmin, fmax) / math.sqrt(fmax - fmin)
+    if band_gain <= 0:
+        raise NoiseError("gain from vref to vout is zero over the band")
+    if total >= budget:
+        return 0.0
+    return math.sqrt(budget ** 2 - total ** 2) / band_gain
+
+
+def post(argv=None):
+    """The noise bench's figures: integrated noise, spot densities in nV/rtHz, the gain from vref to
+    vout at FMIN, and the reference noise each budget leaves (read from GAIN_FILE beside the spectrum)."""
+    ap = argparse.ArgumentParser(prog="post.py noise:post",
+                                 description="noise figures of an ngspice wrdata spectrum and gain")
+    ap.add_argument("spectrum")
+    a = ap.parse_args(argv)
+    gain_path = Path(a.spectrum).with_name(GAIN_FILE)
+    try:
+        f, v = read_spectrum(a.spectrum)
+        total = integrate(f, v)
+        spots = [spot_density(f, v, fx) for fx in SPOTS_HZ]
+        fg, g = read_spectrum(gain_path)
+        gain = spot_density(fg, g, FMIN)
+        left = [reference_budget(total, fg, g, b * 1e-6) for _, b in BUDGETS_UVRMS]
+    except NoiseError as e:
+        print(f"noise: {e}", file=sys.stderr)
+        return 1
+    print(f"vout_noise_uvrms = {total * 1e6:.6g}")
+    for name, x in zip(SPOT_NAMES, spots):
+        print(f"noise_{name}_nv = {x * 1e9:.6g}")
+    print(f"vref_gain = {gain:.6g}")
+    for (name, _), x in zip(BUDGETS_UVRMS, left):
+        print(f"vref_noise_{name}_uvrms = {x * 1e6:.6g}")
+    return 0

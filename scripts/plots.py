@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draws doc/plots/*.png from the typical-corner runs that `make plots` leaves in build/signoff.
+"""Draws doc/plots/*.png from the runs that `make plots` leaves in build/signoff (typical corner,
+and PSRR at the three corners); `python3 scripts/plots.py psrr` draws that one alone.
 
 Generated files: the PNGs in doc/plots are written by this script; rerun it, do not edit them."""
 import sys
@@ -60,19 +61,23 @@ def noise_plot():
     fig.savefig(OUT / "noise_tt.png", dpi=90)
 
 
-def psrr_plot():
-    fig, ax = plt.subplots(figsize=(6, 3.2))
-    for load in ("0.0001", "0.001", "0.02"):
-        t = table(RUNS / "dolma.sim.psrr" / "spec" / "psrr" / f"tt_iload_{load}" / "psrr_sweep.txt")
-        ax.semilogx(t["frequency"], t["rej"], label=f"{float(load) * 1e3:g} mA")
-    ax.axvline(1e5, color="grey", lw=0.5)
-    ax.axhline(0, color="grey", lw=0.5)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("PSRR (dB)")
-    ax.legend(fontsize=7)
-    ax.set_title("Supply rejection, tt, extracted amplifier (psrr bench)", fontsize=9)
+def psrr_plot(runs=RUNS):
+    """PSRR against frequency at 0.1, 1 and 20 mA, one panel a corner, 10 Hz to 10 MHz."""
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3.0), sharey=True)
+    for ax, corner in zip(axes, ("tt", "slow_cold", "fast_hot")):
+        for load in ("0.0001", "0.001", "0.02"):
+            t = table(runs / "dolma.sim.psrr" / "spec" / "psrr" / f"{corner}_iload_{load}" / "psrr_sweep.txt")
+            keep = t["frequency"] <= 1e7 * (1 + 1e-9)
+            ax.semilogx(t["frequency"][keep], t["rej"][keep], label=f"{float(load) * 1e3:g} mA")
+        ax.axvline(1e5, color="grey", lw=0.5)
+        ax.axhline(0, color="grey", lw=0.5)
+        ax.set_xlabel("frequency (Hz)")
+        ax.set_title(corner, fontsize=9)
+    axes[0].set_ylabel("PSRR (dB)")
+    axes[0].legend(fontsize=7)
+    fig.suptitle("Supply rejection, extracted amplifier (psrr bench)", fontsize=9)
     fig.tight_layout()
-    fig.savefig(OUT / "psrr_tt.png", dpi=90)
+    fig.savefig(OUT / "psrr_corners.png", dpi=80)
 
 
 def load_step_plot():
@@ -127,15 +132,20 @@ def startup_plot():
     fig.savefig(OUT / "startup_tt.png", dpi=90)
 
 
-def main():
+PLOTS = {"loop": loop_plot, "noise": noise_plot, "psrr": psrr_plot, "load_step": load_step_plot,
+         "startup": startup_plot, "recal": recal_plot}
+
+
+def main(argv=None):
+    names = sys.argv[1:] if argv is None else argv
+    unknown = [n for n in names if n not in PLOTS]
+    if unknown:
+        print(f"plots: no plot {', '.join(unknown)}; there are {', '.join(PLOTS)}", file=sys.stderr)
+        return 2
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        loop_plot()
-        noise_plot()
-        psrr_plot()
-        load_step_plot()
-        startup_plot()
-        recal_plot()
+        for name in names or PLOTS:
+            PLOTS[name]()
     except (OSError, KeyError, ValueError) as e:
         print(f"plots: {e}; run `make plots` for the runs it reads", file=sys.stderr)
         return 1

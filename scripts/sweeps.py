@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""The datasheet's long sweeps, too long for CI: runs them through `signoff sim` and writes their
+tables into doc/datasheet.md between marker comments, with the commit they ran on.
+
+    python3 scripts/sweeps.py cload        # make cload-sweep: loop bench, capacitance added at vout
+    python3 scripts/sweeps.py tolerances   # make tolerances: vref, ibias and the clock off nominal
+    python3 scripts/sweeps.py seeds        # make calibration-seeds: the start-up on 16 mismatch seeds
+
+cload runs the loop bench at no load, 0.1, 1, 5 and 20 mA with each capacitance of CEXT added at vout
+and gives, for each load and corner, the largest one up to which every step keeps the phase margin
+at least 45 degrees (the specification's row). tolerances runs the start-up bench (calibration,
+regulation, settling) with vref, ibias and the controller's clock at each end of TOLERANCES, and the
+loop bench at no load, 0.1 and 20 mA with vref and ibias off nominal. seeds runs the whole start-up
+(calibration by dolma_ctrl, regulation into 120 Ohm) on SEEDS fixed mismatch seeds at each corner and
+gives the spread of vout after calibration. Runs go to build/sweeps/.
+Generated text: rerun the script, do not edit the tables by hand.
+"""
+import argparse
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from datasheet_table import case_params, number, replace_block  # noqa: E402
+
+CONFIG = "signoff/dolma.toml"
+CORNERS = ("tt", "slow_cold", "fast_hot")
+PM_MIN = 45.0
+LOADS = (1e-9, 1e-4, 1e-3, 5e-3, 2e-2)
+CEXT = (0, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 5e-9, 10e-9)
+# an on-chip bandgap untrimmed (vref), a resistor-set bias current (ibias), an RC oscillator (clock)
+TOLERANCES = (("vref_v", (0.95, 1.05), "vref ±5%", "V"),
+              ("ibias_a", (1.875e-6, 3.125e-6), "ibias ±25%", "A"),
+              ("fclk", (0.5e6, 2e6), "clock 0.5 and 2 MHz", "Hz"))
+TOL_LOADS = (1e-9, 1e-4, 2e-2)
+SEEDS = 16
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def commit():
+    """The commit the sweep runs on, or that commit and "uncommitted" where the tree differs."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "no commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return f"{head}, uncommitted changes" if dirty else head
+
+
+def sim(bench, corner, out, ats, cores, samples=None):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores), "--out", str(out)]
+    if samples:
+        command += ["--samples", str(samples)]
+    for name, values in ats:
+        command += ["--at", f"{name}=" + ",".join(f"{v:g}" for v in values)]
+    print(" ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT)
+    values = out / "spec" / "values.csv"
+    if not values.is_file():
+        raise SweepError(f"{' '.join(command)} left no {values} (exit {done.returncode})")
+    return values
+
+
+def read(path, row):
+    """{case parameters as a sorted tuple: value or None} of one row of a run's values.csv."""
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] != row:
+                continue
+            case = tuple(sorted(case_params(" ".join(record["where"].split()[1:])).items()))
+            found[case] = float(record["value"]) if record["value"] else None
+    return found
+
+
+def largest_stable(margins):
+    """The largest capacitance up to which every step keeps PM_MIN, from {cext: pm}; None if the
+    first one already misses."""
+    best = None
+    for cext in sorted(margins):
+        pm = margins[cext]
+        if pm is None or pm < PM_MIN:
+            break
+        best = cext
+    return best
+
+
+def cap_text(c):
+    if c is None:
+        return "none"
+    if c == CEXT[-1]:
+        return f"≥ {c * 1e9:g} nF"
+    return f"{c * 1e12:g} pF" if c < 1e-9 else f"{c * 1e9:g} nF"
+
+
+def cload(cores, corners):
+    run = commit()
+    found = {}
+    for corner in corners:
+        values = sim("loop", corner, ROOT / "build" / "sweeps" / f"cload_{corner}",
+                     [("iload", LOADS), ("cext", CEXT)], cores)
+        pm = read(values, "phase_margin")
+        for load in LOADS:
+            margins = {c: pm.get(tuple(sorted((("cext", float(c)), ("iload", load))))) for c in CEXT}
+            found[corner, load] = (largest_stable(margins), margins)
+    lines = [f"Loop bench with capacitance added at vout (`make cload-sweep`, commit {run}; amplifier "
+             f"extracted, other blocks schematic): the largest added capacitance up to which every step "
+             f"of {', '.join(cap_text(c) for c in CEXT[1:])} keeps the phase margin at least "
+             f"{PM_MIN:g}°, and the least margin at that capacitance.", "",
+             "| Load | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for load in LOADS:
+        cells = []
+        for corner in corners:
+            best, margins = found[corner, load]
+            cells.append(cap_text(best) + ("" if best is None else f", {number(margins[best])}°"))
+        name = "no load" if load < 1e-6 else f"{load * 1e3:g} mA"
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "cload", "\n".join(lines)
+
+
+def tolerances(cores, corners):
+    run = commit()
+    lines = [f"Start-up and loop benches with vref, ibias and the clock off nominal (`make tolerances`, "
+             f"commit {run}; amplifier extracted, other blocks schematic). The output error is against "
+             f"1.2 times vref; the margin is the least of no load, 0.1 and 20 mA.", "",
+             "| Off nominal | Corner | Output error, mV | Settling after en, µs | Error from pgood on, mV "
+             "| Peak, V | Phase margin, ° |", "|---|---|---|---|---|---|---|"]
+    for name, ends, label, unit in TOLERANCES:
+        for corner in corners:
+            out = ROOT / "build" / "sweeps" / f"startup_{name}_{corner}"
+            values = sim("startup", corner, out, [(name, ends)], cores)
+            rows = {row: read(values, row) for row in ("regulation", "settle_stretch", "startup_pgood",
+                                                          "startup_peak")}
+            margin = {}
+            if name != "fclk":
+                loop = sim("loop", corner, ROOT / "build" / "sweeps" / f"loop_{name}_{corner}",
+                           [("iload", TOL_LOADS), (name, ends)], cores)
+                pm = read(loop, "phase_margin")
+                for end in ends:
+                    here = [v for case, v in pm.items() if (name, end) in case]
+                    margin[end] = None if not here or None in here else min(here)
+            for end in ends:
+                case = ((name, float(end)),)
+                cells = [number(rows[r].get(case)) for r in ("regulation", "settle_stretch",
+                                                            "startup_pgood", "startup_peak")]
+                cells.append(number(margin[end]) if name != "fclk" else "(no bearing)")
+                lines.append(f"| {name} = {end:g} {unit} ({label}) | {corner} | " + " | ".join(cells) + " |")
+    return "tolerances", "\n".join(lines)
+
+
+def seeds(cores, corners):
+    run = commit()
+    lines = [f"The whole start-up (supply ramp, calibration by dolma_ctrl under d_cosim, regulation into "
+             f"120 Ω) on {SEEDS} fixed mismatch seeds at each corner (`make calibration-seeds`, commit "
+             f"{run}; amplifier extracted, other blocks schematic). The error includes the trim's residue, "
+             f"the divider's ratio error and the amplifier's finite gain.", "",
+             "| Corner | \\|vout − 1.2 V\\| after calibration, mV | Peak on the way up, V | Settling after en, µs "
+             "| Error from pgood on, mV |", "|---|---|---|---|---|"]
+    for corner in corners:
+        values = sim("startup", corner, ROOT / "build" / "sweeps" / f"seeds_{corner}", [], cores, SEEDS)
+        cells = []
+        for row in ("regulation", "startup_peak", "settle_stretch", "startup_pgood"):
+            found = [v for case, v in read(values, row).items() if case and case[0][0] == "sample"]
+            if len(found) != SEEDS or None in found:
+                raise SweepError(f"{values}: row {row} has {len(found)} seeds' values, want {SEEDS}")
+            cells.append(f"{number(min(found))} to {number(max(found))}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "accuracy", "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("sweep", choices=("cload", "tolerances", "seeds"))
+    parser.add_argument("-j", type=int, default=2, help="cores for signoff sim")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--datasheet", default=ROOT / "doc" / "datasheet.md", type=Path)
+    args = parser.parse_args(argv)
+    corners = tuple(args.corners.split(","))
+    try:
+        make = {"cload": cload, "tolerances": tolerances, "seeds": seeds}[args.sweep]
+        name, body = make(args.j, corners)
+        text = args.datasheet.read_text()
+        args.datasheet.write_text(replace_block(text, name, body, "scripts/sweeps.py"))
+    except (OSError, SweepError, ValueError) as error:
+        print(f"sweeps: {error}", file=sys.stderr)
+        return 1
+    print(body)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

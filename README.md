@@ -47,6 +47,7 @@ level shifters and the output capacitor are schematics, with estimated wire load
 between blocks. The datasheet's characteristics table gives every row with its min, typical and
 max.
 
+<!-- results: written by scripts/datasheet_table.py -->
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.94 | 1.04 | 0.81 | met |
@@ -72,6 +73,7 @@ max.
 | setup and hold slack of the routed logic, slow and fast corners | ≥ 0 ns | 198.8, 0.13 | | | met (OpenROAD, no corner) |
 | route and DRC violations of the routed logic | 0 | 0 | | | met; the deck's 15 density markers are printed apart |
 | amplifier gain at 1 Hz with its real load, extracted (dolma_ea.toml) | ≥ 40 dB | 71.3 | 70.2 | 84.3 | met |
+<!-- results: end -->
 
 The planted faults are caught in that run: the multiplier's copy on node B fails the no-load
 margin, a multiplier copy's drain strapped to node A in the layout script fails LVS, a sense diode

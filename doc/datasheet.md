@@ -127,11 +127,14 @@ extracted layout, is 71.3, 70.2 and 84.3 dB at tt, slow_cold and fast_hot.
 
 ### Quiescent current
 
-Battery-rail current at no load, calibrated and regulating (iq bench, clean-clone run of 3ca4bd8):
+Battery-rail current at no load, calibrated and regulating (iq bench), and with the regulator
+disabled after a 20 µs battery ramp (iq_off bench):
 
+<!-- iq: written by scripts/datasheet_table.py -->
 | | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
 | Quiescent current | 117.7 | 113.0 | 121.8 | µA |
+<!-- iq: end -->
 
 The specification's 120 µA holds at typical. Where it goes at tt, from the third design review's
 probed iq bench on ca6f025 (115.6 µA in all) and the two changes since:
@@ -145,6 +148,51 @@ probed iq bench on ca6f025 (115.6 µA in all) and the two changes since:
 | Bias lines | 8.9 |
 | DAC replica | 2.1 |
 | Gate driver, 4.8 µA then; now (iq bench on the driver's branch at 89c28a6) | 2.7 |
+
+### Supply rejection
+
+PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench):
+
+<!-- psrr: written by scripts/datasheet_table.py -->
+<!-- psrr: end -->
+
+### Output noise
+
+Output noise density and integrated noise (noise bench, .noise in regulation):
+
+<!-- noise: written by scripts/datasheet_table.py -->
+<!-- noise: end -->
+
+### Reference
+
+The reference's error and noise reach vout times the gain from vref to vout; the regulator's own
+noise leaves the reference this much of the 60 µVrms and of the 30 µVrms figures (noise bench):
+
+<!-- reference: written by scripts/datasheet_table.py -->
+<!-- reference: end -->
+
+### Regulation and short circuit
+
+Static load and line regulation from operating points at code 100000 with no mismatch
+(regulation bench), and a short of vout to ground while regulating at 10 mA (short bench):
+
+<!-- regulation: written by scripts/datasheet_table.py -->
+<!-- regulation: end -->
+
+### Output accuracy over mismatch
+
+<!-- accuracy: written by scripts/sweeps.py -->
+<!-- accuracy: end -->
+
+### Capacitance added at vout
+
+<!-- cload: written by scripts/sweeps.py -->
+<!-- cload: end -->
+
+### Tolerances of vref, ibias and the clock
+
+<!-- tolerances: written by scripts/sweeps.py -->
+<!-- tolerances: end -->
 
 ## Start-up and calibration
 
@@ -188,13 +236,14 @@ Output noise density at 0.1, 10 and 20 mA (noise bench, tt):
 
 ![Output noise](plots/noise_tt.png)
 
-PSRR against frequency at 0.1, 1 and 20 mA (psrr bench, tt). With the ground-referenced driver
+PSRR against frequency at 0.1, 1 and 20 mA at the three corners (psrr bench, `make plots`, the
+circuits of 1d520d4; its spot values are in "Supply rejection" above). With the ground-referenced driver
 rejection stays above 0 dB up to 10 MHz at every load at tt (figure psrr_0db_hz prints none), but
 its least is 3.97, 0.04 and 0.20 dB at 0.1, 1 and 20 mA, in the megahertz range: supply ripple
 there reaches vout nearly undamped. Before that driver, on commit cd9c873, it first fell to 0 dB at
 4.4 MHz at 1 mA.
 
-![PSRR](plots/psrr_tt.png)
+![PSRR](plots/psrr_corners.png)
 
 Loop gain at 0.1 and 20 mA, broken at fb and at the pass gate (loop bench, tt), and phase margin
 against load from the model:
