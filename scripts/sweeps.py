@@ -43,11 +43,12 @@ class SweepError(RuntimeError):
 
 
 def commit():
-    """The commit the sweep runs on, or that commit and "uncommitted" where the tree differs."""
+    """The commit the sweep runs on, with "uncommitted changes" where the circuits, benches,
+    configuration or logic differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True).stdout.strip() or "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "signoff", "rtl"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return f"{head}, uncommitted changes" if dirty else head
 
 
