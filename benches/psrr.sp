@@ -17,8 +17,12 @@ meas ac psrr_1m_db find rej at=1meg
 meas ac psrr_10m_db find rej at=10meg
 meas ac psrr_worst_db min rej from=10 to=10meg
 * the lowest frequency where rejection has fallen to 0 dB, where supply ripple reaches vout at full size
-* (fails, and is listed in may_fail, if rejection stays above 0 dB up to 10 MHz)
+* (fails, and is listed in may_fail, if rejection stays above 0 dB up to 10 MHz); psrr_0db_mhz is the
+* same in MHz, and 10 where there is none (a failed measure keeps the value set before it)
+let psrr_0db_hz = 10meg
 meas ac psrr_0db_hz when rej=0 cross=1 from=10 to=10meg
+let psrr_0db_mhz = psrr_0db_hz/1e6
+echo "psrr_0db_mhz = $&psrr_0db_mhz"
 set wr_singlescale
 set wr_vecnames
 wrdata psrr_sweep.txt rej

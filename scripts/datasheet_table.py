@@ -47,7 +47,8 @@ class Line:
     typ: str | None = None
     unit: str | None = None
     scale: float = 1.0
-    may_lack: bool = False   # a figure the bench may not find (signoff writes no value): "—"
+    may_lack: bool = False         # a figure the bench may not find (signoff writes no value): "—"
+    none_at: float | None = None   # a figure's stand-in for "none in the range": "none to" it
 
 
 def L(row, parameter, conditions="", source=EXTRACTED, **kw):
@@ -108,8 +109,8 @@ PSRR_FIGURES = (("psrr_1k", "1 kHz"), ("psrr_10k", "10 kHz"), ("psrr_100k", "100
                 ("psrr_1m", "1 MHz"), ("psrr_10m", "10 MHz"), ("psrr_least", "least, 10 Hz to 10 MHz"))
 PSRR = [L(row, "PSRR", f"{where}, {load}", case=case, unit="dB")
         for row, where in PSRR_FIGURES for case, load in PSRR_LOADS] + [
-    L("psrr_0db", "Lowest frequency of 0 dB rejection (—: none up to 10 MHz)", load, case=case,
-      unit="MHz", scale=1e-6, may_lack=True) for case, load in PSRR_LOADS]
+    L("psrr_0db", "Lowest frequency of 0 dB rejection", load, case=case, unit="MHz", none_at=10.0)
+    for case, load in PSRR_LOADS]
 
 NOISE = [
     L("noise_1k", "Output noise density", "1 kHz, 10 mA", unit="nV/√Hz"),
@@ -384,7 +385,9 @@ def per_corner(run, table_lines, first="Parameter"):
     lines = [f"| {first} | Conditions | tt | slow_cold | fast_hot | Unit |", "|---|---|---|---|---|---|"]
     for line in table_lines:
         found, (_, _, unit) = corner_values(run, line)
-        cells = " | ".join("" if found[c] == "" else number(found[c]) for c in CORNERS)
+        cells = " | ".join("" if found[c] == "" else
+                           f"none to {number(line.none_at)}" if line.none_at is not None and found[c] is not None
+                           and found[c] >= line.none_at else number(found[c]) for c in CORNERS)
         lines.append(f"| {line.parameter} | {line.conditions} | {cells} | {line.unit or unit_text(unit)} |")
     return "\n".join(lines)
 

@@ -131,9 +131,14 @@ Battery-rail current at no load, calibrated and regulating (iq bench), and with 
 disabled after a 20 µs battery ramp (iq_off bench):
 
 <!-- iq: written by scripts/datasheet_table.py -->
-| | tt | slow_cold | fast_hot | Unit |
-|---|---|---|---|---|
-| Quiescent current | 117.7 | 113.0 | 121.8 | µA |
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| Quiescent current | no load, calibrated and regulating | 117.7 | 113.0 | 121.8 | µA |
+| vbat current, disabled | en low (run, pass_en low), ibias on | 74.22 | 70.06 | 77.14 | µA |
+| vbat current, disabled | vdig absent from power-up, ibias on | 74.17 | 70.06 | 76.92 | µA |
+| vbat current, disabled | en low, ibias off | 0.2518 | 0.002168 | 2.887 | µA |
+| ibias pin current, disabled | en low, 2.5 µA source on | 2.586 | 2.536 | 2.630 | µA |
+| vdig current, disabled | en low | 1.090 | 0.1578 | 58.64 | nA |
 <!-- iq: end -->
 
 The specification's 120 µA holds at typical. Where it goes at tt, from the third design review's
@@ -154,6 +159,29 @@ probed iq bench on ca6f025 (115.6 µA in all) and the two changes since:
 PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench):
 
 <!-- psrr: written by scripts/datasheet_table.py -->
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| PSRR | 1 kHz, 20 mA | 75.69 | 68.10 | 73.85 | dB |
+| PSRR | 1 kHz, 1 mA | 72.23 | 71.28 | 63.63 | dB |
+| PSRR | 1 kHz, 0.1 mA | 71.74 | 71.12 | 60.43 | dB |
+| PSRR | 10 kHz, 20 mA | 58.23 | 55.54 | 57.79 | dB |
+| PSRR | 10 kHz, 1 mA | 54.14 | 55.06 | 53.15 | dB |
+| PSRR | 10 kHz, 0.1 mA | 53.68 | 54.72 | 52.31 | dB |
+| PSRR | 100 kHz, 20 mA | 38.32 | 35.83 | 37.89 | dB |
+| PSRR | 100 kHz, 1 mA | 34.24 | 35.25 | 33.57 | dB |
+| PSRR | 100 kHz, 0.1 mA | 33.73 | 34.87 | 33.00 | dB |
+| PSRR | 1 MHz, 20 mA | 16.12 | 14.70 | 16.08 | dB |
+| PSRR | 1 MHz, 1 mA | 12.97 | 13.26 | 12.81 | dB |
+| PSRR | 1 MHz, 0.1 mA | 11.04 | 11.48 | 10.80 | dB |
+| PSRR | 10 MHz, 20 mA | 0.2653 | 0.3050 | 0.3990 | dB |
+| PSRR | 10 MHz, 1 mA | 2.429 | 2.214 | 2.569 | dB |
+| PSRR | 10 MHz, 0.1 mA | 13.35 | 12.53 | 13.85 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 20 mA | 0.2048 | 0.2310 | 0.3444 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 1 mA | 0.03749 | -0.1599 | 0.1690 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 0.1 mA | 3.971 | 3.317 | 4.380 | dB |
+| Lowest frequency of 0 dB rejection (—: none up to 10 MHz) | 20 mA | — | — | — | MHz |
+| Lowest frequency of 0 dB rejection (—: none up to 10 MHz) | 1 mA | — | — | — | MHz |
+| Lowest frequency of 0 dB rejection (—: none up to 10 MHz) | 0.1 mA | — | — | — | MHz |
 <!-- psrr: end -->
 
 ### Output noise
@@ -161,6 +189,14 @@ PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench):
 Output noise density and integrated noise (noise bench, .noise in regulation):
 
 <!-- noise: written by scripts/datasheet_table.py -->
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| Output noise density | 1 kHz, 10 mA | 221.2 | 195.4 | 238.0 | nV/√Hz |
+| Output noise density | 10 kHz, 10 mA | 85.47 | 74.31 | 93.85 | nV/√Hz |
+| Output noise density | 100 kHz, 10 mA | 57.06 | 48.47 | 64.44 | nV/√Hz |
+| Output noise density | 1 MHz, 10 mA | 44.90 | 38.46 | 50.13 | nV/√Hz |
+| Output noise, 10 Hz to 100 kHz | 10 mA | 26.67 | 23.19 | 29.31 | µVrms |
+| Output noise, 10 Hz to 100 kHz | 0.1 mA | 38.09 | 32.21 | 42.62 | µVrms |
 <!-- noise: end -->
 
 ### Reference
@@ -169,6 +205,11 @@ The reference's error and noise reach vout times the gain from vref to vout; the
 noise leaves the reference this much of the 60 µVrms and of the 30 µVrms figures (noise bench):
 
 <!-- reference: written by scripts/datasheet_table.py -->
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| Gain from vref to vout | 10 Hz, 10 mA | 1.199 | 1.199 | 1.199 | V/V |
+| Reference noise that keeps vout within 60 µVrms | white, 10 Hz to 100 kHz, 10 mA | 44.86 | 46.18 | 43.70 | µVrms |
+| Reference noise that keeps vout within 30 µVrms | as above | 11.46 | 15.88 | 5.345 | µVrms |
 <!-- reference: end -->
 
 ### Regulation and short circuit
@@ -177,6 +218,12 @@ Static load and line regulation from operating points at code 100000 with no mis
 (regulation bench), and a short of vout to ground while regulating at 10 mA (short bench):
 
 <!-- regulation: written by scripts/datasheet_table.py -->
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| Load regulation, vout fall | 0 to 20 mA, corner's vbat | -0.05343 | -0.1277 | 0.5096 | mV |
+| Line regulation, vout rise | vbat 1.6 to 3.3 V, 10 mA | 0.2215 | 0.1451 | 0.2894 | mV |
+| Line regulation, vout rise | vbat 1.6 to 3.3 V, no load | 0.4080 | 0.2307 | 0.6476 | mV |
+| Battery current into a short of vout (no limit in the macro) | 20 to 30 µs after it closes | 333.5 | 88.64 | 638.2 | mA |
 <!-- regulation: end -->
 
 ### Output accuracy over mismatch
