@@ -139,7 +139,8 @@ REGULATION = [
 
 # ---- the README's table of results: (label, rows, case); the worst at each corner against the limit
 RESULTS = [
-    ("output error after start-up and calibration, 10 mA", ["regulation"], None),
+    ("output error after start-up and calibration, 10 mA", ["regulation_tt", "regulation"], None),
+    ("output peak, ramp to regulation", ["startup_peak"], None),
     ("calibration and settling within 1% after en (stretch)", ["settle_stretch"], None),
     ("output noise, 10 Hz to 100 kHz, 10 mA", ["noise"], ""),
     ("output noise, 10 Hz to 100 kHz, 10 mA (stretch)", ["noise_stretch"], ""),
@@ -178,6 +179,9 @@ RESULTS = [
     ("latch wrong decisions, corners and both crossings (project rows)",
      ["latch_decisions", "latch_cold_high_rail", "latch_hot_low_rail"], None),
     ("latch decision delay (project row)", ["latch_delay"], None),
+    ("latch kickback per evaluation (stretch)", ["latch_kickback"], None),
+    ("static current of a level shifter and of the latch (project rows)", ["lvlsh_static", "latch_static"], None),
+    ("level shifter output with vdig absent (project row)", ["lvlsh_unpowered"], None),
     ("level shifter delays, corners and crossings (project rows)",
      ["lvlsh_rise", "lvlsh_fall", "lvlsh_cold_high_rail", "lvlsh_cold_high_rail_rise",
       "lvlsh_hot_low_rail"], None),
@@ -386,7 +390,7 @@ def per_corner(run, table_lines, first="Parameter"):
     for line in table_lines:
         found, (_, _, unit) = corner_values(run, line)
         cells = " | ".join("" if found[c] == "" else
-                           f"none to {number(line.none_at)}" if line.none_at is not None and found[c] is not None
+                           f"none to {line.none_at:g}" if line.none_at is not None and found[c] is not None
                            and found[c] >= line.none_at else number(found[c]) for c in CORNERS)
         lines.append(f"| {line.parameter} | {line.conditions} | {cells} | {line.unit or unit_text(unit)} |")
     return "\n".join(lines)

@@ -159,4 +159,4 @@ def test_one_failing_block_writes_nothing(tmp_path):
 def test_a_stand_in_for_none():
     # the psrr bench prints 10 MHz where rejection stays above 0 dB up to there
     table = body(dt.per_corner(run(), [L("err", "Crossing", "", unit="mV", none_at=2.0)]))
-    assert table == ["| Crossing |  | 1.000 | none to 2.000 | none to 2.000 | mV |"]
+    assert table == ["| Crossing |  | 1.000 | none to 2 | none to 2 | mV |"]

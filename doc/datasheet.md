@@ -94,13 +94,11 @@ extracted layout, is 71.3, 70.2 and 84.3 dB at tt, slow_cold and fast_hot.
 | Output peak, ramp to regulation | 10 mA | 1.1991 | 1.1993 | 1.1995 | ≤ 1.32 | V | transistors, amplifier extracted |
 | Output noise, 10 Hz to 100 kHz | 10 mA, 200 pF | 23.193 | 26.672 | 29.309 | ≤ 60 | uVrms | transistors, amplifier extracted |
 | Output noise at light load, 10 Hz to 100 kHz | 0.1 mA, 200 pF | 32.214 | 38.086 | 42.618 | ≤ 60 | uVrms | transistors, amplifier extracted |
-| Model against transistors, integrated noise | 10 mA | 0.037293 | 0.067781 | 0.11957 | ≤ 2 | dB | model and transistors |
 | Input offset after calibration | 10 mA, 16 seeds a corner | 0.008786 | 0.83997 | 1.0111 | ≤ 1.5 | mV | transistors, amplifier extracted |
 | Offset, code held at 0.1 mA | 16 seeds a corner | 0.0035081 | 0.92256 | 1.1664 | ≤ 1.5 | mV | transistors, amplifier extracted |
 | Offset, code held at 20 mA | 16 seeds a corner | 0.039931 | 0.79698 | 0.99048 | ≤ 1.5 | mV | transistors, amplifier extracted |
 | Offset, code held at the other temperature end | 16 seeds a corner | 0.049198 | 0.86499 | 1.0744 | ≤ 1.5 | mV | transistors, amplifier extracted |
 | Input offset before calibration | 16 seeds a corner | 0.01903 | 2.7136 | 2.9032 | reported | mV | transistors, amplifier extracted |
-| Trim range, half of it, input-referred | 0.1 mA, slow_cold | 23.462 |  | 30.266 | ≥ 20 | mV | transistors, amplifier extracted |
 | Phase margin | 0.1, 1, 5 and 20 mA | 59.928 | 60.292 | 86.509 | ≥ 45 | deg | transistors, amplifier extracted |
 | Phase margin at no load | divider and bleeder only | 46.592 | 47.171 | 47.675 | ≥ 45 | deg | transistors, amplifier extracted |
 | PSRR | 100 kHz, 20 mA | 35.825 | 38.322 | 38.322 | ≥ 25 | dB | transistors, amplifier extracted |
@@ -122,13 +120,13 @@ extracted layout, is 71.3, 70.2 and 84.3 dB at tt, slow_cold and fast_hot.
 | Output error from pgood on | 10 mA | 0.86261 | 0.96476 | 1.0448 | ≤ 12 | mV | transistors, amplifier extracted |
 | Output low during a recalibration | no load | 1.1812 | 1.1876 | 1.1982 | ≥ 1.08 | V | transistors, amplifier extracted |
 | Output peak during a recalibration | no load | 1.207 | 1.216 | 1.2333 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Latch decision delay | clk_h to dec | 8.8696 | 11.478 | 23.179 | ≤ 100 | ns | transistors, schematic |
 <!-- characteristics: end -->
 
 ### Quiescent current
 
 Battery-rail current at no load, calibrated and regulating (iq bench), and with the regulator
-disabled after a 20 µs battery ramp (iq_off bench):
+disabled after a 20 µs battery ramp (iq_off bench); runs of commit d487c96, amplifier extracted, other
+blocks schematic:
 
 <!-- iq: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -156,7 +154,8 @@ probed iq bench on ca6f025 (115.6 µA in all) and the two changes since:
 
 ### Supply rejection
 
-PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench):
+PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench, runs of commit 3d50ff0, amplifier extracted,
+other blocks schematic):
 
 <!-- psrr: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -179,14 +178,15 @@ PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench):
 | PSRR | least, 10 Hz to 10 MHz, 20 mA | 0.2048 | 0.2310 | 0.3444 | dB |
 | PSRR | least, 10 Hz to 10 MHz, 1 mA | 0.03749 | -0.1599 | 0.1690 | dB |
 | PSRR | least, 10 Hz to 10 MHz, 0.1 mA | 3.971 | 3.317 | 4.380 | dB |
-| Lowest frequency of 0 dB rejection (—: none up to 10 MHz) | 20 mA | — | — | — | MHz |
-| Lowest frequency of 0 dB rejection (—: none up to 10 MHz) | 1 mA | — | — | — | MHz |
-| Lowest frequency of 0 dB rejection (—: none up to 10 MHz) | 0.1 mA | — | — | — | MHz |
+| Lowest frequency of 0 dB rejection | 20 mA | none to 10.00 | none to 10.00 | none to 10.00 | MHz |
+| Lowest frequency of 0 dB rejection | 1 mA | none to 10.00 | 4.534 | none to 10.00 | MHz |
+| Lowest frequency of 0 dB rejection | 0.1 mA | none to 10.00 | none to 10.00 | none to 10.00 | MHz |
 <!-- psrr: end -->
 
 ### Output noise
 
-Output noise density and integrated noise (noise bench, .noise in regulation):
+Output noise density and integrated noise (noise bench, .noise in regulation; runs of commit d487c96,
+amplifier extracted, other blocks schematic):
 
 <!-- noise: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -202,7 +202,8 @@ Output noise density and integrated noise (noise bench, .noise in regulation):
 ### Reference
 
 The reference's error and noise reach vout times the gain from vref to vout; the regulator's own
-noise leaves the reference this much of the 60 µVrms and of the 30 µVrms figures (noise bench):
+noise leaves the reference this much of the 60 µVrms and of the 30 µVrms figures (noise bench, runs
+of commit d487c96, amplifier extracted, other blocks schematic):
 
 <!-- reference: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -215,7 +216,8 @@ noise leaves the reference this much of the 60 µVrms and of the 30 µVrms figur
 ### Regulation and short circuit
 
 Static load and line regulation from operating points at code 100000 with no mismatch
-(regulation bench), and a short of vout to ground while regulating at 10 mA (short bench):
+(regulation bench), and a short of vout to ground while regulating at 10 mA (short bench); runs of
+commit d487c96, amplifier extracted, other blocks schematic:
 
 <!-- regulation: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
