@@ -17,6 +17,7 @@ Generated text: rerun the script, do not edit the tables by hand.
 """
 import argparse
 import csv
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -36,6 +37,9 @@ TOLERANCES = (("vref_v", (0.95, 1.05), "vref ±5%", "V"),
               ("fclk", (0.5e6, 2e6), "clock 0.5 and 2 MHz", "Hz"))
 TOL_LOADS = (1e-9, 1e-4, 2e-2)
 SEEDS = 16
+# the start-up bench's own vdig cases, pinned to the default so that a sweep adds no case of them
+# (--at combines with every row's `at`, and replaces only the parameters it names)
+STARTUP_PINS = (("vdig_delay", (0,)), ("vdig_on", (1,)))
 
 
 class SweepError(RuntimeError):
@@ -67,15 +71,26 @@ def sim(bench, corner, out, ats, cores, samples=None):
 
 
 def read(path, row):
-    """{case parameters as a sorted tuple: value or None} of one row of a run's values.csv."""
-    found = {}
+    """[(case parameters, value or None)] of one row of a run's values.csv."""
+    found = []
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            if record["row"] != row:
-                continue
-            case = tuple(sorted(case_params(" ".join(record["where"].split()[1:])).items()))
-            found[case] = float(record["value"]) if record["value"] else None
+            if record["row"] == row:
+                found.append((case_params(" ".join(record["where"].split()[1:])),
+                              float(record["value"]) if record["value"] else None))
     return found
+
+
+def pick(found, **want):
+    """The values of the cases that hold every parameter of want."""
+    return [v for case, v in found if all(k in case and math.isclose(case[k], x) for k, x in want.items())]
+
+
+def one(found, **want):
+    values = pick(found, **want)
+    if len(values) != 1:
+        raise SweepError(f"{len(values)} values where one case was wanted: {want}")
+    return values[0]
 
 
 def largest_stable(margins):
@@ -99,31 +114,34 @@ def cap_text(c):
 
 
 def cload(cores, corners):
+    """Yields the table after each corner."""
     run = commit()
     found = {}
-    for corner in corners:
+    head = [f"Loop bench with capacitance added at vout (`make cload-sweep`, commit {run}; amplifier "
+            f"extracted, other blocks schematic): the largest added capacitance up to which every step "
+            f"of {', '.join(cap_text(c) for c in CEXT[1:])} keeps the phase margin at least "
+            f"{PM_MIN:g}°, and the margin there.", ""]
+    for k, corner in enumerate(corners):
         values = sim("loop", corner, ROOT / "build" / "sweeps" / f"cload_{corner}",
                      [("iload", LOADS), ("cext", CEXT)], cores)
         pm = read(values, "phase_margin")
         for load in LOADS:
-            margins = {c: pm.get(tuple(sorted((("cext", float(c)), ("iload", load))))) for c in CEXT}
+            margins = {c: one(pm, cext=c, iload=load) for c in CEXT}
             found[corner, load] = (largest_stable(margins), margins)
-    lines = [f"Loop bench with capacitance added at vout (`make cload-sweep`, commit {run}; amplifier "
-             f"extracted, other blocks schematic): the largest added capacitance up to which every step "
-             f"of {', '.join(cap_text(c) for c in CEXT[1:])} keeps the phase margin at least "
-             f"{PM_MIN:g}°, and the least margin at that capacitance.", "",
-             "| Load | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
-    for load in LOADS:
-        cells = []
-        for corner in corners:
-            best, margins = found[corner, load]
-            cells.append(cap_text(best) + ("" if best is None else f", {number(margins[best])}°"))
-        name = "no load" if load < 1e-6 else f"{load * 1e3:g} mA"
-        lines.append(f"| {name} | " + " | ".join(cells) + " |")
-    return "cload", "\n".join(lines)
+        done = corners[:k + 1]
+        lines = head + ["| Load | " + " | ".join(done) + " |", "|---" * (len(done) + 1) + "|"]
+        for load in LOADS:
+            cells = []
+            for c in done:
+                best, margins = found[c, load]
+                cells.append(cap_text(best) + ("" if best is None else f", {number(margins[best])}°"))
+            name = "no load" if load < 1e-6 else f"{load * 1e3:g} mA"
+            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        yield "cload", "\n".join(lines)
 
 
 def tolerances(cores, corners):
+    """Yields the table after each tolerance."""
     run = commit()
     lines = [f"Start-up and loop benches with vref, ibias and the clock off nominal (`make tolerances`, "
              f"commit {run}; amplifier extracted, other blocks schematic). The output error is against "
@@ -133,7 +151,7 @@ def tolerances(cores, corners):
     for name, ends, label, unit in TOLERANCES:
         for corner in corners:
             out = ROOT / "build" / "sweeps" / f"startup_{name}_{corner}"
-            values = sim("startup", corner, out, [(name, ends)], cores)
+            values = sim("startup", corner, out, [*STARTUP_PINS, (name, ends)], cores)
             rows = {row: read(values, row) for row in ("regulation", "settle_stretch", "startup_pgood",
                                                           "startup_peak")}
             margin = {}
@@ -142,18 +160,18 @@ def tolerances(cores, corners):
                            [("iload", TOL_LOADS), (name, ends)], cores)
                 pm = read(loop, "phase_margin")
                 for end in ends:
-                    here = [v for case, v in pm.items() if (name, end) in case]
-                    margin[end] = None if not here or None in here else min(here)
+                    here = pick(pm, **{name: end})
+                    margin[end] = None if len(here) != len(TOL_LOADS) or None in here else min(here)
             for end in ends:
-                case = ((name, float(end)),)
-                cells = [number(rows[r].get(case)) for r in ("regulation", "settle_stretch",
-                                                            "startup_pgood", "startup_peak")]
+                cells = [number(one(rows[r], **{name: end})) for r in ("regulation", "settle_stretch",
+                                                                       "startup_pgood", "startup_peak")]
                 cells.append(number(margin[end]) if name != "fclk" else "(no bearing)")
                 lines.append(f"| {name} = {end:g} {unit} ({label}) | {corner} | " + " | ".join(cells) + " |")
-    return "tolerances", "\n".join(lines)
+        yield "tolerances", "\n".join(lines)
 
 
 def seeds(cores, corners):
+    """Yields the table after each corner."""
     run = commit()
     lines = [f"The whole start-up (supply ramp, calibration by dolma_ctrl under d_cosim, regulation into "
              f"120 Ω) on {SEEDS} fixed mismatch seeds at each corner (`make calibration-seeds`, commit "
@@ -162,15 +180,16 @@ def seeds(cores, corners):
              "| Corner | \\|vout − 1.2 V\\| after calibration, mV | Peak on the way up, V | Settling after en, µs "
              "| Error from pgood on, mV |", "|---|---|---|---|---|"]
     for corner in corners:
-        values = sim("startup", corner, ROOT / "build" / "sweeps" / f"seeds_{corner}", [], cores, SEEDS)
+        values = sim("startup", corner, ROOT / "build" / "sweeps" / f"seeds_{corner}", STARTUP_PINS, cores,
+                     SEEDS)
         cells = []
         for row in ("regulation", "startup_peak", "settle_stretch", "startup_pgood"):
-            found = [v for case, v in read(values, row).items() if case and case[0][0] == "sample"]
+            found = [v for case, v in read(values, row) if "sample" in case]
             if len(found) != SEEDS or None in found:
                 raise SweepError(f"{values}: row {row} has {len(found)} seeds' values, want {SEEDS}")
             cells.append(f"{number(min(found))} to {number(max(found))}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    return "accuracy", "\n".join(lines)
+        yield "accuracy", "\n".join(lines)
 
 
 def main(argv=None):
@@ -183,13 +202,13 @@ def main(argv=None):
     corners = tuple(args.corners.split(","))
     try:
         make = {"cload": cload, "tolerances": tolerances, "seeds": seeds}[args.sweep]
-        name, body = make(args.j, corners)
-        text = args.datasheet.read_text()
-        args.datasheet.write_text(replace_block(text, name, body, "scripts/sweeps.py"))
+        for name, body in make(args.j, corners):
+            text = args.datasheet.read_text()
+            args.datasheet.write_text(replace_block(text, name, body, "scripts/sweeps.py"))
+            print(body, flush=True)
     except (OSError, SweepError, ValueError) as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 1
-    print(body)
     return 0
 
 
