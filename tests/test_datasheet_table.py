@@ -160,3 +160,52 @@ def test_a_stand_in_for_none():
     # the psrr bench prints 10 MHz where rejection stays above 0 dB up to there
     table = body(dt.per_corner(run(), [L("err", "Crossing", "", unit="mV", none_at=2.0)]))
     assert table == ["| Crossing |  | 1.000 | none to 2 | none to 2 | mV |"]
+
+
+def _synthetic_run(config, path):
+    """A values.csv with a value for every row of a configuration at each of its corners, cases and
+    seeds, as a whole run writes it: where = "CORNER", "CORNER NAME=VALUE ..." or "CORNER sample N"."""
+    import itertools
+    import tomllib
+
+    def rows(cfg):
+        data = tomllib.loads(Path(cfg).read_text())
+        found = []
+        include = data.get("include")
+        for inc in [include] if isinstance(include, str) else include or []:
+            found += rows(ROOT / inc)
+        return found + data.get("spec", [])
+
+    lines = ["row,where,value,unit,netlist"]
+    for row in rows(config):
+        corners = row.get("corners", dt.CORNERS)
+        at = row.get("at", {})
+        names = sorted(at)
+        combos = list(itertools.product(*[v if isinstance(v, list) else [v] for v in (at[n] for n in names)]))
+        value = row.get("min", row.get("max", 1.0))
+        for corner in corners:
+            if row.get("samples"):
+                wheres = [f"{corner} sample {k}" for k in range(1, row["samples"] + 1)]
+            elif names:
+                wheres = [" ".join([corner] + [f"{n}={float(v)!r}" for n, v in zip(names, c)]) for c in combos]
+            else:
+                wheres = [corner]
+            lines += [f"{row['name']},{w},{value},{row.get('unit', '')},schematic" for w in wheres]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_every_block_of_the_real_configuration(tmp_path):
+    # every line's row and case exists in signoff/dolma.toml and signoff/dolma_ea.toml
+    _copy_docs(tmp_path)
+    values = _synthetic_run(ROOT / "signoff" / "dolma.toml", tmp_path / "values.csv")
+    ea = _synthetic_run(ROOT / "signoff" / "dolma_ea.toml", tmp_path / "ea_values.csv")
+    code = dt.main(["--values", str(values), "--ea-values", str(ea), "--root", str(tmp_path)])
+    assert code == 0
+    datasheet = (tmp_path / "doc" / "datasheet.md").read_text()
+    readme = (tmp_path / "README.md").read_text()
+    assert "| Parameter | Conditions | Min | Typ (tt, nominal case) | Max | Limit | Unit | Source |" in datasheet
+    assert "| Phase margin | 0.1, 1, 5 and 20 mA; Typ at 5 mA | 45.00 | 45.00 | 45.00 | ≥ 45 | ° |" in datasheet
+    assert "| Lowest frequency of 0 dB rejection | 1 mA | 1.000 | 1.000 | 1.000 | MHz |" in datasheet
+    assert "| dropout at 20 mA | ≤ 250 mV | 250.0 | 250.0 | 250.0 | met |" in readme
+    assert readme.count("<!-- results: end -->") == 1
