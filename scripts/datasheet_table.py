@@ -311,20 +311,21 @@ def worst(numbers, low, high):
     return min(numbers) if low is not None and high is None else max(numbers)
 
 
-def typical(name, chosen, typ):
-    """The value at tt in the nominal case: the one case at tt, or the case typ names; None over
-    mismatch seeds."""
-    at_tt = [(case, v) for corner, case, v in chosen if corner == "tt"]
+def typical(name, chosen, typ, low, high):
+    """The value at tt in the nominal case: the one case at tt, or the case typ names (its worst where
+    the bench prints the figure twice); None over mismatch seeds."""
+    at_tt = [(case, v) for corner, case, v in chosen if corner == "tt" and v is not None]
     if typ is not None:
         want = case_params(typ)
         at_tt = [(case, v) for case, v in at_tt if _matches(case, want, exact=True)]
-        if len(at_tt) != 1:
-            raise TableError(f"row {name}: {len(at_tt)} values at tt in its nominal case {typ!r}")
+        if not at_tt:
+            raise TableError(f"row {name}: no value at tt in its nominal case {typ!r}")
     if at_tt and all("sample" in case for case, _ in at_tt):
         return None
-    if len(at_tt) > 1:
-        raise TableError(f"row {name} has {len(at_tt)} cases at tt; its line must name the nominal one")
-    return at_tt[0][1] if at_tt else None
+    cases = {tuple(sorted(case.items())) for case, _ in at_tt}
+    if len(cases) > 1:
+        raise TableError(f"row {name} has {len(cases)} cases at tt; its line must name the nominal one")
+    return worst([v for _, v in at_tt], low, high) if at_tt else None
 
 
 def number(value):
@@ -363,7 +364,7 @@ def characteristics(run, table_lines=None):
         measured = [v for _, _, v in chosen if v is not None]
         if not measured:
             raise TableError(f"row {line.row} was measured nowhere")
-        typ = typical(line.row, chosen, line.typ)
+        typ = typical(line.row, chosen, line.typ, low, high)
         lines.append(f"| {line.parameter} | {line.conditions} | {number(min(measured))} | {number(typ)} | "
                      f"{number(max(measured))} | {limit_text(low, high)} | {unit_text(line.unit or unit)} | "
                      f"{line.source} |")

@@ -86,11 +86,12 @@ def pick(found, **want):
     return [v for case, v in found if all(k in case and math.isclose(case[k], x) for k, x in want.items())]
 
 
-def one(found, **want):
+def one(found, worst=max, **want):
+    """The value of the one case that holds want (the worst, where a bench prints its figure twice)."""
     values = pick(found, **want)
-    if len(values) != 1:
-        raise SweepError(f"{len(values)} values where one case was wanted: {want}")
-    return values[0]
+    if not values or None in values:
+        raise SweepError(f"no value in the case {want}")
+    return worst(values)
 
 
 def largest_stable(margins):
@@ -126,7 +127,7 @@ def cload(cores, corners):
                      [("iload", LOADS), ("cext", CEXT)], cores)
         pm = read(values, "phase_margin")
         for load in LOADS:
-            margins = {c: one(pm, cext=c, iload=load) for c in CEXT}
+            margins = {c: one(pm, min, cext=c, iload=load) for c in CEXT}
             found[corner, load] = (largest_stable(margins), margins)
         done = corners[:k + 1]
         lines = head + ["| Load | " + " | ".join(done) + " |", "|---" * (len(done) + 1) + "|"]

@@ -24,15 +24,17 @@ def body(text):
 # known answers
 
 def test_min_typ_max_over_corners():
+    # err is printed twice at tt (0.9 after 1.0): Typ is the worse against its maximum
     lines = body(dt.characteristics(run(), [L("err", "Output error", "10 mA")]))
-    assert lines == ["| Output error | 10 mA | 1.000 | 1.000 | 3.000 | ≤ 12 | mV | "
+    assert lines == ["| Output error | 10 mA | 0.9000 | 1.000 | 3.000 | ≤ 12 | mV | "
                      "transistors, amplifier extracted |"]
 
 
 def test_typ_is_the_nominal_case_not_the_worst():
-    # at tt the 0.1 mA case (60) is the worst; Typ is the named nominal case, 1 mA (80)
+    # at tt the 0.1 mA case (60) is the worst; Typ is the named nominal case, 1 mA, printed twice
+    # (82 after 80): the worse of those against its minimum, 80
     lines = body(dt.characteristics(run(), [L("margin", "Phase margin", "", typ="iload=0.001")]))
-    assert lines == ["| Phase margin |  | 50.00 | 80.00 | 80.00 | ≥ 45 | ° | transistors, amplifier extracted |"]
+    assert lines == ["| Phase margin |  | 50.00 | 80.00 | 82.00 | ≥ 45 | ° | transistors, amplifier extracted |"]
 
 
 def test_several_cases_at_tt_need_a_named_nominal():

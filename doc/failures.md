@@ -432,6 +432,35 @@ run the whole top.
 which fails without an enable. Fix: the settle time is taken from vectors (the last sample outside
 ±1% after en), so every case prints its figures.
 
+**The disabled current read 620 µA with vdig absent** (iq_off bench, tt, first version, from an
+operating point with vbat already at 2.5 V). The level shifters sat with both outputs high (rst_h and
+rst_hb, each trim bit and its complement, clk_h), so switches in the DAC and the amplifier conducted
+both ways. Cause: the bench; the shifters power up low only on a rising vbat (their MIM capacitors set
+the state). Fix: the bench ramps vbat over 20 µs as at power-up: 74.2 µA, the same as with en low. A
+vbat already up when the shifters lose their state is not covered.
+
+**The iq_off transient stopped on "timestep too small"** at 7.7 µs, node vref, during the ramp (tt,
+10 ns step, 50 ns cap). Fix: the enable fixture's 20 ns step and 100 ns cap.
+
+**PSRR at 10 MHz printed no value**: a measure at the sweep's last point fails. Fix: the sweep runs to
+20 MHz; the least rejection and the 0 dB crossing are still read up to 10 MHz.
+
+**The 0 dB crossing's row had no value at any load** (psrr bench, slow_cold, d487c96): signoff writes
+no value for a row when any of its runs lacks one, and rejection stays above 0 dB at 0.1 and 20 mA,
+so the 4.53 MHz crossing at 1 mA was lost. Fix: psrr_0db_mhz, the crossing in MHz or 10 where there
+is none, is printed by every case; psrr_0db_hz stays as printed.
+
+**A short's peak read 11 to 15 A** (short bench, every corner, d487c96 before its commit): the ideal
+switch closes within one time step, and the charge coupled from vbat into vout through the pass and
+the capacitors returns in that step; it is not the short's current. Fix: only the current 20 to 30 µs
+after the short closes is read.
+
+**A reported row at the default load ran its case twice** (noise bench, tt): a row with no `at`
+takes the bench's default case alone, and one with at = {iload = 1e-2} adds a case with the same
+parameters. Fix: the spot-noise and reference rows have no `at`. And `--at` of `signoff sim` combines
+with every row's `at`, replacing only the parameters it names: the first tolerance sweep ran the
+start-up's vdig cases too, 6 runs for 2. Fix: the sweeps pin vdig_delay and vdig_on.
+
 ## Trim DAC, tail and trim bench
 
 **A code held across temperature lost 35 to 40% of the trim.** On seed 3 at tt a code found at
