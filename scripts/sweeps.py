@@ -106,6 +106,10 @@ def largest_stable(margins):
     return best
 
 
+def step_text(c):
+    return f"{c * 1e12:g} pF" if c < 1e-9 else f"{c * 1e9:g} nF"
+
+
 def cap_text(c):
     if c is None:
         return "none"
@@ -120,7 +124,7 @@ def cload(cores, corners):
     found = {}
     head = [f"Loop bench with capacitance added at vout (`make cload-sweep`, commit {run}; amplifier "
             f"extracted, other blocks schematic): the largest added capacitance up to which every step "
-            f"of {', '.join(cap_text(c) for c in CEXT[1:])} keeps the phase margin at least "
+            f"of {', '.join(step_text(c) for c in CEXT[1:])} keeps the phase margin at least "
             f"{PM_MIN:g}°, and the margin there.", ""]
     for k, corner in enumerate(corners):
         values = sim("loop", corner, ROOT / "build" / "sweeps" / f"cload_{corner}",

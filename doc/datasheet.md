@@ -236,6 +236,15 @@ commit d487c96, amplifier extracted, other blocks schematic:
 ### Capacitance added at vout
 
 <!-- cload: written by scripts/sweeps.py -->
+Loop bench with capacitance added at vout (`make cload-sweep`, commit e59f4ce; amplifier extracted, other blocks schematic): the largest added capacitance up to which every step of 50 pF, 100 pF, 200 pF, 500 pF, 1 nF, 2 nF, 5 nF, 10 nF keeps the phase margin at least 45°, and the margin there.
+
+| Load | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| no load | 0 pF, 47.17° | 0 pF, 46.59° | 0 pF, 47.67° |
+| 0.1 mA | 200 pF, 50.62° | 200 pF, 50.79° | 200 pF, 49.94° |
+| 1 mA | 2 nF, 46.37° | 2 nF, 46.44° | 2 nF, 45.54° |
+| 5 mA | 5 nF, 45.32° | 5 nF, 45.38° | 2 nF, 57.91° |
+| 20 mA | 5 nF, 53.47° | ≥ 10 nF, 45.34° | 5 nF, 52.57° |
 <!-- cload: end -->
 
 ### Tolerances of vref, ibias and the clock
