@@ -32,9 +32,9 @@ PM_MIN = 45.0
 LOADS = (1e-9, 1e-4, 1e-3, 5e-3, 2e-2)
 CEXT = (0, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9, 5e-9, 10e-9)
 # an on-chip bandgap untrimmed (vref), a resistor-set bias current (ibias), an RC oscillator (clock)
-TOLERANCES = (("vref_v", (0.95, 1.05), "vref ±5%", "V"),
-              ("ibias_a", (1.875e-6, 3.125e-6), "ibias ±25%", "A"),
-              ("fclk", (0.5e6, 2e6), "clock 0.5 and 2 MHz", "Hz"))
+TOLERANCES = (("vref_v", (0.95, 1.05), "vref ±5%", "V", 1.0),
+              ("ibias_a", (1.875e-6, 3.125e-6), "ibias ±25%", "µA", 1e6),
+              ("fclk", (0.5e6, 2e6), "clock 0.5 and 2 MHz", "MHz", 1e-6))
 TOL_LOADS = (1e-9, 1e-4, 2e-2)
 SEEDS = 16
 # the start-up bench's own vdig cases, pinned to the default so that a sweep adds no case of them
@@ -44,6 +44,16 @@ STARTUP_PINS = (("vdig_delay", (0,)), ("vdig_on", (1,)))
 
 class SweepError(RuntimeError):
     pass
+
+
+def run_commit(outs):
+    """The commit the runs were made on: the one they recorded (--reuse), else this tree's."""
+    if not REUSE:
+        return commit()
+    found = {o.with_suffix(".commit").read_text().strip() for o in outs if o.with_suffix(".commit").is_file()}
+    if len(found) != 1:
+        raise SweepError(f"--reuse: the runs record {len(found)} commits: {sorted(found)}")
+    return found.pop()
 
 
 def commit():
@@ -56,7 +66,18 @@ def commit():
     return f"{head}, uncommitted changes" if dirty else head
 
 
+SWEEPS = ROOT / "build" / "sweeps"
+REUSE = False   # --reuse: read the runs already in build/sweeps, with the commit each recorded
+
+
 def sim(bench, corner, out, ats, cores, samples=None):
+    if REUSE:
+        values = out / "spec" / "values.csv"
+        if not values.is_file():
+            raise SweepError(f"--reuse: no run in {out}")
+        return values
+    (out.parent).mkdir(parents=True, exist_ok=True)
+    out.with_suffix(".commit").write_text(commit() + "\n")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores), "--out", str(out)]
     if samples:
         command += ["--samples", str(samples)]
@@ -120,14 +141,14 @@ def cap_text(c):
 
 def cload(cores, corners):
     """Yields the table after each corner."""
-    run = commit()
+    run = run_commit([SWEEPS / f"cload_{corner}" for corner in corners])
     found = {}
     head = [f"Loop bench with capacitance added at vout (`make cload-sweep`, commit {run}; amplifier "
             f"extracted, other blocks schematic): the largest added capacitance up to which every step "
             f"of {', '.join(step_text(c) for c in CEXT[1:])} keeps the phase margin at least "
             f"{PM_MIN:g}°, and the margin there.", ""]
     for k, corner in enumerate(corners):
-        values = sim("loop", corner, ROOT / "build" / "sweeps" / f"cload_{corner}",
+        values = sim("loop", corner, SWEEPS / f"cload_{corner}",
                      [("iload", LOADS), ("cext", CEXT)], cores)
         pm = read(values, "phase_margin")
         for load in LOADS:
@@ -147,21 +168,22 @@ def cload(cores, corners):
 
 def tolerances(cores, corners):
     """Yields the table after each tolerance."""
-    run = commit()
+    run = run_commit([SWEEPS / f"{bench}_{name}_{corner}" for name, *_ in TOLERANCES for corner in corners
+                      for bench in (("startup", "loop") if name != "fclk" else ("startup",))])
     lines = [f"Start-up and loop benches with vref, ibias and the clock off nominal (`make tolerances`, "
              f"commit {run}; amplifier extracted, other blocks schematic). The output error is against "
              f"1.2 times vref; the margin is the least of no load, 0.1 and 20 mA.", "",
              "| Off nominal | Corner | Output error, mV | Settling after en, µs | Error from pgood on, mV "
              "| Peak, V | Phase margin, ° |", "|---|---|---|---|---|---|---|"]
-    for name, ends, label, unit in TOLERANCES:
+    for name, ends, label, unit, scale in TOLERANCES:
         for corner in corners:
-            out = ROOT / "build" / "sweeps" / f"startup_{name}_{corner}"
+            out = SWEEPS / f"startup_{name}_{corner}"
             values = sim("startup", corner, out, [*STARTUP_PINS, (name, ends)], cores)
             rows = {row: read(values, row) for row in ("regulation", "settle_stretch", "startup_pgood",
                                                           "startup_peak")}
             margin = {}
             if name != "fclk":
-                loop = sim("loop", corner, ROOT / "build" / "sweeps" / f"loop_{name}_{corner}",
+                loop = sim("loop", corner, SWEEPS / f"loop_{name}_{corner}",
                            [("iload", TOL_LOADS), (name, ends)], cores)
                 pm = read(loop, "phase_margin")
                 for end in ends:
@@ -171,13 +193,14 @@ def tolerances(cores, corners):
                 cells = [number(one(rows[r], **{name: end})) for r in ("regulation", "settle_stretch",
                                                                        "startup_pgood", "startup_peak")]
                 cells.append(number(margin[end]) if name != "fclk" else "(no bearing)")
-                lines.append(f"| {name} = {end:g} {unit} ({label}) | {corner} | " + " | ".join(cells) + " |")
+                lines.append(f"| {label.split()[0]} {end * scale:g} {unit} ({label}) | {corner} | "
+                             + " | ".join(cells) + " |")
         yield "tolerances", "\n".join(lines)
 
 
 def seeds(cores, corners):
     """Yields the table after each corner."""
-    run = commit()
+    run = run_commit([SWEEPS / f"seeds_{corner}" for corner in corners])
     lines = [f"The whole start-up (supply ramp, calibration by dolma_ctrl under d_cosim, regulation into "
              f"120 Ω) on {SEEDS} fixed mismatch seeds at each corner (`make calibration-seeds`, commit "
              f"{run}; amplifier extracted, other blocks schematic). The error includes the trim's residue, "
@@ -185,7 +208,7 @@ def seeds(cores, corners):
              "| Corner | \\|vout − 1.2 V\\| after calibration, mV | Peak on the way up, V | Settling after en, µs "
              "| Error from pgood on, mV |", "|---|---|---|---|---|"]
     for corner in corners:
-        values = sim("startup", corner, ROOT / "build" / "sweeps" / f"seeds_{corner}", STARTUP_PINS, cores,
+        values = sim("startup", corner, SWEEPS / f"seeds_{corner}", STARTUP_PINS, cores,
                      SEEDS)
         cells = []
         for row in ("regulation", "startup_peak", "settle_stretch", "startup_pgood"):
@@ -203,7 +226,11 @@ def main(argv=None):
     parser.add_argument("-j", type=int, default=2, help="cores for signoff sim")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--datasheet", default=ROOT / "doc" / "datasheet.md", type=Path)
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the table from the runs already in build/sweeps, with their commit")
     args = parser.parse_args(argv)
+    global REUSE
+    REUSE = args.reuse
     corners = tuple(args.corners.split(","))
     try:
         make = {"cload": cload, "tolerances": tolerances, "seeds": seeds}[args.sweep]

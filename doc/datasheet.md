@@ -250,6 +250,28 @@ Loop bench with capacitance added at vout (`make cload-sweep`, commit e59f4ce; a
 ### Tolerances of vref, ibias and the clock
 
 <!-- tolerances: written by scripts/sweeps.py -->
+Start-up and loop benches with vref, ibias and the clock off nominal (`make tolerances`, commit edb7f59; amplifier extracted, other blocks schematic). The output error is against 1.2 times vref; the margin is the least of no load, 0.1 and 20 mA.
+
+| Off nominal | Corner | Output error, mV | Settling after en, µs | Error from pgood on, mV | Peak, V | Phase margin, ° |
+|---|---|---|---|---|---|---|
+| vref 0.95 V (vref ±5%) | tt | 0.8850 | 32.60 | 0.9131 | 1.139 | 47.21 |
+| vref 1.05 V (vref ±5%) | tt | 0.9850 | 33.30 | 1.016 | 1.259 | 47.15 |
+| vref 0.95 V (vref ±5%) | slow_cold | 1.004 | 36.60 | 1.010 | 1.139 | 46.68 |
+| vref 1.05 V (vref ±5%) | slow_cold | 1.075 | 37.75 | 1.081 | 1.259 | 46.56 |
+| vref 0.95 V (vref ±5%) | fast_hot | 0.7470 | 29.60 | 0.7986 | 1.140 | 47.69 |
+| vref 1.05 V (vref ±5%) | fast_hot | 0.8700 | 30.03 | 0.9249 | 1.259 | 47.66 |
+| ibias 1.875 µA (ibias ±25%) | tt | 0.8750 | 33.70 | 0.9134 | 1.199 | 49.41 |
+| ibias 3.125 µA (ibias ±25%) | tt | 0.9820 | 32.44 | 1.006 | 1.199 | 45.54 |
+| ibias 1.875 µA (ibias ±25%) | slow_cold | 0.9930 | 38.10 | 1.001 | 1.199 | 48.52 |
+| ibias 3.125 µA (ibias ±25%) | slow_cold | 1.078 | 36.40 | 1.083 | 1.199 | 45.24 |
+| ibias 1.875 µA (ibias ±25%) | fast_hot | 1.337 | 30.30 | 1.424 | 1.199 | 50.03 |
+| ibias 3.125 µA (ibias ±25%) | fast_hot | 0.8800 | 29.40 | 0.9213 | 1.199 | 45.97 |
+| clock 0.5 MHz (clock 0.5 and 2 MHz) | tt | 0.9380 | 57.45 | 0.9459 | 1.199 | (no bearing) |
+| clock 2 MHz (clock 0.5 and 2 MHz) | tt | 1.614 | 20.78 | 1.647 | 1.199 | (no bearing) |
+| clock 0.5 MHz (clock 0.5 and 2 MHz) | slow_cold | 1.040 | 61.60 | 1.043 | 1.199 | (no bearing) |
+| clock 2 MHz (clock 0.5 and 2 MHz) | slow_cold | 1.038 | 24.95 | 4.690 | 1.199 | (no bearing) |
+| clock 0.5 MHz (clock 0.5 and 2 MHz) | fast_hot | 0.8110 | 54.30 | 0.8181 | 1.200 | (no bearing) |
+| clock 2 MHz (clock 0.5 and 2 MHz) | fast_hot | 1.486 | 17.60 | 1.568 | 1.199 | (no bearing) |
 <!-- tolerances: end -->
 
 ## Start-up and calibration
