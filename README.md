@@ -174,7 +174,8 @@ by `.ci/run`, so the two commands below need nothing else on a fresh machine.
 - `make flow` takes dolma_ctrl through the kit's stock OpenROAD flow to a routed block in build/flow
   and times it at the slow and fast corners; it took 1.5 min with NUM_CORES = 2 here (2026-12-24).
 - `make layout` writes build/gds/dolma_ea.gds and doc/plots/dolma_ea_layout.png.
-- `make plots` runs the typical-corner benches that the datasheet's curves come from and draws them.
+- `make plots` runs the typical-corner benches that the datasheet's curves come from, and the psrr
+  bench at the three corners, and draws them.
 - `make datasheet` (VALUES = a run's spec/values.csv, EA_VALUES = the amplifier's) writes the tables
   between the marker comments of README.md and doc/datasheet.md from that run's values.
 - `make cload-sweep` and `make tolerances` run the loop bench with capacitance added at vout, and the
@@ -182,8 +183,9 @@ by `.ci/run`, so the two commands below need nothing else on a fresh machine.
   doc/datasheet.md with their commit; both are too long for CI.
 - `make crossings` runs each block's shortest bench and the whole start-up at the crossings of
   crossings/dolma_crossings.toml and writes doc/crossings.md; `make calibration-seeds` runs the
-  full transient calibration on 16 seeds a corner (its table goes into doc/datasheet.md); `make model-sweeps` runs the model bench at each
-  corner and sweeps the model (doc/model.md). All three are too long for CI.
+  full transient calibration on 16 seeds a corner and writes its table into doc/datasheet.md;
+  `make model-sweeps` runs the model bench at each corner and sweeps the model (doc/model.md). All
+  three are too long for CI.
 
 `signoff` ends with one line, and only `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the run ends `SIGNOFF OPEN`.
