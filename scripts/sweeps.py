@@ -18,6 +18,7 @@ Generated text: rerun the script, do not edit the tables by hand.
 import argparse
 import csv
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -50,10 +51,15 @@ def run_commit(outs):
     """The commit the runs were made on: the one they recorded (--reuse), else this tree's."""
     if not REUSE:
         return commit()
-    found = {o.with_suffix(".commit").read_text().strip() for o in outs if o.with_suffix(".commit").is_file()}
-    if len(found) != 1:
-        raise SweepError(f"--reuse: the runs record {len(found)} commits: {sorted(found)}")
-    return found.pop()
+    missing = [str(o) for o in outs if not o.with_suffix(".commit").is_file()]
+    if missing:
+        raise SweepError(f"--reuse: no commit recorded beside {', '.join(missing)}")
+    found = []
+    for o in outs:
+        name = o.with_suffix(".commit").read_text().strip()
+        if name not in found:
+            found.append(name)
+    return " and ".join(found)
 
 
 def commit():
@@ -205,19 +211,39 @@ def seeds(cores, corners):
              f"120 Ω) on {SEEDS} fixed mismatch seeds at each corner (`make calibration-seeds`, commit "
              f"{run}; amplifier extracted, other blocks schematic). The error includes the trim's residue, "
              f"the divider's ratio error and the amplifier's finite gain.", "",
-             "| Corner | \\|vout − 1.2 V\\| after calibration, mV | Peak on the way up, V | Settling after en, µs "
-             "| Error from pgood on, mV |", "|---|---|---|---|---|"]
+             "| Corner | vout after calibration, V | \\|vout − 1.2 V\\|, mV | Peak on the way up, V "
+             "| Settling after en, µs | Error from pgood on, mV | Trim code |", "|---|---|---|---|---|---|---|"]
     for corner in corners:
-        values = sim("startup", corner, SWEEPS / f"seeds_{corner}", STARTUP_PINS, cores,
-                     SEEDS)
+        values = sim("startup", corner, SWEEPS / f"seeds_{corner}", STARTUP_PINS, cores, SEEDS)
+        # the seeds' figures stand in each sample's run.log (values.csv holds the rows' nominal case)
+        runs = sorted(values.parent.glob(f"startup/{corner}_*_sample_*/run.log"))
+        if len(runs) != SEEDS:
+            raise SweepError(f"{values.parent}: {len(runs)} seeds' runs, want {SEEDS}")
+        figures = [printed(r) for r in runs]
         cells = []
-        for row in ("regulation", "startup_peak", "settle_stretch", "startup_pgood"):
-            found = [v for case, v in read(values, row) if "sample" in case]
-            if len(found) != SEEDS or None in found:
-                raise SweepError(f"{values}: row {row} has {len(found)} seeds' values, want {SEEDS}")
+        for name in ("vout_avg", "vout_error_mv", "vout_peak_v", "settle_us", "pgood_error_mv", "trim_code"):
+            found = [f.get(name) for f in figures]
+            if None in found:
+                raise SweepError(f"{values.parent}: {name} missing from {found.count(None)} seeds' runs")
             cells.append(f"{number(min(found))} to {number(max(found))}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
         yield "accuracy", "\n".join(lines)
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def printed(path):
+    """The figures a run printed as name = number (the first of each name)."""
+    found = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) not in found:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
 
 
 def main(argv=None):
