@@ -221,11 +221,13 @@ def seeds(cores, corners):
             raise SweepError(f"{values.parent}: {len(runs)} seeds' runs, want {SEEDS}")
         figures = [printed(r) for r in runs]
         cells = []
+        shown = {"vout_avg": "{:.4f}", "vout_peak_v": "{:.4f}", "trim_code": "{:.0f}"}
         for name in ("vout_avg", "vout_error_mv", "vout_peak_v", "settle_us", "pgood_error_mv", "trim_code"):
             found = [f.get(name) for f in figures]
             if None in found:
                 raise SweepError(f"{values.parent}: {name} missing from {found.count(None)} seeds' runs")
-            cells.append(f"{number(min(found))} to {number(max(found))}")
+            text = shown[name].format if name in shown else number
+            cells.append(f"{text(min(found))} to {text(max(found))}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
         yield "accuracy", "\n".join(lines)
 
