@@ -461,6 +461,14 @@ parameters. Fix: the spot-noise and reference rows have no `at`. And `--at` of `
 with every row's `at`, replacing only the parameters it names: the first tolerance sweep ran the
 start-up's vdig cases too, 6 runs for 2. Fix: the sweeps pin vdig_delay and vdig_on.
 
+**The tolerance sweep stopped on its first table** (scripts/sweeps.py, edb7f59's parent): the
+start-up bench prints vout_peak_v twice (the measure and its echo), so a case holds two values of
+startup_peak. Fix: the sweeps, and the datasheet's Typ, take the worst of a case's values.
+
+**The seeds sweep wrote no table** (make calibration-seeds, tt, beaa16b): with `--samples 16`, rows
+without samples keep only the nominal case in values.csv, and the seeds' figures stand in each
+sample's run.log alone. Fix: the sweep reads the sixteen run.log files.
+
 ## Trim DAC, tail and trim bench
 
 **A code held across temperature lost 35 to 40% of the trim.** On seed 3 at tt a code found at
