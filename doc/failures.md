@@ -461,7 +461,7 @@ parameters. Fix: the spot-noise and reference rows have no `at`. And `--at` of `
 with every row's `at`, replacing only the parameters it names: the first tolerance sweep ran the
 start-up's vdig cases too, 6 runs for 2. Fix: the sweeps pin vdig_delay and vdig_on.
 
-**The tolerance sweep stopped on its first table** (scripts/sweeps.py, edb7f59's parent): the
+**The tolerance sweep stopped on its first table** (scripts/sweeps.py on 22daa71): the
 start-up bench prints vout_peak_v twice (the measure and its echo), so a case holds two values of
 startup_peak. Fix: the sweeps, and the datasheet's Typ, take the worst of a case's values.
 
