@@ -59,6 +59,10 @@ def run_commit(outs):
         name = o.with_suffix(".commit").read_text().strip()
         if name not in found:
             found.append(name)
+    same = all(subprocess.run(["git", "diff", "--quiet", found[0], other, "--", "spice", "benches", "signoff",
+                               "rtl"], cwd=ROOT).returncode == 0 for other in found[1:])
+    if len(found) > 1 and same:
+        return f"{found[0]} (runs also on {', '.join(found[1:])}, with the same circuits and benches)"
     return " and ".join(found)
 
 

@@ -231,6 +231,13 @@ commit d487c96, amplifier extracted, other blocks schematic:
 ### Output accuracy over mismatch
 
 <!-- accuracy: written by scripts/sweeps.py -->
+The whole start-up (supply ramp, calibration by dolma_ctrl under d_cosim, regulation into 120 Ω) on 16 fixed mismatch seeds at each corner (`make calibration-seeds`, commit beaa16b (runs also on efe6bd3, 3107523, with the same circuits and benches); amplifier extracted, other blocks schematic). The error includes the trim's residue, the divider's ratio error and the amplifier's finite gain.
+
+| Corner | vout after calibration, V | \|vout − 1.2 V\|, mV | Peak on the way up, V | Settling after en, µs | Error from pgood on, mV | Trim code |
+|---|---|---|---|---|---|---|
+| tt | 1.1956 to 1.2003 | 0.1290 to 4.400 | 1.1961 to 1.2006 | 31.68 to 35.20 | 0.1304 to 4.561 | 27 to 48 |
+| slow_cold | 1.1954 to 1.2003 | 0.007000 to 4.599 | 1.1958 to 1.2006 | 33.90 to 43.80 | 0.06095 to 4.799 | 27 to 48 |
+| fast_hot | 1.1976 to 1.2004 | 0.03900 to 2.444 | 1.1979 to 1.2009 | 29.30 to 30.55 | 0.07516 to 2.496 | 27 to 43 |
 <!-- accuracy: end -->
 
 ### Capacitance added at vout
