@@ -254,6 +254,9 @@ Loop bench with capacitance added at vout (`make cload-sweep`, commit e59f4ce; a
 | 20 mA | 5 nF, 53.47° | ≥ 10 nF, 45.34° | 5 nF, 52.57° |
 <!-- cload: end -->
 
+At no load, 10, 20 and 30 pF added (loop bench, commit e59f533): 46.4, 45.7 and 45.0° at tt, 45.9, 45.3
+and 44.7° at slow_cold, 46.9, 46.1 and 45.3° at fast_hot; 20 pF is the most that holds 45° everywhere.
+
 ### Tolerances of vref, ibias and the clock
 
 <!-- tolerances: written by scripts/sweeps.py -->
