@@ -47,6 +47,7 @@ level shifters and the output capacitor are schematics, with estimated wire load
 between blocks. The datasheet's characteristics table gives every row with its min, typical and
 max.
 
+<!-- results: written by scripts/datasheet_table.py -->
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.94 | 1.04 | 0.81 | met |
@@ -72,6 +73,7 @@ max.
 | setup and hold slack of the routed logic, slow and fast corners | ≥ 0 ns | 198.8, 0.13 | | | met (OpenROAD, no corner) |
 | route and DRC violations of the routed logic | 0 | 0 | | | met; the deck's 15 density markers are printed apart |
 | amplifier gain at 1 Hz with its real load, extracted (dolma_ea.toml) | ≥ 40 dB | 71.3 | 70.2 | 84.3 | met |
+<!-- results: end -->
 
 The planted faults are caught in that run: the multiplier's copy on node B fails the no-load
 margin, a multiplier copy's drain strapped to node A in the layout script fails LVS, a sense diode
@@ -162,11 +164,18 @@ by `.ci/run`, so the two commands below need nothing else on a fresh machine.
 - `make op-report` writes doc/op_report.md: every MOS device's region and |vds| - |vdsat| in the whole
   regulator (schematics) at 10 mA and at no load at each corner, and the devices beyond the kit's
   model cards' safe operating area.
-- `make plots` runs the typical-corner benches that the datasheet's curves come from and draws them.
+- `make plots` runs the typical-corner benches that the datasheet's curves come from, and the psrr
+  bench at the three corners, and draws them.
+- `make datasheet` (VALUES = a run's spec/values.csv, EA_VALUES = the amplifier's) writes the tables
+  between the marker comments of README.md and doc/datasheet.md from that run's values.
+- `make cload-sweep` and `make tolerances` run the loop bench with capacitance added at vout, and the
+  start-up and loop benches with vref, ibias and the clock off nominal, and write their tables into
+  doc/datasheet.md with their commit; both are too long for CI.
 - `make crossings` runs each block's shortest bench and the whole start-up at the crossings of
   crossings/dolma_crossings.toml and writes doc/crossings.md; `make calibration-seeds` runs the
-  full transient calibration on 16 seeds a corner; `make model-sweeps` runs the model bench at each
-  corner and sweeps the model (doc/model.md). All three are too long for CI.
+  full transient calibration on 16 seeds a corner and writes its table into doc/datasheet.md;
+  `make model-sweeps` runs the model bench at each corner and sweeps the model (doc/model.md). All
+  three are too long for CI.
 
 `signoff` ends with one line, and only `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the run ends `SIGNOFF OPEN`.

@@ -94,13 +94,11 @@ extracted layout, is 71.3, 70.2 and 84.3 dB at tt, slow_cold and fast_hot.
 | Output peak, ramp to regulation | 10 mA | 1.1991 | 1.1993 | 1.1995 | ≤ 1.32 | V | transistors, amplifier extracted |
 | Output noise, 10 Hz to 100 kHz | 10 mA, 200 pF | 23.193 | 26.672 | 29.309 | ≤ 60 | uVrms | transistors, amplifier extracted |
 | Output noise at light load, 10 Hz to 100 kHz | 0.1 mA, 200 pF | 32.214 | 38.086 | 42.618 | ≤ 60 | uVrms | transistors, amplifier extracted |
-| Model against transistors, integrated noise | 10 mA | 0.037293 | 0.067781 | 0.11957 | ≤ 2 | dB | model and transistors |
 | Input offset after calibration | 10 mA, 16 seeds a corner | 0.008786 | 0.83997 | 1.0111 | ≤ 1.5 | mV | transistors, amplifier extracted |
 | Offset, code held at 0.1 mA | 16 seeds a corner | 0.0035081 | 0.92256 | 1.1664 | ≤ 1.5 | mV | transistors, amplifier extracted |
 | Offset, code held at 20 mA | 16 seeds a corner | 0.039931 | 0.79698 | 0.99048 | ≤ 1.5 | mV | transistors, amplifier extracted |
 | Offset, code held at the other temperature end | 16 seeds a corner | 0.049198 | 0.86499 | 1.0744 | ≤ 1.5 | mV | transistors, amplifier extracted |
 | Input offset before calibration | 16 seeds a corner | 0.01903 | 2.7136 | 2.9032 | reported | mV | transistors, amplifier extracted |
-| Trim range, half of it, input-referred | 0.1 mA, slow_cold | 23.462 |  | 30.266 | ≥ 20 | mV | transistors, amplifier extracted |
 | Phase margin | 0.1, 1, 5 and 20 mA | 59.928 | 60.292 | 86.509 | ≥ 45 | deg | transistors, amplifier extracted |
 | Phase margin at no load | divider and bleeder only | 46.592 | 47.171 | 47.675 | ≥ 45 | deg | transistors, amplifier extracted |
 | PSRR | 100 kHz, 20 mA | 35.825 | 38.322 | 38.322 | ≥ 25 | dB | transistors, amplifier extracted |
@@ -122,16 +120,24 @@ extracted layout, is 71.3, 70.2 and 84.3 dB at tt, slow_cold and fast_hot.
 | Output error from pgood on | 10 mA | 0.86261 | 0.96476 | 1.0448 | ≤ 12 | mV | transistors, amplifier extracted |
 | Output low during a recalibration | no load | 1.1812 | 1.1876 | 1.1982 | ≥ 1.08 | V | transistors, amplifier extracted |
 | Output peak during a recalibration | no load | 1.207 | 1.216 | 1.2333 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Latch decision delay | clk_h to dec | 8.8696 | 11.478 | 23.179 | ≤ 100 | ns | transistors, schematic |
 <!-- characteristics: end -->
 
 ### Quiescent current
 
-Battery-rail current at no load, calibrated and regulating (iq bench, clean-clone run of 3ca4bd8):
+Battery-rail current at no load, calibrated and regulating (iq bench), and with the regulator
+disabled after a 20 µs battery ramp (iq_off bench); runs of commit d487c96, amplifier extracted, other
+blocks schematic:
 
-| | tt | slow_cold | fast_hot | Unit |
-|---|---|---|---|---|
-| Quiescent current | 117.7 | 113.0 | 121.8 | µA |
+<!-- iq: written by scripts/datasheet_table.py -->
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| Quiescent current | no load, calibrated and regulating | 117.7 | 113.0 | 121.8 | µA |
+| vbat current, disabled | en low (run, pass_en low), ibias on | 74.22 | 70.06 | 77.14 | µA |
+| vbat current, disabled | vdig absent from power-up, ibias on | 74.17 | 70.06 | 76.92 | µA |
+| vbat current, disabled | en low, ibias off | 0.2518 | 0.002168 | 2.887 | µA |
+| ibias pin current, disabled | en low, 2.5 µA source on | 2.586 | 2.536 | 2.630 | µA |
+| vdig current, disabled | en low | 1.090 | 0.1578 | 58.64 | nA |
+<!-- iq: end -->
 
 The specification's 120 µA holds at typical. Where it goes at tt, from the third design review's
 probed iq bench on ca6f025 (115.6 µA in all) and the two changes since:
@@ -145,6 +151,138 @@ probed iq bench on ca6f025 (115.6 µA in all) and the two changes since:
 | Bias lines | 8.9 |
 | DAC replica | 2.1 |
 | Gate driver, 4.8 µA then; now (iq bench on the driver's branch at 89c28a6) | 2.7 |
+
+### Supply rejection
+
+PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench, runs of commit 3d50ff0, amplifier extracted,
+other blocks schematic):
+
+<!-- psrr: written by scripts/datasheet_table.py -->
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| PSRR | 1 kHz, 20 mA | 75.69 | 68.10 | 73.85 | dB |
+| PSRR | 1 kHz, 1 mA | 72.23 | 71.28 | 63.63 | dB |
+| PSRR | 1 kHz, 0.1 mA | 71.74 | 71.12 | 60.43 | dB |
+| PSRR | 10 kHz, 20 mA | 58.23 | 55.54 | 57.79 | dB |
+| PSRR | 10 kHz, 1 mA | 54.14 | 55.06 | 53.15 | dB |
+| PSRR | 10 kHz, 0.1 mA | 53.68 | 54.72 | 52.31 | dB |
+| PSRR | 100 kHz, 20 mA | 38.32 | 35.83 | 37.89 | dB |
+| PSRR | 100 kHz, 1 mA | 34.24 | 35.25 | 33.57 | dB |
+| PSRR | 100 kHz, 0.1 mA | 33.73 | 34.87 | 33.00 | dB |
+| PSRR | 1 MHz, 20 mA | 16.12 | 14.70 | 16.08 | dB |
+| PSRR | 1 MHz, 1 mA | 12.97 | 13.26 | 12.81 | dB |
+| PSRR | 1 MHz, 0.1 mA | 11.04 | 11.48 | 10.80 | dB |
+| PSRR | 10 MHz, 20 mA | 0.2653 | 0.3050 | 0.3990 | dB |
+| PSRR | 10 MHz, 1 mA | 2.429 | 2.214 | 2.569 | dB |
+| PSRR | 10 MHz, 0.1 mA | 13.35 | 12.53 | 13.85 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 20 mA | 0.2048 | 0.2310 | 0.3444 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 1 mA | 0.03749 | -0.1599 | 0.1690 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 0.1 mA | 3.971 | 3.317 | 4.380 | dB |
+| Lowest frequency of 0 dB rejection | 20 mA | none to 10.00 | none to 10.00 | none to 10.00 | MHz |
+| Lowest frequency of 0 dB rejection | 1 mA | none to 10.00 | 4.534 | none to 10.00 | MHz |
+| Lowest frequency of 0 dB rejection | 0.1 mA | none to 10.00 | none to 10.00 | none to 10.00 | MHz |
+<!-- psrr: end -->
+
+### Output noise
+
+Output noise density and integrated noise (noise bench, .noise in regulation; runs of commit d487c96,
+amplifier extracted, other blocks schematic):
+
+<!-- noise: written by scripts/datasheet_table.py -->
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| Output noise density | 1 kHz, 10 mA | 221.2 | 195.4 | 238.0 | nV/√Hz |
+| Output noise density | 10 kHz, 10 mA | 85.47 | 74.31 | 93.85 | nV/√Hz |
+| Output noise density | 100 kHz, 10 mA | 57.06 | 48.47 | 64.44 | nV/√Hz |
+| Output noise density | 1 MHz, 10 mA | 44.90 | 38.46 | 50.13 | nV/√Hz |
+| Output noise, 10 Hz to 100 kHz | 10 mA | 26.67 | 23.19 | 29.31 | µVrms |
+| Output noise, 10 Hz to 100 kHz | 0.1 mA | 38.09 | 32.21 | 42.62 | µVrms |
+<!-- noise: end -->
+
+### Reference
+
+The reference's error and noise reach vout times the gain from vref to vout; the regulator's own
+noise leaves the reference this much of the 60 µVrms and of the 30 µVrms figures (noise bench, runs
+of commit d487c96, amplifier extracted, other blocks schematic):
+
+<!-- reference: written by scripts/datasheet_table.py -->
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| Gain from vref to vout | 10 Hz, 10 mA | 1.199 | 1.199 | 1.199 | V/V |
+| Reference noise that keeps vout within 60 µVrms | white, 10 Hz to 100 kHz, 10 mA | 44.86 | 46.18 | 43.70 | µVrms |
+| Reference noise that keeps vout within 30 µVrms | as above | 11.46 | 15.88 | 5.345 | µVrms |
+<!-- reference: end -->
+
+### Regulation and short circuit
+
+Static load and line regulation from operating points at code 100000 with no mismatch
+(regulation bench), and a short of vout to ground while regulating at 10 mA (short bench); runs of
+commit d487c96, amplifier extracted, other blocks schematic:
+
+<!-- regulation: written by scripts/datasheet_table.py -->
+| Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|---|
+| Load regulation, vout fall | 0 to 20 mA, corner's vbat | -0.05343 | -0.1277 | 0.5096 | mV |
+| Line regulation, vout rise | vbat 1.6 to 3.3 V, 10 mA | 0.2215 | 0.1451 | 0.2894 | mV |
+| Line regulation, vout rise | vbat 1.6 to 3.3 V, no load | 0.4080 | 0.2307 | 0.6476 | mV |
+| Battery current into a short of vout (no limit in the macro) | 20 to 30 µs after it closes | 333.5 | 88.64 | 638.2 | mA |
+<!-- regulation: end -->
+
+### Output accuracy over mismatch
+
+<!-- accuracy: written by scripts/sweeps.py -->
+The whole start-up (supply ramp, calibration by dolma_ctrl under d_cosim, regulation into 120 Ω) on 16 fixed mismatch seeds at each corner (`make calibration-seeds`, commit beaa16b (runs also on efe6bd3, 3107523, with the same circuits and benches); amplifier extracted, other blocks schematic). The error includes the trim's residue, the divider's ratio error and the amplifier's finite gain.
+
+| Corner | vout after calibration, V | \|vout − 1.2 V\|, mV | Peak on the way up, V | Settling after en, µs | Error from pgood on, mV | Trim code |
+|---|---|---|---|---|---|---|
+| tt | 1.1956 to 1.2003 | 0.1290 to 4.400 | 1.1961 to 1.2006 | 31.68 to 35.20 | 0.1304 to 4.561 | 27 to 48 |
+| slow_cold | 1.1954 to 1.2003 | 0.007000 to 4.599 | 1.1958 to 1.2006 | 33.90 to 43.80 | 0.06095 to 4.799 | 27 to 48 |
+| fast_hot | 1.1976 to 1.2004 | 0.03900 to 2.444 | 1.1979 to 1.2009 | 29.30 to 30.55 | 0.07516 to 2.496 | 27 to 43 |
+<!-- accuracy: end -->
+
+### Capacitance added at vout
+
+<!-- cload: written by scripts/sweeps.py -->
+Loop bench with capacitance added at vout (`make cload-sweep`, commit e59f4ce; amplifier extracted, other blocks schematic): the largest added capacitance up to which every step of 50 pF, 100 pF, 200 pF, 500 pF, 1 nF, 2 nF, 5 nF, 10 nF keeps the phase margin at least 45°, and the margin there.
+
+| Load | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| no load | 0 pF, 47.17° | 0 pF, 46.59° | 0 pF, 47.67° |
+| 0.1 mA | 200 pF, 50.62° | 200 pF, 50.79° | 200 pF, 49.94° |
+| 1 mA | 2 nF, 46.37° | 2 nF, 46.44° | 2 nF, 45.54° |
+| 5 mA | 5 nF, 45.32° | 5 nF, 45.38° | 2 nF, 57.91° |
+| 20 mA | 5 nF, 53.47° | ≥ 10 nF, 45.34° | 5 nF, 52.57° |
+<!-- cload: end -->
+
+At no load, 10, 20 and 30 pF added (loop bench, commit e59f533): 46.4, 45.7 and 45.0° at tt, 45.9, 45.3
+and 44.7° at slow_cold, 46.9, 46.1 and 45.3° at fast_hot; 20 pF is the most that holds 45° everywhere.
+
+### Tolerances of vref, ibias and the clock
+
+<!-- tolerances: written by scripts/sweeps.py -->
+Start-up and loop benches with vref, ibias and the clock off nominal (`make tolerances`, commit edb7f59; amplifier extracted, other blocks schematic). The output error is against 1.2 times vref; the margin is the least of no load, 0.1 and 20 mA.
+
+| Off nominal | Corner | Output error, mV | Settling after en, µs | Error from pgood on, mV | Peak, V | Phase margin, ° |
+|---|---|---|---|---|---|---|
+| vref 0.95 V (vref ±5%) | tt | 0.8850 | 32.60 | 0.9131 | 1.139 | 47.21 |
+| vref 1.05 V (vref ±5%) | tt | 0.9850 | 33.30 | 1.016 | 1.259 | 47.15 |
+| vref 0.95 V (vref ±5%) | slow_cold | 1.004 | 36.60 | 1.010 | 1.139 | 46.68 |
+| vref 1.05 V (vref ±5%) | slow_cold | 1.075 | 37.75 | 1.081 | 1.259 | 46.56 |
+| vref 0.95 V (vref ±5%) | fast_hot | 0.7470 | 29.60 | 0.7986 | 1.140 | 47.69 |
+| vref 1.05 V (vref ±5%) | fast_hot | 0.8700 | 30.03 | 0.9249 | 1.259 | 47.66 |
+| ibias 1.875 µA (ibias ±25%) | tt | 0.8750 | 33.70 | 0.9134 | 1.199 | 49.41 |
+| ibias 3.125 µA (ibias ±25%) | tt | 0.9820 | 32.44 | 1.006 | 1.199 | 45.54 |
+| ibias 1.875 µA (ibias ±25%) | slow_cold | 0.9930 | 38.10 | 1.001 | 1.199 | 48.52 |
+| ibias 3.125 µA (ibias ±25%) | slow_cold | 1.078 | 36.40 | 1.083 | 1.199 | 45.24 |
+| ibias 1.875 µA (ibias ±25%) | fast_hot | 1.337 | 30.30 | 1.424 | 1.199 | 50.03 |
+| ibias 3.125 µA (ibias ±25%) | fast_hot | 0.8800 | 29.40 | 0.9213 | 1.199 | 45.97 |
+| clock 0.5 MHz (clock 0.5 and 2 MHz) | tt | 0.9380 | 57.45 | 0.9459 | 1.199 | (no bearing) |
+| clock 2 MHz (clock 0.5 and 2 MHz) | tt | 1.614 | 20.78 | 1.647 | 1.199 | (no bearing) |
+| clock 0.5 MHz (clock 0.5 and 2 MHz) | slow_cold | 1.040 | 61.60 | 1.043 | 1.199 | (no bearing) |
+| clock 2 MHz (clock 0.5 and 2 MHz) | slow_cold | 1.038 | 24.95 | 4.690 | 1.199 | (no bearing) |
+| clock 0.5 MHz (clock 0.5 and 2 MHz) | fast_hot | 0.8110 | 54.30 | 0.8181 | 1.200 | (no bearing) |
+| clock 2 MHz (clock 0.5 and 2 MHz) | fast_hot | 1.486 | 17.60 | 1.568 | 1.199 | (no bearing) |
+<!-- tolerances: end -->
 
 ## Start-up and calibration
 
@@ -188,13 +326,14 @@ Output noise density at 0.1, 10 and 20 mA (noise bench, tt):
 
 ![Output noise](plots/noise_tt.png)
 
-PSRR against frequency at 0.1, 1 and 20 mA (psrr bench, tt). With the ground-referenced driver
+PSRR against frequency at 0.1, 1 and 20 mA at the three corners (psrr bench, `make plots`, the
+circuits of 1d520d4; its spot values are in "Supply rejection" above). With the ground-referenced driver
 rejection stays above 0 dB up to 10 MHz at every load at tt (figure psrr_0db_hz prints none), but
 its least is 3.97, 0.04 and 0.20 dB at 0.1, 1 and 20 mA, in the megahertz range: supply ripple
 there reaches vout nearly undamped. Before that driver, on commit cd9c873, it first fell to 0 dB at
 4.4 MHz at 1 mA.
 
-![PSRR](plots/psrr_tt.png)
+![PSRR](plots/psrr_corners.png)
 
 Loop gain at 0.1 and 20 mA, broken at fb and at the pass gate (loop bench, tt), and phase margin
 against load from the model:
