@@ -50,8 +50,8 @@ def test_reference_budget_flat_gain():
 
 
 def test_reference_budget_band_gain():
-    # gain 2 over the lower half of the band's power and 0 above does not average to 2
-    g = np.where(F < 5e4, 2.0, 0.0)
+    # gain 2 over the lower half of the band's power and 0.5 above does not average to 2
+    g = np.where(F < 5e4, 2.0, 0.5)
     left = noise.reference_budget(0.0, F, g, 60e-6)
     band = noise.integrate(F, g) / math.sqrt(noise.FMAX - noise.FMIN)
     assert left == pytest.approx(60e-6 / band, rel=1e-12)
