@@ -662,6 +662,26 @@ figure reader counts the 16 rules under the deck's density switch apart (drc_den
 printed for reading) and every other marker as a route violation; the router and the remaining
 rules gave 0.
 
+**Four settings changed from the stock flow, none needed.** The flow skipped CTS repair for its own
+post-CTS script, drew its own track grid, lightened the routing layer adjustment to 0.3 and left
+decap cells out, each for a failure of an earlier design that no longer occurs. Each was set back
+to the stock setting alone, and then all four together (flow bench, tt, uncommitted tree over
+1d520d4): every run met the flow rows with 0 router and DRC violations, 198.80 ns setup and
+0.126 ns hold slack with all four stock. The decaps that were said to break the rules beside routed
+metal gave 0 violations and cleared the GatPoly and Metal1 density markers (15 to 13). Fix: the flow
+is stock.
+
+**warn=1 flags nothing with this kit.** With warn=1 in the [spice] options no startup, load_step or
+line log at fast_hot or slow_cold had a safe-operating-area line. Cause: the kit's PSP cards carry
+the voltage limits but check them only with their SWSOA switch, which the kit's libraries set to 0;
+with it on, the model prints at every Newton iterate (values near 1e13 V). Fix: `make op-report`
+reads the terminal voltages from the settled operating points (doc/op_report.md), and what it
+finds stands in signoff/pending (row soa).
+
+**The op-report's first deck did not converge.** The operating point at 10 mA with the load
+resistor in place failed ("timestep too small", at vref); the no-load point converged. Fix: the
+load ramps in during an 8 us transient and the report reads its end.
+
 ## Model
 
 Figures here are from the model bench (`signoff sim signoff/dolma.toml model`) on the schematic
@@ -790,6 +810,18 @@ uVrms (1.76 dB, tt, patched copy of 92db538 run on its own decks). What remains 
 state with the slip: it sits at 1.164 V at 10 mA where the model's blocks hold 1.2 V, and its
 mirrors, sink and driver terms move apart (driver 2.17 against 0.31 uVrms; the cause not traced). At slow_cold the slipped
 regulator reads 5840 uVrms at 10 mA (near the edge of regulation; the regulation row fails there).
+
+**The model's planted fault moved inside the trim range.** The sense-diode slip above puts 6 uA
+beyond the trim range: the regulation row caught it, and the model bench stopped under it at
+slow_cold, so it showed nothing of the model. A first replacement, the sense bias XMPSA at 0.5 by
+1.6 um (its W/L at a hundredth of the area), gave 38.6 uVrms at slow_cold, 10 mA, but the start-up
+at tt found trim code 0 (2 with vdig late): its offset sits at the edge of the trim range. Not kept.
+Fix: the sense diode and its ten copies all at 6 by 1 um (tests/faults/multiplier_unit_area.patch).
+The array stays one unit, so the copy ratio and the trim hold (offset before trim at most 8.8 mV
+over 16 seeds at slow_cold, every trim row met), and the multiplier's flicker power grows fourfold:
+39.9, 35.3 and 42.9 uVrms at tt, slow_cold and fast_hot from the noise bench, 39.9, 35.6 and 42.6
+from the model bench, which runs at every corner (patched copy of 25a386e). The datasheet's noise
+row, at most 32 uVrms at 10 mA, catches it at every corner.
 
 ## Controller and recalibration
 
