@@ -62,8 +62,7 @@ flow:
 	bash flow/run.sh
 
 # the full transient calibration (start-up bench) on 16 mismatch seeds at each corner; too long for CI,
-# written into doc/datasheet.md ("Output accuracy over mismatch") with its commit; doc/calibration_seeds.md
-# keeps the record of commit 22258c8
+# written into doc/datasheet.md ("Output accuracy over mismatch") with its commit
 calibration-seeds: rtl layout
 	$(PYTHON) scripts/sweeps.py seeds -j $(JOBS)
 

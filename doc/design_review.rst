@@ -6,14 +6,15 @@ worked by hand against the first landing, and the first landing itself was revie
 benches off their locked points (R16 to R21, measured) and by reading the revised plan (R22 to R26,
 hand estimates); R27 and R28 were found while the corners were closed on the extracted amplifier, R29 with
 the recalibration and R30 with the StrongARM latch. R31 to R34 are from the third review, which reran
-the benches of the landing of ca6f025 off their locked points with probes added; R40 to R44 are a
-further reading of the direction that followed, and R45 came from starting the project on a fresh
-clone as a newcomer would.
-This table is the project's one record of those findings. Rows R1, R16 to R18, R23, R25, R26, R28
-and R31 to R45 quote the whole ``make test`` on a clean clone of commit 3ca4bd8 named in the README's
-results section; the other rows quote the run they name, or the clean-clone run of c356a27 where
-they name none. Every figure is from the benches of signoff/dolma.toml, which simulate the error
-amplifier's extracted layout and the other blocks' schematics.
+the benches of the landing of ca6f025 off their locked points with probes added; R35 to R39 came
+from an audit that reran the landing of ca6f025 and read its documents against that run; R40 to
+R44 are a further reading of the direction that followed, and R45 came from starting the project
+on a fresh clone as a newcomer would.
+This table is the project's one record of those findings. Every figure in its last column is from
+the whole ``make test`` on a clean clone of commit b628bd1 named in the README's results section,
+unless the row names another run (a what-if, a long sweep or a patched copy). Every figure is from
+the benches of signoff/dolma.toml, which simulate the error amplifier's extracted layout and the
+other blocks' schematics.
 
 .. list-table::
    :header-rows: 1
@@ -37,12 +38,12 @@ amplifier's extracted layout and the other blocks' schematics.
        a pole.
      - high
      - No switch in the gate path; the amplifier's tail follows the load.
-     - row phase_margin: worst 54.3 deg (slow_cold, 0.1 mA)
+     - row phase_margin: worst 59.9 deg
    * - R3, R9
      - ea_out on a rail moves too slowly for one cycle a bit, and latch kickback disturbs it.
      - high
      - A comparison node cmp, reset to dside while each trial bit is set, integrates for a cycle.
-     - row offset_trimmed (at most 0.98 mV over 48 samples); startup rows
+     - row offset_trimmed (at most 1.01 mV over 48 samples); startup rows
    * - R4
      - A transmission gate in series with the pass gate is off at slow_cold over part of the range.
      - high
@@ -52,21 +53,20 @@ amplifier's extracted layout and the other blocks' schematics.
      - The multiplier is the largest noise term, and the budget counted it too low.
      - high
      - Node B's twin replaced by a sink that copies nothing; the sense-bias line filtered to vbat.
-     - rows noise and noise_stretch: 23.9 to 29.4 uVrms (stretch met at every corner); row
-       model_noise, whose model carries the multiplier's term as kx^2 (S_u + S_b) + kx S_u over
-       gm1^2: 0.06 to 0.14 dB from the transistors (model bench at the three corners, commit
-       d7816ec, doc/model.md)
+     - rows noise and noise_stretch: 23.2 to 29.3 uVrms at 10 mA (stretch met at every corner); row
+       model_noise, whose model takes the multiplier's copies, sense diode and sense bias from
+       their own bench and puts each where it enters the loop: 0.02 to 0.04 dB from the
+       transistors
    * - R6
      - With vdig absent the shifters' states are random and the pass can turn on.
      - high
      - Controls safe at 0, a vbat-side detector holds run_h low while vdig is absent.
-     - rows startup_vdig_late (at most 0.71 mV), startup_vdig_absent (at most 9.4 mV at vout)
+     - rows startup_vdig_late (at most 1.04 mV), startup_vdig_absent (at most 8.0 mV at vout)
    * - R7
      - Sfb passes 1.0 V from a 1.6 V rail through a high resistance.
      - medium
      - Body-tied hv PMOS switches, 40 um wide.
-     - row input_switch_resistance: 0.52 to 0.83 kOhm (limit 2), ``signoff sim`` of the switches
-       bench at the three corners
+     - row input_switch_resistance: 0.52 to 0.83 kOhm (limit 2)
    * - R8
      - A plain shifter never flips at ss, -40 C, vbat 3.3 V, vdig 1.08 V.
      - high
@@ -79,13 +79,13 @@ amplifier's extracted layout and the other blocks' schematics.
      - Sdis discharges vout in the first calibration. A recalibration on request keeps the pass
        enabled (pass_en high, run low): the amplifier's regulating cascodes cut ea_out off, the
        gate holds its charge, S2 and Sdis stay off, and vout does not move while the search runs.
-     - rows recal_low, recal_peak, recal_code (recal bench, no load; the code found again within 1
-       LSB; vout 1.194 to 1.237 V at the three corners on a7a3273)
+     - rows recal_low, recal_peak, recal_code (recal bench, no load; the code found again with a
+       shift of 0 LSB against 1 allowed; vout 1.181 to 1.233 V at the three corners)
    * - R11
      - A current-sink load drives vout negative with the pass held off.
      - high
      - The start-up bench loads vout with 120 Ohm.
-     - rows regulation_tt (0.74 mV), regulation (at most 0.74 mV)
+     - rows regulation_tt (0.94 mV), regulation (at most 1.04 mV)
    * - R12
      - Undershoot budgeted from the average gate swing.
      - high
@@ -101,8 +101,8 @@ amplifier's extracted layout and the other blocks' schematics.
      - medium
      - The trim bench searches by short transients per bit; the full transient calibration over
        seeds is ``make calibration-seeds``.
-     - README (CI time); doc/calibration_seeds.md (16 seeds a corner on e7cf160, every seed within
-       1.82 mV)
+     - README (CI time); ``make calibration-seeds`` (16 seeds a corner on beaa16b, every seed
+       within 4.6 mV at vout; the datasheet's "Output accuracy over mismatch")
    * - case 1
      - The loop broken at fb leaves local loops closed, so a poorly damped local loop can pass.
      - high
@@ -115,7 +115,7 @@ amplifier's extracted layout and the other blocks' schematics.
      - The DAC's reference is a replica of the input pair with vref/43 across its gates; the
        multiplier's sense diode and node B's sink diode sit under cascodes at their copies' drain
        voltage, so their copy ratios hold over temperature.
-     - row offset_trimmed_held: at most 0.88, 0.68 and 0.88 mV at tt, slow_cold and fast_hot (16
+     - row offset_trimmed_held: at most 0.86, 1.07 and 0.81 mV at tt, slow_cold and fast_hot (16
        seeds each)
    * - case 3
      - Keep-or-clear ends below the target, so the residual spans a whole LSB.
@@ -153,7 +153,7 @@ amplifier's extracted layout and the other blocks' schematics.
      - high
      - gm-tracking DAC reference; the adaptive tail's current returned to both folding nodes; the
        output mirror out of triode.
-     - rows offset_trimmed_light (at most 1.37 mV), offset_trimmed_heavy (at most 0.87 mV),
+     - rows offset_trimmed_light (at most 1.17 mV), offset_trimmed_heavy (at most 0.99 mV),
        offset_trimmed_held (as case 2)
    * - R20
      - Node B's twin doubles the largest noise term.
@@ -199,8 +199,7 @@ amplifier's extracted layout and the other blocks' schematics.
        slow_cold on the trim DAC's branch) to 1.37 mV at slow_cold once the driver's no-load
        change (bleeder at 24 uA, pull-down stage at 200 kOhm) joined it.
      - medium
-     - None yet; the row is met with 0.13 mV to spare (1.03 mV at slow_cold in the clean-clone run
-       of e1ed885, with the StrongARM latch). The driver's idle imbalance at light load (R26) is the
+     - None yet; the row is met (1.17 mV at slow_cold). The driver's idle imbalance at light load (R26) is the
        suspect, not measured on the merged design.
      - row offset_trimmed_light
    * - R28
@@ -268,6 +267,72 @@ amplifier's extracted layout and the other blocks' schematics.
        branch at 89c28a6), and the bleeder went from 24 to 28 uA for the no-load margin.
      - row iq: 117.7 uA at tt; row iq_corners: 113.0 uA at slow_cold, 121.8 uA at fast_hot
        (the specification's limit is at tt); the datasheet's table
+   * - R35
+     - The model's noise agreed within 0.06 dB mostly by construction: every term but the
+       multiplier's and the divider's came from the .noise of the whole core opened at fb, the
+       loop's output conductance, extra gate capacitance (12.7 pF), driver term and supply share
+       were fitted to that deck's AC, and kx, capacitor sizes and counts were typed in.
+     - high
+     - The model bench measures each block alone (amplifier with its real load, pass with driver,
+       multiplier unit and sense bias, input switches, divider) and the model composes them; kx,
+       sizes, counts and wire estimates are read from the netlists by one reader (dolma/netlist.py)
+       that the layout script shares. The gate break's 5 to 12 deg came from the fitted 12.7 pF,
+       which the pass and driver do not have (5.0 pF at 10 mA), and from breaking at the pass's gm
+       rather than at the node; the model now takes the loop bench's double injection.
+       Attempts in doc/failures.md, "Model".
+     - row model_noise: 0.015, 0.037 and 0.024 dB; the model bench prints its margin at
+       0.1 mA and PSRR at 100 kHz, 20 mA beside the transistors' (60.3 against 60.3, 59.5
+       against 59.9 and 60.5 against 60.3 deg; 37.3 against 38.3, 35.2 against 35.8 and 36.9
+       against 37.9 dB at tt, slow_cold and fast_hot)
+   * - R36
+     - The sense-diode fault put 6 uA beyond the trim range, was caught by the regulation row and
+       stopped the model bench at slow_cold.
+     - medium
+     - Fault multiplier_unit_area: the sense diode and its ten copies drawn at a quarter of their
+       gate area with the same W/L, so the copy ratio and the trim hold and the flicker power of
+       the multiplier's term grows fourfold. The model bench runs under it at every corner and
+       follows it (39.9, 35.6 and 42.6 uVrms against 39.9, 35.3 and 42.9 from the transistors at
+       tt, slow_cold and fast_hot, patched copy of 25a386e); the datasheet's noise row (32 uVrms at
+       10 mA) catches it at every corner.
+     - [[fault]] on row noise_datasheet (26.7, 23.2 and 29.3 uVrms clean)
+   * - R37
+     - dolma/noise.py integrated an all-zero spectrum to 0 uVrms, dolma/logic.py reported no
+       unknown output from a reset test that sampled nothing, and tests/test_gmid.py checked the
+       table script's own formula.
+     - high
+     - A spectrum point that is zero, negative or not finite fails; the reset test's sample count
+       and bit vector are read, and no samples fails; the gm/ID tests pin gm/ID, ID/W and the
+       noise against width of the kit's devices from an ngspice run, typed in.
+     - tests/test_noise.py, tests/test_logic.py, tests/test_gmid.py
+   * - R38
+     - Waivers not written down: the routed controller's density markers, no antenna rules on the
+       drawn amplifier, and a flow called stock that changed four of its settings.
+     - medium
+     - The density markers (13 with the platform's fill) and the antenna check stand in
+       signoff/pending with their reasons; ``make antenna`` runs the kit's KLayout antenna deck on
+       every drawn cell (dolma_ea: 0 violations); each of the four settings was set back to
+       stock alone and all together, every run met the flow rows, and the flow is now stock (doc/failures.md, "Logic
+       flow"). warn=1 flags nothing with this kit, whose cards check their voltage limits only
+       with SWSOA on; ``make op-report`` reads them from the operating points instead
+       (doc/op_report.md), and what it finds stands in signoff/pending as row soa.
+     - rows flow_setup, flow_hold, flow_route; pending rows flow_density, antenna, soa
+   * - R39
+     - PSRR at 20 mA fell to 0.27, -0.03 and 0.05 dB near 7 MHz (audit's run of ca6f025), and the
+       datasheet gave neither
+       that nor spot noise, reference noise, regulation, disabled current or the stable range of
+       added capacitance.
+     - medium
+     - The datasheet gives them from named runs: PSRR to 10 MHz at 0.1, 1 and 20 mA with its spot
+       values and 0 dB crossing, spot noise, the reference's gain and the noise it may add, load
+       and line regulation, the spread of vout over the calibrated seeds, current when disabled,
+       the short-circuit current, the largest added capacitance at vout, and tolerances of vref,
+       ibias and the clock. They show what a user must plan for: no power-down (70 to 77 uA with en
+       low until ibias is cut), no current limit (89 to 638 mA into a short), at most 20 pF added
+       at no load, and rejection near 0 dB (least -0.16 dB at 1 mA, slow_cold) in the megahertz
+       range.
+     - doc/datasheet.md; the reported rows psrr_1k to psrr_0db, noise_1k to noise_1m, vref_gain,
+       vref_noise_budget, load_regulation, line_regulation, off_current and short_current; ``make
+       cload-sweep``, ``make tolerances``, ``make calibration-seeds``
    * - R40
      - A linear common-gate detector mirrored with gain M is a Miller capacitance M*Cs and takes
        about 2.5 dB of PSRR at 100 kHz.

@@ -60,7 +60,7 @@ def L(row, parameter, conditions="", source=EXTRACTED, **kw):
 CHARACTERISTICS = [
     L("regulation", "Output voltage error", "10 mA, after calibration, no mismatch"),
     L("startup_peak", "Output peak, ramp to regulation", "10 mA"),
-    L("noise", "Output noise, 10 Hz to 100 kHz", "10 mA, 200 pF", case=""),
+    L("noise_datasheet", "Output noise, 10 Hz to 100 kHz", "10 mA, 200 pF"),
     L("noise_light", "Output noise at light load, 10 Hz to 100 kHz", "0.1 mA, 200 pF"),
     L("offset_trimmed", "Input offset after calibration", "10 mA, 16 seeds a corner"),
     L("offset_trimmed_light", "Offset, code held at 0.1 mA", "16 seeds a corner"),
@@ -144,6 +144,7 @@ RESULTS = [
     ("calibration and settling within 1% after en (stretch)", ["settle_stretch"], None),
     ("output noise, 10 Hz to 100 kHz, 10 mA", ["noise"], ""),
     ("output noise, 10 Hz to 100 kHz, 10 mA (stretch)", ["noise_stretch"], ""),
+    ("output noise, 10 Hz to 100 kHz, 10 mA, the datasheet's maximum (project row)", ["noise_datasheet"], None),
     ("output noise, 10 Hz to 100 kHz, 0.1 mA (project row)", ["noise_light"], None),
     ("model against transistors, integrated noise", ["model_noise"], None),
     ("input offset after calibration, worst of 16 seeds", ["offset_trimmed"], None),

@@ -37,11 +37,16 @@ curves and the design's limits.
 
 ## Results
 
-Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit 3ca4bd8,
-2026-12-25, with an empty HOME, which took 21 min 6 s on 8 cores and ended `SIGNOFF OPEN` for
+Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit b628bd1,
+2026-12-25, with an empty HOME, which took 22 min 30 s on 8 cores and ended `SIGNOFF OPEN` for
 signoff/dolma.toml (the five load-step rows below stand in signoff/pending) and `SIGNOFF PASS` for
-signoff/dolma_ea.toml. The corners are tt (2.5 V, 27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot
-(ff, 3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. The error amplifier
+signoff/dolma_ea.toml. signoff/pending also lists three items that no check of that run judges:
+the routed controller's chip-level density rules, antenna rules on the drawn amplifier (`make
+antenna` stands in: 0 violations), and the kit model cards' voltage bounds, which ngspice does not
+check with the kit's libraries (`make op-report` reads them: at 3.3 V the level shifters, the
+latch, the DAC's switches and a few other devices carry more than the cards' 3.0 V). `make
+datasheet` writes the table from that run's values. The corners are tt (2.5 V, 27 C), slow_cold
+(ss, 1.6 V, -40 C) and fast_hot (ff, 3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. The error amplifier
 is simulated from its extracted layout in every bench; the pass device, gate driver, DAC, latch,
 level shifters and the output capacitor are schematics, with estimated wire loads on the nets
 between blocks. The datasheet's characteristics table gives every row with its min, typical and
@@ -50,44 +55,80 @@ max.
 <!-- results: written by scripts/datasheet_table.py -->
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.94 | 1.04 | 0.81 | met |
-| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 33.0 | 37.1 | 29.8 | met |
-| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 26.7 | 23.2 | 29.3 | met; the 30 µV stretch row (at 10 mA) too |
-| output noise, 10 Hz to 100 kHz, 0.1 mA (project row) | ≤ 60 µVrms | 38.1 | 32.2 | 42.6 | met; above the stretch figure, which is set at 10 mA |
-| model against transistors, integrated noise | ≤ 2 dB | 0.07 | 0.04 | 0.12 | met |
-| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.84 | 1.01 | 0.64 | met |
-| input offset before trim, worst of 16 seeds | reported | 2.71 | 2.52 | 2.90 | |
-| offset with the code held at 0.1 mA, at 20 mA, at the other temperature end (project rows) | ≤ 1.5 mV | 0.92 | 1.17 | 0.81 | met (worst of the three) |
-| phase margin, worst of 0.1, 1, 5, 20 mA over both breaks | ≥ 45° | 60.3 | 59.9 | 60.3 | met |
-| phase margin at no load (project row) | ≥ 45° | 47.2 | 46.6 | 47.7 | met |
-| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 38.3 | 35.8 | 37.9 | met |
-| PSRR at 100 kHz, 0.1 and 1 mA, worst (project row) | ≥ 25 dB | 33.7 | 34.9 | 33.0 | met |
-| dropout at 20 mA | ≤ 250 mV | 150 | 172 | 138 | met |
-| quiescent current, no load (limit at tt only) | ≤ 120 µA | 117.7 | 113.0 | 121.8 | met at tt; the other corners reported |
-| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 111.9 | 89.8 | 142.5 | met |
-| rebound against the dip, 0.2 to 0.5 mA in 20 to 50 ns and 0.1 mA in 100 ns (project rows) | ≤ 0.25 | 0.0004 | 0.15 | 0.003 | met |
-| release peak, step from 0 mA, 20 ns edges (five project rows) | 1.08 to 1.32 V | | | | missed, pending (datasheet, "Limits of the design") |
-| recalibration at no load, lowest and highest vout (project rows) | 1.08 to 1.32 V | 1.188, 1.216 | 1.198, 1.207 | 1.181, 1.233 | met |
-| latch wrong decisions, corners and both crossings (project rows) | 0 | 0 | 0 | 0 | met |
-| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | met (Icarus, no corner) |
-| setup and hold slack of the routed logic, slow and fast corners | ≥ 0 ns | 198.8, 0.13 | | | met (OpenROAD, no corner) |
-| route and DRC violations of the routed logic | 0 | 0 | | | met; the deck's 15 density markers are printed apart |
-| amplifier gain at 1 Hz with its real load, extracted (dolma_ea.toml) | ≥ 40 dB | 71.3 | 70.2 | 84.3 | met |
+| output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.9360 | 1.039 | 0.8090 | met |
+| output peak, ramp to regulation | ≤ 1.32 V | 1.199 | 1.199 | 1.200 | met |
+| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 33.01 | 37.10 | 29.80 | met |
+| output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 26.67 | 23.19 | 29.31 | met |
+| output noise, 10 Hz to 100 kHz, 10 mA (stretch) | ≤ 30 µVrms | 26.67 | 23.19 | 29.31 | met |
+| output noise, 10 Hz to 100 kHz, 10 mA, the datasheet's maximum (project row) | ≤ 32 µVrms | 26.67 | 23.19 | 29.31 | met |
+| output noise, 10 Hz to 100 kHz, 0.1 mA (project row) | ≤ 60 µVrms | 38.09 | 32.21 | 42.62 | met |
+| model against transistors, integrated noise | ≤ 2 dB | 0.01550 | 0.03655 | 0.02399 | met |
+| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.8400 | 1.011 | 0.6407 | met |
+| input offset before trim, worst of 16 seeds | reported | 2.714 | 2.517 | 2.903 | reported |
+| offset with the code held at 0.1 mA, at 20 mA, at the other temperature end (project rows) | ≤ 1.5 mV | 0.9226 | 1.166 | 0.8100 | met |
+| half the trim range, input-referred, 0.1 mA (project row) | ≥ 20 mV |  | 23.46 |  | met |
+| phase margin, worst of 0.1, 1, 5, 20 mA | ≥ 45 ° | 60.29 | 59.93 | 60.31 | met |
+| phase margin at no load (project row) | ≥ 45 ° | 47.17 | 46.59 | 47.67 | met |
+| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 38.32 | 35.83 | 37.89 | met |
+| PSRR at 100 kHz, 0.1 and 1 mA, worst (project row) | ≥ 25 dB | 33.73 | 34.87 | 33.00 | met |
+| dropout at 20 mA | ≤ 250 mV | 150.1 | 171.7 | 138.0 | met |
+| quiescent current, no load (limit at tt only) | ≤ 120 µA | 117.7 |  |  | met |
+| quiescent current, no load, every corner (reported) | reported | 117.7 | 113.0 | 121.8 | reported |
+| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 111.9 | 89.76 | 142.5 | met |
+| release peak, 20 to 0.1 mA in 1 µs, and at ss, -40 C, 3.3 V (project rows) | ≤ 1.32 V | 1.311 | 1.287 | 1.346 | missed, pending |
+| step from no load, 0 to 20 mA in 1 µs: low (project row) | ≥ 1.08 V | 1.057 | 1.083 | 1.018 | missed, pending |
+| step from no load and back: peak (project row) | ≤ 1.32 V | 1.320 | 1.297 | 1.357 | missed, pending |
+| fast edge, 0.1 to 5 mA in 20 ns: low (project row) | ≥ 1.08 V | 0.9340 | 0.9545 | 0.8967 | missed, pending |
+| fast edge, 5 to 0.1 mA in 20 ns: peak (project row) | ≤ 1.32 V | 1.396 | 1.386 | 1.415 | missed, pending |
+| rebound against the dip, small steps (project rows) | ≤ 0.25 | 4.241e-04 | 0.1501 | 0.002861 | met |
+| battery droop and charger ramp: low (project row) | ≥ 1.08 V | 1.197 | 1.197 | 1.197 | met |
+| battery droop and charger ramp: peak (project row) | ≤ 1.32 V | 1.201 | 1.201 | 1.202 | met |
+| start-up with vdig late: error (project row) | ≤ 12 mV | 0.9380 | 1.040 | 0.8110 | met |
+| start-up with vdig late: peak (project row) | ≤ 1.32 V | 1.199 | 1.199 | 1.200 | met |
+| start-up with vdig absent: vout (project row) | ≤ 0.1 V | 0.004155 | 0.001469 | 0.008043 | met |
+| output error from pgood on (project row) | ≤ 12 mV | 0.9648 | 1.045 | 0.8626 | met |
+| recalibration at no load: lowest vout (project row) | ≥ 1.08 V | 1.188 | 1.198 | 1.181 | met |
+| recalibration at no load: highest vout (project row) | ≤ 1.32 V | 1.216 | 1.207 | 1.233 | met |
+| recalibration at no load: error (project row) | ≤ 12 mV | 0.9580 | 1.146 | 0.3020 | met |
+| recalibration: pgood faults (project row) | ≤ 0 | 0 | 0 | 0 | met |
+| recalibration: code shift from the start-up's, LSB (project row) | ≤ 1 | 0 | 0 | 0 | met |
+| latch wrong decisions, corners and both crossings (project rows) | ≤ 0 | 0 | 0 | 0 | met |
+| latch decision delay (project row) | ≤ 100 ns | 11.48 | 23.18 | 8.870 | met |
+| latch kickback per evaluation (stretch) | ≤ 50 fC | 16.97 | 12.44 | 21.84 | met |
+| static current of a level shifter and of the latch (project rows) | ≤ 2 nA | 0.3519 | 0.2304 | 0.8908 | met |
+| level shifter output with vdig absent (project row) | ≤ 0.1 V | 3.405e-10 | 3.783e-12 | 9.430e-08 | met |
+| level shifter delays, corners and crossings (project rows) | ≤ 30 ns | 4.765 | 11.02 | 8.729 | met |
+| input switch resistance (project row) | ≤ 2 kOhm | 0.6278 | 0.8269 | 0.5219 | met |
+| logic testbench failures (Icarus, no corner) | ≤ 0 | 0 |  |  | met |
+| unknown outputs after reset (Icarus, no corner) | ≤ 0 | 0 |  |  | met |
+| setup slack of the routed logic, slow and fast corners | ≥ 0 ns | 198.8 |  |  | met |
+| hold slack of the routed logic, slow and fast corners | ≥ 0 ns | 0.1260 |  |  | met |
+| route and DRC violations of the routed logic | ≤ 0 | 0 |  |  | met |
+| amplifier gain at 1 Hz with its real load, extracted (dolma_ea.toml) | ≥ 40 dB | 71.33 | 70.17 | 84.31 | met |
 <!-- results: end -->
 
+The model bench in the same run printed the model beside the whole regulator at tt, slow_cold and
+fast_hot: integrated noise at 10 mA 26.72, 23.29 and 29.23 µVrms against 26.67, 23.19 and 29.31
+(the row above); phase margin at 0.1 mA 60.3, 59.5 and 60.5° against 60.3, 59.9 and 60.3°; PSRR at
+100 kHz, 20 mA 37.3, 35.2 and 36.9 dB against 38.3, 35.8 and 37.9 dB; the loop gain at 0.1 mA
+over both breaks from 10 Hz to 100 MHz within 0.41, 0.33 and 0.49 dB rms.
+
 The planted faults are caught in that run: the multiplier's copy on node B fails the no-load
-margin, a multiplier copy's drain strapped to node A in the layout script fails LVS, a sense diode
-drawn at a quarter of its copies' unit fails the regulation row (26.6 mV of output error at
-fast_hot and more than 12 mV at every corner, startup bench on a patched copy of ae1308e), and the
-search keeping the trial bit on the wrong sense of dec fails the logic testbench.
+margin, a multiplier copy's drain strapped to node A in the layout script fails LVS, the
+multiplier's unit (the sense diode and its ten copies) drawn at a quarter of its gate area fails
+the datasheet's noise row at every corner while the model bench runs under it and follows it
+(39.9, 35.6 and 42.6 µVrms from the model against 39.9, 35.3 and 42.9 from the noise bench at tt,
+slow_cold and fast_hot, benches on a patched copy of 25a386e), and the search keeping the trial bit
+on the wrong sense of dec fails the logic testbench.
 
 `make crossings` ran each block's shortest bench and the whole start-up at four crossings on commit
 cacc9a2 (doc/crossings.md): start-up calibrates and regulates within 1.2 mV at every one, and the
 undershoot is met at all four (148.4 mV at ff, 85 C, 1.6 V is the highest); the five load-step rows
 missed at the corners are missed there too, and the small-step rebound reads at most 0.23 (ss,
--40 C, 3.3 V). The full transient calibration ran on 16 seeds at each corner on commit 22258c8, before
-the present driver (doc/calibration_seeds.md): every seed regulated within 2.14 mV at vout, and pgood rose 50.5 µs
-after en on every one.
+-40 C, 3.3 V). The full transient calibration ran on 16 seeds at each corner (`make
+calibration-seeds` on beaa16b, whose circuits are those of b628bd1; the datasheet's "Output accuracy
+over mismatch"): every seed calibrated and regulated, with vout within 4.6 mV of 1.2 V, the
+divider's ratio error and the amplifier's finite gain included.
 
 ## The model
 
@@ -153,7 +194,7 @@ by `.ci/run`, so the two commands below need nothing else on a fresh machine.
   time of power-good. On a fresh clone of cacc9a2 with an empty HOME it took 2 min 23 s on 8 cores, while `make crossings` ran beside it.
 - `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
-  HOME it took 21 min 6 s on 8 cores (commit 3ca4bd8, 2026-12-25).
+  HOME it took 22 min 30 s on 8 cores (commit b628bd1, 2026-12-25).
 - `make logic` runs the controller's testbench and reset test in Icarus.
 - `make flow` takes dolma_ctrl through the kit's stock OpenROAD flow to a routed block in build/flow
   and times it at the slow and fast corners; it took 1.9 min with NUM_CORES = 2 here (flow bench,

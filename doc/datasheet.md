@@ -72,61 +72,60 @@ passives, 3.3 V, 1.32 V, 85 °C).
 
 ## Electrical characteristics
 
-Every figure is from one `.ci/run` on a clean clone of commit 3ca4bd8 (2026-12-25), and from
-ngspice on the kit's models: the error amplifier from its extracted layout, the pass device, gate
-driver, DAC, latch, level shifters and output capacitor from their schematics with estimated wire
-loads. Min and max are over the three corners and every case and mismatch seed of a row; Typ is
-the value at tt, and where a row has several cases or seeds at tt, the worst of them. Rows whose
-values lie outside the limit are the ones listed under "Limits of the design". The table is
-written by scripts/datasheet_table.py from that run's spec/values.csv.
+Every figure in this section is from one `.ci/run` on a clean clone of commit b628bd1
+(2026-12-25), and from ngspice on the kit's models: the error amplifier from its extracted layout,
+the pass device, gate driver, DAC, latch, level shifters and output capacitor from their schematics
+with estimated wire loads. Min and max are over the three corners and every case and mismatch seed
+of a row. Typ is the value at tt in the row's nominal case (the first load or setting its
+conditions name, or the one the conditions give for Typ). Rows over mismatch seeds have no Typ,
+since no seed is the nominal one.
+Rows whose values lie outside the limit are the ones listed under "Limits of the design". The
+tables are written by `make datasheet` (scripts/datasheet_table.py) from that run's
+spec/values.csv.
 
-The same run gave the model's noise within 0.07, 0.04 and 0.12 dB of the transistors' at tt,
-slow_cold and fast_hot (model bench). The controller's testbench ran with no failure and its reset
-test left no output unknown. The routed controller has 198.8 ns of setup slack and 0.13 ns of hold
-slack (worst of the slow and fast corners with a 5% derate) and no routing or DRC violation, the
-density rules aside (see below). The amplifier's gain at 1 Hz with its real load, from its
-extracted layout, is 71.3, 70.2 and 84.3 dB at tt, slow_cold and fast_hot.
+The controller, placed in the chip's digital domain, met timing at the 1 MHz clock with 198.8 ns of
+setup slack and 0.13 ns of hold slack (routed alone, worst of the kit's slow and fast corners with a
+5% derate; flow bench).
 
 <!-- characteristics: written by scripts/datasheet_table.py -->
-| Parameter | Conditions | Min | Typ (tt) | Max | Limit | Unit | Source |
+| Parameter | Conditions | Min | Typ (tt, nominal case) | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Output voltage error | 10 mA, after calibration | 0.809 | 0.936 | 1.039 | ≤ 12 | mV | transistors, amplifier extracted |
-| Output peak, ramp to regulation | 10 mA | 1.1991 | 1.1993 | 1.1995 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output noise, 10 Hz to 100 kHz | 10 mA, 200 pF | 23.193 | 26.672 | 29.309 | ≤ 60 | uVrms | transistors, amplifier extracted |
-| Output noise at light load, 10 Hz to 100 kHz | 0.1 mA, 200 pF | 32.214 | 38.086 | 42.618 | ≤ 60 | uVrms | transistors, amplifier extracted |
-| Input offset after calibration | 10 mA, 16 seeds a corner | 0.008786 | 0.83997 | 1.0111 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Offset, code held at 0.1 mA | 16 seeds a corner | 0.0035081 | 0.92256 | 1.1664 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Offset, code held at 20 mA | 16 seeds a corner | 0.039931 | 0.79698 | 0.99048 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Offset, code held at the other temperature end | 16 seeds a corner | 0.049198 | 0.86499 | 1.0744 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Input offset before calibration | 16 seeds a corner | 0.01903 | 2.7136 | 2.9032 | reported | mV | transistors, amplifier extracted |
-| Phase margin | 0.1, 1, 5 and 20 mA | 59.928 | 60.292 | 86.509 | ≥ 45 | deg | transistors, amplifier extracted |
-| Phase margin at no load | divider and bleeder only | 46.592 | 47.171 | 47.675 | ≥ 45 | deg | transistors, amplifier extracted |
-| PSRR | 100 kHz, 20 mA | 35.825 | 38.322 | 38.322 | ≥ 25 | dB | transistors, amplifier extracted |
-| PSRR at light load | 100 kHz, 0.1 and 1 mA | 32.999 | 33.732 | 35.252 | ≥ 25 | dB | transistors, amplifier extracted |
-| Dropout | 20 mA | 138.01 | 150.14 | 171.74 | ≤ 250 | mV | transistors, amplifier extracted |
-| Quiescent current | no load, regulating | 117.73 | 117.73 | 117.73 | ≤ 120 | uA | transistors, amplifier extracted |
-| Quiescent current, every corner | no load, regulating | 112.98 | 117.73 | 121.8 | reported | uA | transistors, amplifier extracted |
-| Undershoot | 0.1 to 20 mA in 1 us | 89.758 | 111.87 | 142.47 | ≤ 150 | mV | transistors, amplifier extracted |
-| Output peak after release | 20 to 0.1 mA in 1 us | 1.2873 | 1.3114 | 1.3457 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output low, step from no load | 0 to 20 mA in 1 us | 1.0179 | 1.0566 | 1.0829 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak, step from no load and back | 0 to 20 mA in 1 us | 1.2969 | 1.3204 | 1.3569 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Rebound against dip, small step from no load | 0 to 0.1 mA in 100 ns | 4.1205e-05 | 4.1205e-05 | 0.00023143 | ≤ 0.25 |  | transistors, amplifier extracted |
-| Rebound against dip, small fast steps | 0 or 0.1 to 0.2 or 0.5 mA in 20 or 50 ns | -7.9461e-06 | 0.00042411 | 0.15007 | ≤ 0.25 |  | transistors, amplifier extracted |
-| Output low, fast edge | 0.1 to 5 mA in 20 ns | 0.89672 | 0.93395 | 0.95455 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak, fast edge | 5 to 0.1 mA in 20 ns | 1.3859 | 1.3959 | 1.415 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output low, battery droop and charger ramp | 0.5 V in 10 us; 1.6 to 3.3 V in 1 ms | 1.1967 | 1.1967 | 1.199 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak, battery droop and charger ramp | as above | 1.1991 | 1.2014 | 1.202 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Calibration and settling to 1% after en | 1 MHz clock, 10 mA | 29.803 | 33.008 | 37.103 | ≤ 100 | us | transistors, amplifier extracted |
-| Output error from pgood on | 10 mA | 0.86261 | 0.96476 | 1.0448 | ≤ 12 | mV | transistors, amplifier extracted |
-| Output low during a recalibration | no load | 1.1812 | 1.1876 | 1.1982 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak during a recalibration | no load | 1.207 | 1.216 | 1.2333 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Output voltage error | 10 mA, after calibration, no mismatch | 0.8090 | 0.9360 | 1.039 | ≤ 12 | mV | transistors, amplifier extracted |
+| Output peak, ramp to regulation | 10 mA | 1.199 | 1.199 | 1.200 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Output noise, 10 Hz to 100 kHz | 10 mA, 200 pF | 23.19 | 26.67 | 29.31 | ≤ 32 | µVrms | transistors, amplifier extracted |
+| Output noise at light load, 10 Hz to 100 kHz | 0.1 mA, 200 pF | 32.21 | 38.09 | 42.62 | ≤ 60 | µVrms | transistors, amplifier extracted |
+| Input offset after calibration | 10 mA, 16 seeds a corner | 0.008786 | — | 1.011 | ≤ 1.5 | mV | transistors, amplifier extracted |
+| Offset, code held at 0.1 mA | 16 seeds a corner | 0.003508 | — | 1.166 | ≤ 1.5 | mV | transistors, amplifier extracted |
+| Offset, code held at 20 mA | 16 seeds a corner | 0.03993 | — | 0.9905 | ≤ 1.5 | mV | transistors, amplifier extracted |
+| Offset, code held at the other temperature end | 16 seeds a corner | 0.04920 | — | 1.074 | ≤ 1.5 | mV | transistors, amplifier extracted |
+| Input offset before calibration | 16 seeds a corner | 0.01903 | — | 2.903 | reported | mV | transistors, amplifier extracted |
+| Phase margin | 0.1, 1, 5 and 20 mA; Typ at 5 mA | 59.93 | 85.81 | 86.51 | ≥ 45 | ° | transistors, amplifier extracted |
+| Phase margin at no load | divider and bleeder only | 46.59 | 47.17 | 47.67 | ≥ 45 | ° | transistors, amplifier extracted |
+| PSRR | 100 kHz, 20 mA | 35.83 | 38.32 | 38.32 | ≥ 25 | dB | transistors, amplifier extracted |
+| PSRR at light load | 100 kHz, 0.1 and 1 mA; Typ at 1 mA | 33.00 | 34.24 | 35.25 | ≥ 25 | dB | transistors, amplifier extracted |
+| Dropout | 20 mA | 138.0 | 150.1 | 171.7 | ≤ 250 | mV | transistors, amplifier extracted |
+| Quiescent current | no load, regulating, tt | 117.7 | 117.7 | 117.7 | ≤ 120 | µA | transistors, amplifier extracted |
+| Quiescent current, every corner | no load, regulating | 113.0 | 117.7 | 121.8 | reported | µA | transistors, amplifier extracted |
+| Undershoot | 0.1 to 20 mA in 1 us | 89.76 | 111.9 | 142.5 | ≤ 150 | mV | transistors, amplifier extracted |
+| Output peak after release | 20 to 0.1 mA in 1 us | 1.287 | 1.311 | 1.346 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Output low, step from no load | 0 to 20 mA in 1 us | 1.018 | 1.057 | 1.083 | ≥ 1.08 | V | transistors, amplifier extracted |
+| Output peak, step from no load and back | 0 to 20 mA in 1 us | 1.297 | 1.320 | 1.357 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Rebound against dip, small step from no load | 0 to 0.1 mA in 100 ns | 4.120e-05 | 4.120e-05 | 2.314e-04 | ≤ 0.25 |  | transistors, amplifier extracted |
+| Rebound against dip, small fast steps | 0 or 0.1 to 0.2 or 0.5 mA in 20 or 50 ns; Typ 0.1 to 0.5 mA in 20 ns | -7.946e-06 | 2.352e-04 | 0.1501 | ≤ 0.25 |  | transistors, amplifier extracted |
+| Output low, fast edge | 0.1 to 5 mA in 20 ns | 0.8967 | 0.9340 | 0.9545 | ≥ 1.08 | V | transistors, amplifier extracted |
+| Output peak, fast edge | 5 to 0.1 mA in 20 ns | 1.386 | 1.396 | 1.415 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Output low, battery droop and charger ramp | 0.5 V in 10 us, 1.6 to 3.3 V in 1 ms; 20 mA and no load; Typ droop at 20 mA | 1.197 | 1.198 | 1.199 | ≥ 1.08 | V | transistors, amplifier extracted |
+| Output peak, battery droop and charger ramp | as above | 1.199 | 1.201 | 1.202 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Calibration and settling to 1% after en | 1 MHz clock, 10 mA | 29.80 | 33.01 | 37.10 | ≤ 100 | µs | transistors, amplifier extracted |
+| Output error from pgood on | 10 mA | 0.8626 | 0.9648 | 1.045 | ≤ 12 | mV | transistors, amplifier extracted |
+| Output low during a recalibration | no load | 1.181 | 1.188 | 1.198 | ≥ 1.08 | V | transistors, amplifier extracted |
+| Output peak during a recalibration | no load | 1.207 | 1.216 | 1.233 | ≤ 1.32 | V | transistors, amplifier extracted |
 <!-- characteristics: end -->
 
 ### Quiescent current
 
 Battery-rail current at no load, calibrated and regulating (iq bench), and with the regulator
-disabled after a 20 µs battery ramp (iq_off bench); runs of commit d487c96, amplifier extracted, other
-blocks schematic:
+disabled after a 20 µs battery ramp (iq_off bench), from the same run:
 
 <!-- iq: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -139,23 +138,32 @@ blocks schematic:
 | vdig current, disabled | en low | 1.090 | 0.1578 | 58.64 | nA |
 <!-- iq: end -->
 
-The specification's 120 µA holds at typical. Where it goes at tt, from the third design review's
-probed iq bench on ca6f025 (115.6 µA in all) and the two changes since:
+The specification's 120 µA holds at typical. Where it goes at tt, from an iq bench with a probe
+on each branch (commit ca6f025, with the minimum pass current scaled to its present 28 µA and the
+gate driver's figure from an iq bench of the present driver on 89c28a6):
 
 | Branch | µA |
 |---|---|
-| Minimum pass current (bleeder), 24 µA by design then, 28 µA now | 25.7, scaled to about 30 |
+| Minimum pass current (bleeder) | about 30 |
 | Feedback divider | 10.1 |
 | Amplifier's top current sources (tail 10.3, multiplier copies 10.2, node-B sink 10.2, folded legs 2 × 11.4, DAC 3.3) | 56.8 |
 | Sink feed, sense bias and cascode line | 7.1 |
 | Bias lines | 8.9 |
 | DAC replica | 2.1 |
-| Gate driver, 4.8 µA then; now (iq bench on the driver's branch at 89c28a6) | 2.7 |
+| Gate driver | 2.7 |
+
+DOLMA has no power-down of its own. With en low the controller holds run and pass_en low, so the
+pass is off and vout is discharged, but the amplifier and its bias lines stay biased from ibias and
+draw about 70 to 77 µA from vbat. To power the macro down, switch ibias off as well: what is left
+is leakage, 0.25 µA at tt and 2.9 µA at fast_hot.
 
 ### Supply rejection
 
-PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench, runs of commit 3d50ff0, amplifier extracted,
-other blocks schematic):
+PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench, same run). Rejection falls with frequency
+from about 70 dB at 1 kHz to near 0 dB at 10 MHz at 20 mA. In the megahertz range supply ripple
+reaches vout nearly undamped, and at 1 mA, slow_cold it is amplified slightly near 4.5 MHz. A
+supply with switching ripple in that range needs filtering ahead of vbat; "none to 10" means no
+0 dB crossing up to 10 MHz, the end of the sweep.
 
 <!-- psrr: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -178,15 +186,15 @@ other blocks schematic):
 | PSRR | least, 10 Hz to 10 MHz, 20 mA | 0.2048 | 0.2310 | 0.3444 | dB |
 | PSRR | least, 10 Hz to 10 MHz, 1 mA | 0.03749 | -0.1599 | 0.1690 | dB |
 | PSRR | least, 10 Hz to 10 MHz, 0.1 mA | 3.971 | 3.317 | 4.380 | dB |
-| Lowest frequency of 0 dB rejection | 20 mA | none to 10.00 | none to 10.00 | none to 10.00 | MHz |
-| Lowest frequency of 0 dB rejection | 1 mA | none to 10.00 | 4.534 | none to 10.00 | MHz |
-| Lowest frequency of 0 dB rejection | 0.1 mA | none to 10.00 | none to 10.00 | none to 10.00 | MHz |
+| Lowest frequency of 0 dB rejection | 20 mA | none to 10 | none to 10 | none to 10 | MHz |
+| Lowest frequency of 0 dB rejection | 1 mA | none to 10 | 4.534 | none to 10 | MHz |
+| Lowest frequency of 0 dB rejection | 0.1 mA | none to 10 | none to 10 | none to 10 | MHz |
 <!-- psrr: end -->
 
 ### Output noise
 
-Output noise density and integrated noise (noise bench, .noise in regulation; runs of commit d487c96,
-amplifier extracted, other blocks schematic):
+Output noise density and integrated noise (noise bench, .noise in regulation, same run). The
+reference's own noise is not included; see below.
 
 <!-- noise: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -201,9 +209,11 @@ amplifier extracted, other blocks schematic):
 
 ### Reference
 
-The reference's error and noise reach vout times the gain from vref to vout; the regulator's own
-noise leaves the reference this much of the 60 µVrms and of the 30 µVrms figures (noise bench, runs
-of commit d487c96, amplifier extracted, other blocks schematic):
+The reference's error and noise reach vout times the gain from vref to vout, 1.2: a 1 mV error of
+vref moves vout by 1.2 mV. The regulator's own noise leaves the reference this much of the
+specification's 60 µVrms and of the 30 µVrms stretch figure, as white noise over 10 Hz to 100 kHz
+(noise bench, same run). A bandgap with a flicker corner in the band should be filtered before
+vref.
 
 <!-- reference: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -216,8 +226,10 @@ of commit d487c96, amplifier extracted, other blocks schematic):
 ### Regulation and short circuit
 
 Static load and line regulation from operating points at code 100000 with no mismatch
-(regulation bench), and a short of vout to ground while regulating at 10 mA (short bench); runs of
-commit d487c96, amplifier extracted, other blocks schematic:
+(regulation bench), and a short of vout to ground while regulating at 10 mA (short bench), same
+run. Nothing in the macro limits the current into a short: the pass turns fully on, and the
+battery current is set by the pass device and the rail. The domain must not be shorted while
+DOLMA is enabled.
 
 <!-- regulation: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -255,7 +267,9 @@ Loop bench with capacitance added at vout (`make cload-sweep`, commit e59f4ce; a
 <!-- cload: end -->
 
 At no load, 10, 20 and 30 pF added (loop bench, commit e59f533): 46.4, 45.7 and 45.0° at tt, 45.9, 45.3
-and 44.7° at slow_cold, 46.9, 46.1 and 45.3° at fast_hot; 20 pF is the most that holds 45° everywhere.
+and 44.7° at slow_cold, 46.9, 46.1 and 45.3° at fast_hot. So at no load the domain may add at most
+20 pF to the macro's own 200 pF, its wiring and decoupling included; with a load of 0.1 mA or more
+it may add 200 pF.
 
 ### Tolerances of vref, ibias and the clock
 
@@ -284,6 +298,10 @@ Start-up and loop benches with vref, ibias and the clock off nominal (`make tole
 | clock 2 MHz (clock 0.5 and 2 MHz) | fast_hot | 1.486 | 17.60 | 1.568 | 1.199 | (no bearing) |
 <!-- tolerances: end -->
 
+The tolerances run above are those the macro is specified for: vref within ±5% (vout follows it
+times 1.2), ibias within ±25%, and a controller clock from 0.5 to 2 MHz. At ibias 25% high the
+no-load margin falls to 45.2° at slow_cold, so ibias should not run higher.
+
 ## Start-up and calibration
 
 en must stay low until vbat is at least 1.6 V and vref and ibias have settled. The controller sees
@@ -300,7 +318,7 @@ From the rise of en, in cycles of the 1 MHz clock:
 | power-good, vout has settled | 24 after done | pgood |
 
 On the start-up bench at tt (en at 30 µs, 10 mA) run rose 24.5 µs and pgood 50.5 µs after en, and
-vout was within 1% of 1.2 V from 33 µs on (37 µs at slow_cold; clean-clone run of 3ca4bd8). pgood falls at once when en falls
+vout was within 1% of 1.2 V from 33.0 µs on (37.1 µs at slow_cold; clean-clone run of b628bd1). pgood falls at once when en falls
 or rst_n is applied; run and pass_en fall within 3 cycles of en falling. The code is static in regulation, and the
 latch, DAC switches and level shifters draw no current.
 
@@ -308,7 +326,7 @@ A recalibration request (a rising edge on recal while done is high and trim_forc
 same search with the pass gate held: run falls and the amplifier is shorted to vref, but pass_en
 stays high, so S2 and the discharge switch stay off and the gate keeps its charge. Nothing
 regulates while the search runs (22 µs), so the domain must be idle: at no load vout stayed within
-1.181 and 1.233 V on the recal bench at the three corners (run of 3ca4bd8), and a load step during the search is not
+1.181 and 1.233 V on the recal bench at the three corners (run of b628bd1), and a load step during the search is not
 supported. pgood is low from the request until 24 cycles after the loop is released again.
 
 With trim_force high the code in use is trim_in, and trim_rb reads it back. trim_in must be held
@@ -318,25 +336,23 @@ returns, or mid-scale if the search was cut short; recalibrate then.
 
 ## Curves
 
-The curves are drawn by `make plots` (scripts/plots.py) from typical-corner runs of commit cacc9a2
-(the circuits of 3ca4bd8), with the extracted amplifier; the model's curves come from `make model-sweeps` on commit d7816ec,
-and the layout's from `make layout`.
+The curves are drawn by `make plots` (scripts/plots.py) from typical-corner runs of commit cacc9a2,
+whose circuits are those of b628bd1, with the extracted amplifier; the PSRR curves at the three
+corners from `make plots` on the circuits of 1d520d4 (also unchanged); the model's curves from
+`make model-sweeps` on commit 92db538, and the layout's from `make layout`.
 
 Output noise density at 0.1, 10 and 20 mA (noise bench, tt):
 
 ![Output noise](plots/noise_tt.png)
 
-PSRR against frequency at 0.1, 1 and 20 mA at the three corners (psrr bench, `make plots`, the
-circuits of 1d520d4; its spot values are in "Supply rejection" above). With the ground-referenced driver
-rejection stays above 0 dB up to 10 MHz at every load at tt (figure psrr_0db_hz prints none), but
-its least is 3.97, 0.04 and 0.20 dB at 0.1, 1 and 20 mA, in the megahertz range: supply ripple
-there reaches vout nearly undamped. Before that driver, on commit cd9c873, it first fell to 0 dB at
-4.4 MHz at 1 mA.
+PSRR against frequency at 0.1, 1 and 20 mA at the three corners (psrr bench; its spot values are
+in "Supply rejection" above):
 
 ![PSRR](plots/psrr_corners.png)
 
 Loop gain at 0.1 and 20 mA, broken at fb and at the pass gate (loop bench, tt), and phase margin
-against load from the model:
+against load from the model, whose margin at 0.1 mA agrees with the loop bench's within 0.5° at
+the three corners (model bench in the run above):
 
 ![Loop gain](plots/loop_gain_tt.png)
 ![Phase margin against load](plots/model_pm.png)
@@ -361,7 +377,7 @@ The error amplifier's layout:
 ## Limits of the design
 
 Five rows of the load-step group are not met (the project's failures notes give the analysis and
-the attempts). Figures are from the clean-clone run of 3ca4bd8, schematic blocks with the
+the attempts). Figures are from the clean-clone run of b628bd1, schematic blocks with the
 extracted amplifier:
 
 | Row | Limit | tt | slow_cold | fast_hot |
@@ -392,12 +408,19 @@ Where the figures come from:
   shifters and the 200 pF array are schematics with estimated wire loads on the nets between blocks.
 - Noise is ngspice's .noise in regulation. Nothing is clocked then (the code is static and the
   latch, DAC switches and shifters are idle), so no periodic noise is missing from it.
-- The model (dolma/model.py, parameters from block benches at each corner) agrees with the
-  transistors' integrated noise within 0.2 dB (its gate driver is still one fitted term) and gives the records that are too long for CI: the
-  offset over 10,000 seeds, noise to 10 MHz, margin over load and PSRR over frequency. Its margin
-  broken at the pass gate reads 5 to 12° below the transistors' up to 5 mA (39.4 against 49.3° at no
-  load, tt), so the margin curve above is pessimistic at light load; the characteristics table gives
-  the transistors' margins.
+- The model (dolma/model.py) is composed from block benches at each corner and gives the records
+  that are too long for CI: the offset over 10,000 seeds, noise to 10 MHz, margin over load and
+  PSRR over frequency. Its agreement with the whole regulator is in the project's model notes
+  (doc/model.md).
+- At fast_hot (vbat 3.3 V) some devices carry more than the kit model cards' 3.0 V between gate,
+  drain and source: the level shifters, the latch, the DAC's switches, the amplifier's cascode gate
+  switches and five devices of the gate driver, each across the whole rail (`make op-report`,
+  doc/op_report.md). The cards' 1.6 V bound from drain or source to body is exceeded by every hv
+  device with more than 1.6 V to its body at tt and fast_hot. ngspice does not check these bounds
+  with the kit's libraries, and the rail's 3.3 V is the specification's; the figures above take
+  the devices as the models give them.
+- DOLMA has no power-down and no current limit: see "Quiescent current" and "Regulation and short
+  circuit".
 - Recalibration was measured at no load only: nothing regulates during its search, and vout drifted
   by 23 to 36 mV with no mismatch and stayed within 1.192 and 1.257 V on 4 mismatch seeds at
   fast_hot. A load change during the search is not supported.
