@@ -375,5 +375,5 @@ other blocks' schematics.
      - medium
      - ``make sim`` builds the logic and the layout, and every target installs the Python packages
        it imports when they are missing.
-     - ``make sim`` on a fresh clone of cacc9a2 with an empty HOME: 0.94 mV of output error,
-       2 min 23 s
+     - ``make sim`` on a fresh clone of 3920b75 with an empty HOME: 0.94 mV of output error,
+       2 min 27 s

@@ -191,7 +191,7 @@ by `.ci/run`, so the two commands below need nothing else on a fresh machine.
   its extraction), then runs the start-up bench at the typical corner:
   the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
   into 120 Ω. It prints the output error, the peak, the settling time, the trim code found and the
-  time of power-good. On a fresh clone of cacc9a2 with an empty HOME it took 2 min 23 s on 8 cores, while `make crossings` ran beside it.
+  time of power-good. On a fresh clone of 3920b75 with an empty HOME it took 2 min 27 s on 8 cores.
 - `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
   HOME it took 22 min 30 s on 8 cores (commit b628bd1, 2026-12-25).
