@@ -25,7 +25,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dolma import op  # noqa: E402
+from dolma import netlist, op  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -43,38 +43,17 @@ class ReportError(RuntimeError):
 
 # ---- netlist ------------------------------------------------------------------------------------
 
-def logical_lines(text):
-    """SPICE lines with continuations joined and comments (* lines, ; and $ tails) dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = re.split(r"\s;|^;|\s\$\s", raw, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise ReportError(f"continuation with nothing before it: {raw!r}")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.strip())
-    return out
-
-
 def subcircuits(files):
-    """{name: [(instance, model, params)]} of every .subckt in the files."""
-    subs, current = {}, None
+    """{name: [(instance, model, params)]} of the X instances of every .subckt in the files, in
+    lower case (dolma/netlist.py reads them)."""
+    subs = {}
     for path in files:
-        for line in logical_lines(Path(path).read_text()):
-            words = line.split()
-            key = words[0].lower()
-            if key == ".subckt":
-                current = words[1].lower()
-                subs[current] = []
-            elif key == ".ends":
-                current = None
-            elif current and key.startswith("x"):
-                plain = [w for w in words[1:] if "=" not in w]
-                params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-                subs[current].append((key, plain[-1].lower(), params))
+        try:
+            cells = netlist.read_file(path, lower=True)
+        except netlist.NetlistError as e:
+            raise ReportError(str(e)) from None
+        for name, cell in cells.items():
+            subs[name] = [(d.name, d.model, d.params) for d in cell.devices if d.name.startswith("x")]
     return subs
 
 
