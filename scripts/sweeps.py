@@ -16,7 +16,6 @@ gives the spread of vout after calibration. Runs go to build/sweeps/.
 Generated text: rerun the script, do not edit the tables by hand.
 """
 import argparse
-import csv
 import math
 import re
 import subprocess
@@ -25,7 +24,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from datasheet_table import case_params, number, replace_block  # noqa: E402
+from datasheet_table import number, replace_block, values  # noqa: E402
 
 CONFIG = "signoff/dolma.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -102,14 +101,9 @@ def sim(bench, corner, out, ats, cores, samples=None):
 
 
 def read(path, row):
-    """[(case parameters, value or None)] of one row of a run's values.csv."""
-    found = []
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record["row"] == row:
-                found.append((case_params(" ".join(record["where"].split()[1:])),
-                              float(record["value"]) if record["value"] else None))
-    return found
+    """[(case parameters, value or None)] of one row of a run's values.csv, read by the table
+    writer's reader (a garbled or empty file fails)."""
+    return [(case, value) for _, case, value in values(path).get(row, [])]
 
 
 def pick(found, **want):
