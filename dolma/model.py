@@ -394,33 +394,6 @@ def closed_transfer(p, f, load):
     return _solve(y, b_fb)[..., O]
 
 
-def wrap180(deg):
-    return 180.0 - np.mod(180.0 - np.asarray(deg, float), 360.0)
-
-
-def phase_margin(f, t):
-    """Worst phase margin (deg) over every 0 dB crossing of the loop gain t at f, and its frequency.
-    The phase is taken continuous from the lowest frequency, where t must be positive and real."""
-    f = np.asarray(f, float)
-    t = np.asarray(t, complex)
-    mag = 20 * np.log10(abs(t))
-    if mag[0] <= 0:
-        raise ModelError("loop gain is below 0 dB at the lowest frequency")
-    if abs(np.degrees(np.angle(t[0]))) > 30:
-        raise ModelError("loop gain is not positive at the lowest frequency (sign)")
-    phase = np.degrees(np.unwrap(np.angle(t)))
-    worst, where = math.inf, None
-    for k in np.flatnonzero(np.sign(mag[:-1]) != np.sign(mag[1:])):
-        a = mag[k] / (mag[k] - mag[k + 1])
-        ph = phase[k] + a * (phase[k + 1] - phase[k])
-        pm = 180.0 - abs(float(wrap180(ph)))
-        if pm < worst:
-            worst, where = pm, float(10 ** (np.log10(f[k]) + a * np.log10(f[k + 1] / f[k])))
-    if where is None:
-        raise ModelError("loop gain never crosses 0 dB")
-    return worst, where
-
-
 MARGIN_F = np.logspace(-3, 9, 1201)     # from below the dominant pole (near 0.3 Hz)
 
 
@@ -429,13 +402,19 @@ def curves(f, breaks):
     return {name: (20 * np.log10(abs(t)), np.degrees(np.unwrap(np.angle(t)))) for name, t in breaks.items()}
 
 
-def margins(p, load, f=MARGIN_F):
-    """The loop bench's reading (dolma/loop.py, Nyquist over both breaks) of the model's fb and gate
-    breaks: pm_deg is the worst margin of the closed loop."""
+def judge(f, breaks, where="the model's loop"):
+    """The loop bench's reading (dolma/loop.py, Nyquist over every break) of complex loop gains at
+    f: pm_deg is the worst margin of the closed loop, f_pm_hz its frequency."""
     try:
-        return loop.judge(f, curves(f, {"f": loop_gain(p, f, load), "g": loop_gain_gate(p, f, load)}))
+        return loop.judge(f, curves(f, breaks))
     except loop.LoopError as e:
-        raise ModelError(f"the model's loop at {load * 1e3:g} mA: {e}") from None
+        raise ModelError(f"{where}: {e}") from None
+
+
+def margins(p, load, f=MARGIN_F):
+    """judge() of the model's fb and gate breaks at a load."""
+    return judge(f, {"f": loop_gain(p, f, load), "g": loop_gain_gate(p, f, load)},
+                 f"the model's loop at {load * 1e3:g} mA")
 
 
 def pm_at(p, load):
@@ -593,12 +572,13 @@ def monte_carlo(p, n, seed, limit=1.5e-3):
 # ---- figures -------------------------------------------------------------------------------------
 
 def figures(p):
+    pm = {i: pm_at(p, i)[0] for i in (0.0, LIGHT, 1e-3, 5e-3, HEAVY)}
     out = {
         "model_noise_uvrms": 1e6 * output_rms(p),
-        "model_pm_light_deg": pm_at(p, LIGHT)[0],
-        "model_pm_heavy_deg": pm_at(p, HEAVY)[0],
-        "model_pm_noload_deg": pm_at(p, 0.0)[0],
-        "model_pm_worst_deg": min(pm_at(p, i)[0] for i in (LIGHT, 1e-3, 5e-3, HEAVY)),
+        "model_pm_light_deg": pm[LIGHT],
+        "model_pm_heavy_deg": pm[HEAVY],
+        "model_pm_noload_deg": pm[0.0],
+        "model_pm_worst_deg": min(pm[i] for i in (LIGHT, 1e-3, 5e-3, HEAVY)),
         "model_psrr_100k_db": float(psrr_db(p, np.array([1e5]), HEAVY)[0]),
         "model_offset_sigma_mv": 1e3 * offset_sigma(p),
         "model_lsb_mv": 1e3 * lsb(p),

@@ -74,9 +74,15 @@ def two_pole(f, load):
 
 # ---- phase margin ----------------------------------------------------------------------------
 
+def margin(t):
+    """The worst margin and its frequency as the model reads its breaks (model.judge)."""
+    m = model.judge(F, {"f": t})
+    return m["pm_deg"], m["f_pm_hz"]
+
+
 def test_single_pole_margin_is_90():
     t = 1e4 / (1 + 1j * F / 10.0)
-    pm, fc = model.phase_margin(F, t)
+    pm, fc = margin(t)
     assert pm == pytest.approx(90.0, abs=0.2)
     assert fc == pytest.approx(1e5, rel=0.01)
 
@@ -85,21 +91,21 @@ def test_second_pole_at_crossing_is_45():
     p1, p2 = 10.0, 1e5
     a0 = math.sqrt(2) * p2 / p1
     t = a0 / ((1 + 1j * F / p1) * (1 + 1j * F / p2))
-    pm, fc = model.phase_margin(F, t)
+    pm, fc = margin(t)
     assert pm == pytest.approx(45.0, abs=0.3)
     assert fc == pytest.approx(p2, rel=0.02)
     t2 = (a0 / 2 * 1.0) / ((1 + 1j * F / p1) * (1 + 1j * F / (2 * p2)))
-    assert model.phase_margin(F, t2)[0] > 55
+    assert margin(t2)[0] > 55
 
 
 def test_negative_loop_gain_fails():
     with pytest.raises(model.ModelError):
-        model.phase_margin(F, -1e4 / (1 + 1j * F / 10.0))
+        margin(-1e4 / (1 + 1j * F / 10.0))
 
 
 def test_no_crossing_fails():
     with pytest.raises(model.ModelError):
-        model.phase_margin(F, np.full(F.shape, 10.0 + 0j))
+        margin(np.full(F.shape, 10.0 + 0j))
 
 
 # ---- loop ----------------------------------------------------------------------------------------
