@@ -704,7 +704,8 @@ def measure(run, header, netlist_path, top, vdd, vdig, temp, corner):
 
     for key in ["div_fb", "div_i"] + [f"cap_{n}" for n in k["caps"]] + [f"res_{n}" for n in k["resistors"]]:
         need(div, key, "model_div")
-    caps = {n: {**c, "c": div[f"cap_{n}"] * c["units"] * c["area_um2"] / (c["units"] * c["unit_w"] * c["unit_l"])}
+    # the bench measures one unit of each size: the whole capacitor scales with its area
+    caps = {n: {**c, "c": div[f"cap_{n}"] * c["area_um2"] / (c["unit_w"] * c["unit_l"])}
             for n, c in k["caps"].items()}
     dac_unit = dac_geometry(cells["dolma_dac"])
     params = {
