@@ -234,7 +234,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
 def printed(path):
-    """The figures a run printed as name = number (the first of each name)."""
+    """The figures a run printed as name = number (the first of each name); a number that does not
+    read fails."""
     found = {}
     for line in Path(path).read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
@@ -242,7 +243,7 @@ def printed(path):
             try:
                 found[match.group(1)] = float(match.group(2))
             except ValueError:
-                pass
+                raise SweepError(f"{path}: {match.group(1)} = {match.group(2)} is not a number") from None
     return found
 
 

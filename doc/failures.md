@@ -469,6 +469,11 @@ startup_peak. Fix: the sweeps, and the datasheet's Typ, take the worst of a case
 without samples keep only the nominal case in values.csv, and the seeds' figures stand in each
 sample's run.log alone. Fix: the sweep reads the sixteen run.log files.
 
+**The seeds' log reader passed over a number it could not read** (scripts/sweeps.py, read on
+635314a, not met in a run): a line such as `settle_us = 33.00.75` was skipped, and a later line of
+the same name would have stood in for it. Fix: such a line fails the sweep; tests/test_sweeps.py
+holds it, with the reader's known answer and the sweeps' choice of the worst value.
+
 ## Trim DAC, tail and trim bench
 
 **A code held across temperature lost 35 to 40% of the trim.** On seed 3 at tt a code found at
