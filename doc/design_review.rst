@@ -11,7 +11,7 @@ from an audit that reran the landing of ca6f025 and read its documents against t
 R44 are a further reading of the direction that followed, and R45 came from starting the project
 on a fresh clone as a newcomer would.
 This table is the project's one record of those findings. Every figure in its last column is from
-the whole ``make test`` on a clean clone of commit f0d84ec named in the README's results section,
+the whole ``make test`` on a clean clone of commit ddae11c named in the README's results section,
 unless the row names another run (a what-if, a long sweep or a patched copy). Every figure is from
 the benches of signoff/dolma.toml, which simulate the error amplifier's extracted layout and the
 other blocks' schematics.
@@ -375,5 +375,5 @@ other blocks' schematics.
      - medium
      - ``make sim`` builds the logic and the layout, and every target installs the Python packages
        it imports when they are missing.
-     - ``make sim`` on a fresh clone of f0d84ec with an empty HOME: 0.94 mV of output error,
+     - ``make sim`` on a fresh clone of ddae11c with an empty HOME: 0.94 mV of output error,
        2 min 21 s

@@ -37,8 +37,8 @@ curves and the design's limits.
 
 ## Results
 
-Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit f0d84ec,
-2026-12-25, with an empty HOME, which took 22 min 2 s on 8 cores and ended `SIGNOFF OPEN` for
+Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit ddae11c,
+2026-12-25, with an empty HOME, which took 17 min 18 s on 8 cores and ended `SIGNOFF OPEN` for
 signoff/dolma.toml (the five load-step rows below stand in signoff/pending) and `SIGNOFF PASS` for
 signoff/dolma_ea.toml. signoff/pending also lists three items that no check of that run judges:
 the routed controller's chip-level density rules, antenna rules on the drawn amplifier (`make
@@ -126,7 +126,7 @@ cacc9a2 (doc/crossings.md): start-up calibrates and regulates within 1.2 mV at e
 undershoot is met at all four (148.4 mV at ff, 85 C, 1.6 V is the highest); the five load-step rows
 missed at the corners are missed there too, and the small-step rebound reads at most 0.23 (ss,
 -40 C, 3.3 V). The full transient calibration ran on 16 seeds at each corner (`make
-calibration-seeds` on beaa16b, whose circuits are those of f0d84ec; the datasheet's "Output accuracy
+calibration-seeds` on beaa16b, whose circuits are those of ddae11c; the datasheet's "Output accuracy
 over mismatch"): every seed calibrated and regulated, with vout within 4.6 mV of 1.2 V, the
 divider's ratio error and the amplifier's finite gain included.
 
@@ -191,10 +191,10 @@ by `.ci/run`, so the two commands below need nothing else on a fresh machine.
   its extraction), then runs the start-up bench at the typical corner:
   the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
   into 120 Ω. It prints the output error, the peak, the settling time, the trim code found and the
-  time of power-good. On a fresh clone of f0d84ec with an empty HOME it took 2 min 21 s on 8 cores.
+  time of power-good. On a fresh clone of ddae11c with an empty HOME it took 2 min 21 s on 8 cores.
 - `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
-  HOME it took 22 min 2 s on 8 cores (commit f0d84ec, 2026-12-25).
+  HOME it took 17 min 18 s on 8 cores (commit ddae11c, 2026-12-25).
 - `make logic` runs the controller's testbench and reset test in Icarus.
 - `make flow` takes dolma_ctrl through the kit's stock OpenROAD flow to a routed block in build/flow
   and times it at the slow and fast corners; it took 1.9 min with NUM_CORES = 2 here (flow bench,

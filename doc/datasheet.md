@@ -72,7 +72,7 @@ passives, 3.3 V, 1.32 V, 85 °C).
 
 ## Electrical characteristics
 
-Every figure in this section is from one `.ci/run` on a clean clone of commit f0d84ec
+Every figure in this section is from one `.ci/run` on a clean clone of commit ddae11c
 (2026-12-25), and from ngspice on the kit's models: the error amplifier from its extracted layout,
 the pass device, gate driver, DAC, latch, level shifters and output capacitor from their schematics
 with estimated wire loads. Min and max are over the three corners and every case and mismatch seed
@@ -318,7 +318,7 @@ From the rise of en, in cycles of the 1 MHz clock:
 | power-good, vout has settled | 24 after done | pgood |
 
 On the start-up bench at tt (en at 30 µs, 10 mA) run rose 24.5 µs and pgood 50.5 µs after en, and
-vout was within 1% of 1.2 V from 33.0 µs on (37.1 µs at slow_cold; clean-clone run of f0d84ec). pgood falls at once when en falls
+vout was within 1% of 1.2 V from 33.0 µs on (37.1 µs at slow_cold; clean-clone run of ddae11c). pgood falls at once when en falls
 or rst_n is applied; run and pass_en fall within 3 cycles of en falling. The code is static in regulation, and the
 latch, DAC switches and level shifters draw no current.
 
@@ -326,7 +326,7 @@ A recalibration request (a rising edge on recal while done is high and trim_forc
 same search with the pass gate held: run falls and the amplifier is shorted to vref, but pass_en
 stays high, so S2 and the discharge switch stay off and the gate keeps its charge. Nothing
 regulates while the search runs (22 µs), so the domain must be idle: at no load vout stayed within
-1.181 and 1.233 V on the recal bench at the three corners (run of f0d84ec), and a load step during the search is not
+1.181 and 1.233 V on the recal bench at the three corners (run of ddae11c), and a load step during the search is not
 supported. pgood is low from the request until 24 cycles after the loop is released again.
 
 With trim_force high the code in use is trim_in, and trim_rb reads it back. trim_in must be held
@@ -337,7 +337,7 @@ returns, or mid-scale if the search was cut short; recalibrate then.
 ## Curves
 
 The curves are drawn by `make plots` (scripts/plots.py) from typical-corner runs of commit cacc9a2,
-whose circuits are those of f0d84ec, with the extracted amplifier; the PSRR curves at the three
+whose circuits are those of ddae11c, with the extracted amplifier; the PSRR curves at the three
 corners from `make plots` on the circuits of 1d520d4 (also unchanged); the model's curves from
 `make model-sweeps` on commit 92db538, and the layout's from `make layout`.
 
@@ -377,7 +377,7 @@ The error amplifier's layout:
 ## Limits of the design
 
 Five rows of the load-step group are not met (the project's failures notes give the analysis and
-the attempts). Figures are from the clean-clone run of f0d84ec, schematic blocks with the
+the attempts). Figures are from the clean-clone run of ddae11c, schematic blocks with the
 extracted amplifier:
 
 | Row | Limit | tt | slow_cold | fast_hot |
