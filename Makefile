@@ -9,6 +9,9 @@ export PDK_ROOT ?= /opt/pdk
 # a run's values for `make datasheet`, and the cores the long sweeps give signoff sim
 VALUES ?= build/signoff/dolma/spec/values.csv
 EA_VALUES ?= build/signoff/dolma_ea/spec/values.csv
+PASS_VALUES ?= build/signoff/dolma_pass/spec/values.csv
+DRV_VALUES ?= build/signoff/dolma_drv/spec/values.csv
+DAC_VALUES ?= build/signoff/dolma_dac/spec/values.csv
 JOBS ?= 2
 
 # Python packages the benches, the layout script, the model and the tests import
@@ -45,11 +48,29 @@ build/dolma_ctrl_cosim.so: rtl/dolma_ctrl.sv rtl/dolma_ctrl_cosim.sv
 	cd build/vlnggen && ngspice vlnggen dolma_ctrl_cosim.v ../../rtl/dolma_ctrl.sv
 	cp build/vlnggen/dolma_ctrl_cosim.so $@
 
-# dolma_ea drawn from its schematic by scripts/layout_ea.py (the GDS stays in build/)
-layout: build/gds/dolma_ea.gds
+# the drawn blocks, each from its schematic by its own script (the GDS stays in build/), and the
+# pass's reduced extraction that the macro's benches simulate
+layout: build/gds/dolma_ea.gds build/gds/dolma_pass.gds build/gds/dolma_drv.gds build/gds/dolma_dac.gds \
+	build/pex/dolma_pass.spice
 
 build/gds/dolma_ea.gds: scripts/layout_ea.py spice/dolma_ea.spice $(PYDEPS)
 	$(PYTHON) scripts/layout_ea.py --gds $@ --png doc/plots/dolma_ea_layout.png
+
+build/gds/dolma_pass.gds: scripts/layout_pass.py scripts/layout_ea.py spice/dolma_pass.spice $(PYDEPS)
+	$(PYTHON) scripts/layout_pass.py --gds $@ --png doc/plots/dolma_pass_layout.png
+
+build/gds/dolma_drv.gds: scripts/layout_drv.py scripts/layout_ea.py spice/dolma_drv.spice $(PYDEPS)
+	$(PYTHON) scripts/layout_drv.py --gds $@ --png doc/plots/dolma_drv_layout.png
+
+build/gds/dolma_dac.gds: scripts/layout_dac.py scripts/layout_ea.py spice/dolma_dac.spice $(PYDEPS)
+	$(PYTHON) scripts/layout_dac.py --gds $@ --png doc/plots/dolma_dac_layout.png
+
+# Magic's extraction through signoff extract (the block's own configuration: the pass with wire
+# resistance), then scripts/reduce_pex.py: alike fingers on one net merged, every net lumped at its
+# port; signoff/dolma.toml names it as the pass's extracted netlist
+build/pex/dolma_%.spice: build/gds/dolma_%.gds signoff/dolma_%.toml spice/dolma_%.spice scripts/reduce_pex.py
+	signoff extract signoff/dolma_$*.toml dolma_$* --out build/pex/run_$* --to build/pex/magic
+	$(PYTHON) scripts/reduce_pex.py --lump build/pex/magic/dolma_$*.spice -o $@
 
 # start-up bench at the typical corner: ramp, calibrate, regulate; builds the logic and the amplifier's
 # layout that the bench simulates
@@ -114,9 +135,10 @@ tolerances: rtl layout
 	$(PYTHON) scripts/sweeps.py tolerances -j $(JOBS)
 
 # the generated tables of doc/datasheet.md, README.md and doc/model.md from a run's values
-# (signoff run of signoff/dolma.toml and signoff/dolma_ea.toml)
+# (signoff run of every configuration in signoff/)
 datasheet:
-	$(PYTHON) scripts/datasheet_table.py --values $(VALUES) --ea-values $(EA_VALUES)
+	$(PYTHON) scripts/datasheet_table.py --values $(VALUES) --ea-values $(EA_VALUES) \
+	  --pass-values $(PASS_VALUES) --drv-values $(DRV_VALUES) --dac-values $(DAC_VALUES)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,13 @@
 """model: the Python model's parameters from block benches at this corner, and its figures.
 
 Every deck is written into $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST (spice/dolma.spice
-for the core's output capacitor, wires and the two transistor decks), one ngspice thread each:
+for the core's output capacitor, wires and the two transistor decks), one ngspice thread each. The
+block decks take the amplifier as $SIGNOFF_NETLIST gives it (its extraction) and the pass, the driver
+and the DAC as their schematics, copied under the names dolma_pass_sch, dolma_drv_sch and
+dolma_dac_sch (blocks_sch.spice): the model reads those blocks' devices by name (the pass, its load
+sense, the bleeder, a DAC unit), which their extractions split into fingers and rename. The two
+whole-regulator decks simulate every drawn block as extracted, so the comparison includes their
+wiring.
 
 - model_pd.sp, the pass with the driver: dolma_pass and dolma_drv with vout held at 1.2 V and the
   gate held by sources; one DC sweep of the gate finds, at each load of LOADS, the voltage at which
@@ -197,6 +203,26 @@ def read_cells(netlist_path, top):
     return cells, core
 
 
+SCHEMATIC_BLOCKS = ("dolma_pass", "dolma_drv", "dolma_dac")
+
+
+def schematic_blocks(run, spice=ROOT / "spice"):
+    """The pass, the driver and the DAC as their schematics, each renamed CELL_sch, written to
+    run/blocks_sch.spice: (its path, the cells read from it under their own names)."""
+    text = []
+    for cell in SCHEMATIC_BLOCKS:
+        source = (Path(spice) / f"{cell}.spice").read_text()
+        renamed, n = re.subn(rf"^(\.(?:subckt|ends)\s+){cell}\b", rf"\g<1>{cell}_sch", source,
+                             flags=re.IGNORECASE | re.MULTILINE)
+        if n != 2:
+            raise BenchError(f"{cell}.spice: want one .subckt and one .ends {cell}, found {n} lines")
+        text.append(renamed)
+    path = Path(run) / "blocks_sch.spice"
+    path.write_text("\n".join(text))
+    read = netlist.read_file(path, lower=True)
+    return path, {cell: netlist.subckt(read, f"{cell}_sch") for cell in SCHEMATIC_BLOCKS}
+
+
 def constants(cells, core, ea_units, ea_groups):
     """What the model reads from the netlist: the multiplier's ratio, the capacitors, the driver's
     and bleeder's resistors, the core's wire estimates."""
@@ -218,6 +244,7 @@ def constants(cells, core, ea_units, ea_groups):
                       "r2": resistor_between(drv, "vrep", "r2")},
         "wires": {"gate": wire(top, "gate"), "vout": wire(top, "vout"), "fb": wire(top, "fb_div"),
                   "vref": wire(top, "vref"), "ibias": wire(top, "ibias")},
+        "dac": dac_geometry(cells["dolma_dac"]),
     }
 
 
@@ -269,11 +296,12 @@ def deck_pd(header, netlist_path, vdd, ibias_lines, k):
     each load, the gate voltage at which the vout source takes just the load current. Meters:
     Vmpg/Vmpo on the pass block's gate and vout pins, Vmdg/Vmdo on the driver's; each reads the
     current its block draws from the net."""
-    lines = head("the pass and the gate driver, vout and the gate held", header, netlist_path)
+    lines = head("the pass and the gate driver, vout and the gate held", header, netlist_path,
+                 k["blocks"])
     lines += [f"Vbat vbat 0 dc {vdd} ac 0", "Ibias vbat ibias 2.5u", "Rbias vbat ibias 20meg",
               *ibias_lines, f"Cwi ibias 0 {k['wires']['ibias']:.6g}",
-              "XPASS vbat 0 gp vop fb iadp vbat 0 dolma_pass", f"Cwf fb 0 {k['wires']['fb']:.6g}",
-              "Viadp iadp 0 0.7", "XDRV vbat 0 vod gd ibias vbat 0 dolma_drv",
+              "XPASS vbat 0 gp vop fb iadp vbat 0 dolma_pass_sch", f"Cwf fb 0 {k['wires']['fb']:.6g}",
+              "Viadp iadp 0 0.7", "XDRV vbat 0 vod gd ibias vbat 0 dolma_drv_sch",
               "Vmpg gate gp 0", "Vmpo vout vop 0", "Vmdg gate gd 0", "Vmdo vout vod 0",
               f"Cwg gate 0 {k['wires']['gate']:.6g}",
               "Vhold vout 0 dc 1.2 ac 0", f"Vgate gate 0 dc {vdd - 1.0:.4g} ac 0",
@@ -333,14 +361,15 @@ def deck_ea(header, netlist_path, vdd, vdig, gates, ea_units, ea_groups, k):
                                  if g == f"pair_{side}") + ")" for side in "ab"}
     # the pair's differential slope, 2 g_a g_b/(g_a + g_b): g_1 at balance, and right off it
     slope = f"2*{gm['a']}*{gm['b']}/({gm['a']} + {gm['b']})"
-    lines = head("the amplifier with its real load, vout and the gate held", header, netlist_path)
+    lines = head("the amplifier with its real load, vout and the gate held", header, netlist_path,
+                 k["blocks"])
     lines += [*sources(vdd, vdig),
               f"Cwr vref 0 {k['wires']['vref']:.6g}", f"Cwi ibias 0 {k['wires']['ibias']:.6g}",
               "XEA vbat 0 vref fbe vout ibias iadp vbat 0 0 vbat eaout cmp dside trim_a trim_b idac dolma_ea",
               "Vmf fb fbe 0",
-              "XDAC vbat 0 idac vbat 0 vbat 0 0 0 0 0 0 vbat vbat vbat vbat vbat trim_a trim_b dolma_dac",
+              "XDAC vbat 0 idac vbat 0 vbat 0 0 0 0 0 0 vbat vbat vbat vbat vbat trim_a trim_b dolma_dac_sch",
               "XLATCH vbat vdig 0 dside cmp 0 dec dolma_latch",
-              f"Veo eaout 0 dc {gates[NOISE_LOAD]:.6g} ac 0", "XPASS vbat 0 gate vout fbd iadp vbat 0 dolma_pass",
+              f"Veo eaout 0 dc {gates[NOISE_LOAD]:.6g} ac 0", "XPASS vbat 0 gate vout fbd iadp vbat 0 dolma_pass_sch",
               f"Cwg gate 0 {k['wires']['gate']:.6g}", f"Cwf fbd 0 {k['wires']['fb']:.6g}",
               "Vhold vout 0 dc 1.2 ac 0", f"Vgate gate 0 dc {gates[NOISE_LOAD]:.6g} ac 0",
               "Vfb fb 0 dc 1.0 ac 0", "Hn no 0 Veo 1", *control()]
@@ -354,8 +383,8 @@ def deck_ea(header, netlist_path, vdd, vdig, gates, ea_units, ea_groups, k):
         lines += echo(f"{t}_iout", "i(veo)")
         lines += ea_probes(t, ea_units, ea_groups)
         if i == NOISE_LOAD:
-            lines += [*echo("dac_unit_ids", "@n.xdac.xu0_0.nsg13_hv_nmos[ids]"),
-                      *echo("dac_unit_gm", "@n.xdac.xu0_0.nsg13_hv_nmos[gm]")]
+            probe = f"@n.xdac.{k['dac']['probe']}.nsg13_hv_nmos"
+            lines += [*echo("dac_unit_ids", f"{probe}[ids]"), *echo("dac_unit_gm", f"{probe}[gm]")]
         for run, src in (("fb", "vfb"), ("e", "veo"), ("g", "vgate"), ("o", "vhold"), ("b", "vbat")):
             lines += [f"alter {src} acmag=1", AC,
                       f"wrdata ea_{t}_{run}.txt {cplx('i(veo)', 'i(vmf)')}", f"alter {src} acmag=0"]
@@ -400,8 +429,9 @@ def deck_sw(header, netlist_path, switch_lines, v, c_in, vdd):
 
 def deck_div(header, netlist_path, vdd, k):
     """The divider alone with its tap's wire; one instance of each capacitor size and resistor."""
-    lines = [*head("divider alone; one unit of each capacitor and resistor", header, netlist_path),
-             f"Vbat vbat 0 {vdd}", "XPASS vbat 0 vbat vout fb iadp vbat 0 dolma_pass",
+    lines = [*head("divider alone; one unit of each capacitor and resistor", header, netlist_path,
+                   k["blocks"]),
+             f"Vbat vbat 0 {vdd}", "XPASS vbat 0 vbat vout fb iadp vbat 0 dolma_pass_sch",
              "Riadp iadp 0 1meg", f"Cwf fb 0 {k['wires']['fb']:.6g}", "Vout vout 0 dc 1.2 ac 1",
              "Iz 0 fb dc 0 ac 0"]
     for name, c in k["caps"].items():
@@ -632,6 +662,9 @@ def main():
 
 def measure(run, header, netlist_path, top, vdd, vdig, temp, corner):
     cells, core = read_cells(netlist_path, top)
+    drawn_pass = pass_terms(cells["dolma_pass"])       # as the whole regulator simulates it
+    blocks, schematics = schematic_blocks(run)
+    cells.update(schematics)
     ea_units = mos(cells["dolma_ea"])
     ea_groups = classify_ea(ea_units)
     for g in ("pair_a", "pair_b", "sense_diode", "copies", "sense_bias", "top_a", "mirror_in",
@@ -639,6 +672,7 @@ def measure(run, header, netlist_path, top, vdd, vdig, temp, corner):
         if g not in ea_groups.values():
             raise BenchError(f"no device of the amplifier reads as {g}")
     k = constants(cells, core, ea_units, ea_groups)
+    k["blocks"], k["pass_terms"] = str(blocks), drawn_pass
     names = lambda group: {n for n, g in ea_groups.items() if g == group}
     ibias_lines = lines_of(cells["dolma_ea"], names("ibias_diode"), "ib")
 
@@ -707,7 +741,7 @@ def measure(run, header, netlist_path, top, vdd, vdig, temp, corner):
     # the bench measures one unit of each size: the whole capacitor scales with its area
     caps = {n: {**c, "c": div[f"cap_{n}"] * c["area_um2"] / (c["unit_w"] * c["unit_l"])}
             for n, c in k["caps"].items()}
-    dac_unit = dac_geometry(cells["dolma_dac"])
+    dac_unit = {n: v for n, v in k["dac"].items() if n != "probe"}
     params = {
         "corner": corner, "vdd": vdd, "temp": temp, "vout": VOUT,
         "kx": k["kx"], "sink_ratio": k["sink_ratio"], "copy_units": k["copy_units"],
@@ -737,7 +771,7 @@ def measure(run, header, netlist_path, top, vdd, vdig, temp, corner):
 
     # the transistors' own figures
     f_reg, v_reg = table(run / "reg_noise.txt", 1).T
-    reg_terms = reg_shares(run / "reg_noise.raw", ea_groups)
+    reg_terms = reg_shares(run / "reg_noise.raw", ea_groups, k["pass_terms"])
     params["transistors"] = {"noise": spectrum(f_reg, v_reg ** 2),
                              "terms": {n: spectrum(f, s) for n, (f, s) in reg_terms.items()}}
     transistors = {"transistor_noise_uvrms": 1e6 * noise.integrate(f_reg, v_reg)}
@@ -754,7 +788,26 @@ def measure(run, header, netlist_path, top, vdd, vdig, temp, corner):
     return params, transistors
 
 
-def reg_shares(path, ea_groups):
+def pass_terms(cell):
+    """Noise term of each device of dolma_pass as the whole regulator simulates it, read from its
+    nets, so that an extraction's fingers and names read as the schematic's: a resistor is the
+    divider's, the PMOS on iadp the load sense, the rest the pass. A net of an extraction with wire
+    resistance is named after its parent net (vout__label2xt75)."""
+    base = lambda net: net.split("__")[0]
+    terms = {}
+    for d in cell.devices:
+        if d.model in ("rppd", "rhigh", "rsil"):
+            terms[d.name.lower()] = "divider"
+        elif d.model == "sg13_hv_pmos" and "iadp" in (base(d.nets[0]), base(d.nets[2])):
+            terms[d.name.lower()] = "sense"
+        else:
+            terms[d.name.lower()] = "pass"
+    if "sense" not in terms.values() or "divider" not in terms.values():
+        raise BenchError(f"{cell.name}: no load sense or no divider read from its nets")
+    return terms
+
+
+def reg_shares(path, ea_groups, pass_term):
     """The whole regulator's noise at vout by the model's terms, for the comparison table only."""
     def term(d):
         parts = d.split(".")
@@ -766,9 +819,7 @@ def reg_shares(path, ea_groups):
         if block == "xea" and len(parts) >= 3:
             return NOISE_TERM.get(ea_groups.get(parts[2], "other"), "bias")
         if block == "xpass":
-            if len(parts) >= 3 and parts[2] == "xmsns":
-                return "sense"
-            return "divider" if len(parts) >= 3 and parts[2].startswith("xr") else "pass"
+            return pass_term.get(parts[2], "pass") if len(parts) >= 3 else "pass"
         return {"xdrv": "driver", "xdac": "dac"}.get(block, "other")
     f, terms, _ = shares(path, term)
     return {n: (f, s) for n, s in terms.items()}
@@ -831,12 +882,16 @@ def areas(units, groups):
 
 
 def dac_geometry(cell):
-    units = [d for d in cell.devices if d.model == "sg13_hv_nmos" and re.fullmatch(r"xu\d+_\d+", d.name)]
-    if not units:
-        raise BenchError("the DAC has no units XU<bit>_<k>")
-    first = units[0]
+    """The DAC's bit units, read from their nets so that an extraction's renamed devices read alike:
+    NMOS with the filtered gate ng and a bit's drain d0 to d5. The unit probed is one of bit 0."""
+    units = [d for d in cell.devices if d.model == "sg13_hv_nmos" and len(d.nets) == 4
+             and d.nets[1] == "ng" and re.fullmatch(r"d[0-5]", d.nets[0])]
+    lsb = [d for d in units if d.nets[0] == "d0"]
+    if not lsb:
+        raise BenchError("the DAC has no bit unit with gate ng and drain d0")
+    first = lsb[0]
     return {"area": netlist.number(first.params["w"]) * netlist.number(first.params["l"]) * 1e12,
-            "units": len(units)}
+            "units": len(units), "probe": first.name.lower()}
 
 
 if __name__ == "__main__":

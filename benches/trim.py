@@ -40,7 +40,19 @@ def offset_op(name):
     return ["op", "let offset = v(xcore.xea.inm) - v(vref)", f"echo \"{name} = $&offset\""]
 
 
-def deck(header, netlist, top, vdd, vdig, temp):
+# Convergence aids for a sample whose deck printed no figure of an operating point, tried in turn
+# on the same netlist and seed (the mismatch draw and the search are the same; only ngspice's path
+# to the operating point changes). With the drawn blocks, 2 to 5 of 16 seeds at tt stopped on
+# "timestep too small" at an operating point in regulation, each aid alone rescuing some of them.
+AIDS = [
+    [],
+    [".option pivrel=1e-2"],
+    [".option pivrel=1e-2", ".nodeset v(vout)=1.2 v(gate)={gate} v(xcore.xdrv.vrep)=0.36 "
+     "v(xcore.xdrv.r1)=0.36 v(xcore.xdrv.r2)=0.34"],
+]
+
+
+def deck(header, netlist, top, vdd, vdig, temp, aids=()):
     """The ngspice deck for one sample: dolma_core in calibration, the SAR in .control."""
     t_rst = STEP_US
     t_clk = 2 * STEP_US
@@ -51,6 +63,7 @@ def deck(header, netlist, top, vdd, vdig, temp):
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
+        *[aid.format(gate=f"{vdd - 0.9:.3g}") for aid in aids],
         f".param {bits} run=0 rload={LOADS['after']}",
         f"Vbat vbat 0 {vdd}",
         f"Vdig vdig 0 {vdig}",
@@ -183,19 +196,25 @@ def main():
         print(f"trim: environment incomplete: {e}", file=sys.stderr)
         return 1
     top = Path(__file__).resolve().parents[1] / "spice" / "dolma.spice"
-    (run / "trim.sp").write_text(deck(header, netlist, top, vdd, vdig, temp))
     env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, env=env,
-                            capture_output=True, text=True, timeout=1800)
-    (run / "trim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        print(f"trim: ngspice exited {result.returncode}; see {run / 'trim.log'}", file=sys.stderr)
-        return 1
-    try:
-        figures = parse(result.stdout, vdig, temp)
-    except TrimError as e:
-        print(f"trim: {e}; see {run / 'trim.log'}", file=sys.stderr)
-        return 1
+    for attempt, aids in enumerate(AIDS, 1):
+        name = "trim" if attempt == 1 else f"trim_aid{attempt - 1}"
+        (run / f"{name}.sp").write_text(deck(header, netlist, top, vdd, vdig, temp, aids))
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, env=env,
+                                capture_output=True, text=True, timeout=1800)
+        (run / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            print(f"trim: ngspice exited {result.returncode}; see {run / f'{name}.log'}", file=sys.stderr)
+            return 1
+        try:
+            figures = parse(result.stdout, vdig, temp)
+            break
+        except TrimError as e:
+            print(f"trim: {e}; see {run / f'{name}.log'}", file=sys.stderr)
+            if attempt == len(AIDS):
+                return 1
+    # which deck gave the figures: 1 with no aid, else the aid's number plus one
+    figures["trim_attempt"] = attempt
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -11,10 +11,12 @@ from an audit that reran the landing of ca6f025 and read its documents against t
 R44 are a further reading of the direction that followed, and R45 came from starting the project
 on a fresh clone as a newcomer would.
 This table is the project's one record of those findings. Every figure in its last column is from
-the whole ``make test`` on a clean clone of commit ddae11c named in the README's results section,
-unless the row names another run (a what-if, a long sweep or a patched copy). Every figure is from
-the benches of signoff/dolma.toml, which simulate the error amplifier's extracted layout and the
-other blocks' schematics.
+the whole ``make test`` on a clean clone of commit ddae11c, unless the row names another run (a
+what-if, a long sweep or a patched copy). Every figure is from the benches of signoff/dolma.toml as
+they were then, which simulated the error amplifier's extracted layout and the other blocks'
+schematics. The pass device, the gate driver and the DAC have been drawn since, and the benches now
+simulate their extractions too; the README's results give that later run's figures, and this
+table's were not rerun with them.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,8 @@
 """Writes the generated tables of doc/datasheet.md and README.md from a signoff run.
 
 `make datasheet` (VALUES = a run's spec/values.csv, default build/signoff/dolma/spec/values.csv;
-EA_VALUES = the amplifier's, build/signoff/dolma_ea/spec/values.csv) reads every row's value at every
+EA_VALUES, PASS_VALUES, DRV_VALUES and DAC_VALUES = the drawn blocks' own runs', default
+build/signoff/dolma_BLOCK/spec/values.csv) reads every row's value at every
 corner, case and mismatch seed (columns row, where, value, unit, netlist), the rows' limits from the
 configurations, and the pending list, and replaces the text between each block's two marker
 comments, <!-- NAME: written by scripts/datasheet_table.py --> and <!-- NAME: end -->.
@@ -26,7 +27,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow_cold", "fast_hot")
-EXTRACTED = "transistors, amplifier extracted"
+EXTRACTED = "transistors, amplifier, pass, driver and DAC extracted"
+# the drawn blocks' own configurations: a results line names their rows "ea:NAME", "pass:NAME"...
+BLOCK_RUNS = {"ea": "dolma_ea", "pass": "dolma_pass", "drv": "dolma_drv", "dac": "dolma_dac"}
 SCHEMATIC = "transistors, schematic"
 
 
@@ -193,7 +196,13 @@ RESULTS = [
     ("setup slack of the routed logic, slow and fast corners", ["flow_setup"], None),
     ("hold slack of the routed logic, slow and fast corners", ["flow_hold"], None),
     ("route and DRC violations of the routed logic", ["flow_route"], None),
+    ("DAC alone, worst step against its LSB, 16 seeds (project row)", ["dac_linearity"], None),
+    ("DAC alone, span from code 0 to 63 (reported)", ["dac_span"], None),
     ("amplifier gain at 1 Hz with its real load, extracted (dolma_ea.toml)", ["ea:ea_dc_gain"], None),
+    ("pass on-resistance at 20 mA, gate at ground, vbat 1.45 V, extracted with its straps (dolma_pass.toml)",
+     ["pass:pass_ron"], None),
+    ("driver's net current from the gate at rest, extracted (dolma_drv.toml)", ["drv:drv_idle_gate"], None),
+    ("DAC's worst step against its LSB, 16 seeds, extracted (dolma_dac.toml)", ["dac:dac_dnl"], None),
 ]
 
 
@@ -273,14 +282,20 @@ def pending(path):
 
 
 class Run:
-    """The values and limits of the regulator's run and of the amplifier's (rows "ea:NAME")."""
+    """The values and limits of the regulator's run and of the drawn blocks' own runs (rows
+    "ea:NAME", "pass:NAME", "drv:NAME", "dac:NAME"; blocks maps each to its (values, limits))."""
 
-    def __init__(self, main_values, main_limits, ea_values=None, ea_limits=None, pending_rows=()):
+    def __init__(self, main_values, main_limits, ea_values=None, ea_limits=None, pending_rows=(),
+                 blocks=None):
         self.sets = {"dolma": (main_values, main_limits), "ea": (ea_values or {}, ea_limits or {})}
+        for name, (found, lims) in (blocks or {}).items():
+            self.sets[name] = (found, lims)
         self.pending = set(pending_rows)
 
     def row(self, name, may_lack=False):
         run, _, row = name.rpartition(":")
+        if (run or "dolma") not in self.sets:
+            raise TableError(f"row {name}: no run {run}")
         found, lims = self.sets[run or "dolma"]
         if row not in lims:
             raise TableError(f"row {name} is in no configuration")
@@ -473,13 +488,15 @@ def write(run, root, only=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--values", default=ROOT / "build/signoff/dolma/spec/values.csv", type=Path)
-    parser.add_argument("--ea-values", default=ROOT / "build/signoff/dolma_ea/spec/values.csv", type=Path)
     parser.add_argument("--config", default=ROOT / "signoff/dolma.toml", type=Path)
-    parser.add_argument("--ea-config", default=ROOT / "signoff/dolma_ea.toml", type=Path)
+    for block, cell in BLOCK_RUNS.items():
+        parser.add_argument(f"--{block}-values", default=ROOT / f"build/signoff/{cell}/spec/values.csv",
+                            type=Path)
+        parser.add_argument(f"--{block}-config", default=ROOT / f"signoff/{cell}.toml", type=Path)
     parser.add_argument("--pending", default=ROOT / "signoff/pending", type=Path)
     parser.add_argument("--root", default=ROOT, type=Path, help="where the documents are")
     parser.add_argument("--only", help="these blocks, with commas between them: "
-                        + ", ".join(BLOCKS) + " (the results block needs the amplifier's values)")
+                        + ", ".join(BLOCKS) + " (the results block needs the drawn blocks' values)")
     args = parser.parse_args(argv)
     only = None if args.only is None else set(args.only.split(","))
     if only is not None and not only <= set(BLOCKS):
@@ -487,9 +504,12 @@ def main(argv=None):
         return 2
     try:
         main_values = values(args.values)
-        ea_values = values(args.ea_values) if only is None or "results" in only else {}
-        run = Run(main_values, limits(args.config), ea_values, limits(args.ea_config),
-                  pending(args.pending))
+        blocks = {}
+        for block in BLOCK_RUNS:
+            found = (values(getattr(args, f"{block}_values")) if only is None or "results" in only
+                     else {})
+            blocks[block] = (found, limits(getattr(args, f"{block}_config")))
+        run = Run(main_values, limits(args.config), pending_rows=pending(args.pending), blocks=blocks)
         write(run, args.root, only)
     except (OSError, TableError, KeyError, tomllib.TOMLDecodeError, csv.Error) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)

@@ -5,6 +5,8 @@ import sys
 UNIT = "sg13_hv_nmos w=0.6u l=25u as=0.18p ad=0.18p ps=1.8u pd=1.8u"
 SWITCH = "sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u"
 BITS = 6
+COLUMNS, ROWS = 5, 14          # the drawn array of the 70 units
+DUMMIES = 2 * ROWS + 2 * (COLUMNS + 2)
 
 
 def netlist():
@@ -18,7 +20,7 @@ def netlist():
     ]
     lines += [f"XUD{k} ibn ibn gnd gnd {UNIT}" for k in range(1, 5)]
     lines += [
-        "XRF ibn ng gnd rppd w=0.5u l=960u ; 500 kOhm, with XCF and the units' gates a 45 kHz corner for the replica's noise",
+        "XRF ibn ng gnd rppd w=0.5u l=60u b=15 ; 960 um folded in 16 segments, 505 kOhm (the bends add 1%): with XCF and the units' gates a 45 kHz corner for the replica's noise",
         "XCF ng gnd cap_cmim w=57.7u l=57.7u ; 5 pF",
     ]
     for bit in reversed(range(BITS)):
@@ -33,6 +35,12 @@ def netlist():
         f"XUH1 dh ng gnd gnd {UNIT} ; the calibration leg's own half code",
         f"XSHB trim_b run_hb dh gnd {SWITCH}",
         f"XSHV vbat run_h dh gnd {SWITCH} ; steered to vbat in regulation",
+        "",
+        f"* dummy ring of the {COLUMNS} x {ROWS} array, every terminal on gnd so that LVS drops them",
+        f"XUX0 gnd gnd gnd gnd {UNIT} ; both row ends and a row above and below, so every unit sees the same neighbours",
+    ]
+    lines += [f"XUX{k} gnd gnd gnd gnd {UNIT}" for k in range(1, DUMMIES)]
+    lines += [
         ".ends dolma_dac",
     ]
     return "\n".join(lines) + "\n"

@@ -94,10 +94,14 @@ class Kit:
         sys.modules.setdefault("pya", kdb)
         # The kit's PCell library writes and removes fixed names under the temporary folder as it
         # loads, so two layouts drawn at once (planted faults run side by side) delete each other's
-        # files. Each run gets a folder of its own.
+        # files. Each run gets a folder of its own while the library loads; the process's own
+        # temporary folder comes back afterwards, since this one goes with the Kit.
         self.tmp = tempfile.TemporaryDirectory()
-        tempfile.tempdir = self.tmp.name
-        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        before, tempfile.tempdir = tempfile.tempdir, self.tmp.name
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        finally:
+            tempfile.tempdir = before
         self.kdb = kdb
         self.library = library
         self.cells = {}

@@ -33,10 +33,11 @@ XC18 vout gnd cap_cmim w=81.65u l=81.65u
 XC19 vout gnd cap_cmim w=81.65u l=81.65u
 
 * estimated wire loads
-* ea_out, fb_ea, trim_a, trim_b, cmp and dside need none: the extracted amplifier carries their wiring
+* inside the drawn blocks their extractions carry the wiring (the pass's gate bus and divider tap
+* included); what stays is the capacitor array and the routes between the blocks, not yet drawn
 XW1 vout gnd cparasitic c=1p ; vout across the 400 um capacitor array
-XW2 gate gnd cparasitic c=0.3p ; pass gate, 300 um of Metal2 along the pass array
-XW4 fb_div gnd cparasitic c=0.05p ; divider tap in dolma_pass, which has no layout yet
+XW2 gate gnd cparasitic c=0.02p ; pass gate between the amplifier, the pass and the driver, about 100 um of Metal2
+XW4 fb_div gnd cparasitic c=0.02p ; divider tap from the pass to the amplifier, about 100 um of Metal2
 XW10 vref gnd cparasitic c=0.1p
 XW11 ibias gnd cparasitic c=0.1p
 .ends dolma_core

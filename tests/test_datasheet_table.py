@@ -27,14 +27,14 @@ def test_min_typ_max_over_corners():
     # err is printed twice at tt (0.9 after 1.0): Typ is the worse against its maximum
     lines = body(dt.characteristics(run(), [L("err", "Output error", "10 mA")]))
     assert lines == ["| Output error | 10 mA | 0.9000 | 1.000 | 3.000 | ≤ 12 | mV | "
-                     "transistors, amplifier extracted |"]
+                     "transistors, amplifier, pass, driver and DAC extracted |"]
 
 
 def test_typ_is_the_nominal_case_not_the_worst():
     # at tt the 0.1 mA case (60) is the worst; Typ is the named nominal case, 1 mA, printed twice
     # (82 after 80): the worse of those against its minimum, 80
     lines = body(dt.characteristics(run(), [L("margin", "Phase margin", "", typ="iload=0.001")]))
-    assert lines == ["| Phase margin |  | 50.00 | 80.00 | 82.00 | ≥ 45 | ° | transistors, amplifier extracted |"]
+    assert lines == ["| Phase margin |  | 50.00 | 80.00 | 82.00 | ≥ 45 | ° | transistors, amplifier, pass, driver and DAC extracted |"]
 
 
 def test_several_cases_at_tt_need_a_named_nominal():
@@ -45,7 +45,7 @@ def test_several_cases_at_tt_need_a_named_nominal():
 def test_seeds_have_no_typ():
     lines = body(dt.characteristics(run(), [L("offset", "Offset after calibration")]))
     assert lines == ["| Offset after calibration |  | 0.05000 | — | 1.100 | ≤ 1.5 | mV | "
-                     "transistors, amplifier extracted |"]
+                     "transistors, amplifier, pass, driver and DAC extracted |"]
 
 
 def test_worst_at_each_corner_in_both_orders():
@@ -201,8 +201,11 @@ def test_every_block_of_the_real_configuration(tmp_path):
     # every line's row and case exists in signoff/dolma.toml and signoff/dolma_ea.toml
     _copy_docs(tmp_path)
     values = _synthetic_run(ROOT / "signoff" / "dolma.toml", tmp_path / "values.csv")
-    ea = _synthetic_run(ROOT / "signoff" / "dolma_ea.toml", tmp_path / "ea_values.csv")
-    code = dt.main(["--values", str(values), "--ea-values", str(ea), "--root", str(tmp_path)])
+    blocks = []
+    for block, cell in dt.BLOCK_RUNS.items():
+        found = _synthetic_run(ROOT / "signoff" / f"{cell}.toml", tmp_path / f"{block}_values.csv")
+        blocks += [f"--{block}-values", str(found)]
+    code = dt.main(["--values", str(values), *blocks, "--root", str(tmp_path)])
     assert code == 0
     datasheet = (tmp_path / "doc" / "datasheet.md").read_text()
     readme = (tmp_path / "README.md").read_text()
@@ -211,3 +214,9 @@ def test_every_block_of_the_real_configuration(tmp_path):
     assert "| Lowest frequency of 0 dB rejection | 1 mA | 1.000 | 1.000 | 1.000 | MHz |" in datasheet
     assert "| dropout at 20 mA | ≤ 250 mV | 250.0 | 250.0 | 250.0 | met |" in readme
     assert readme.count("<!-- results: end -->") == 1
+    assert "extracted with its straps (dolma_pass.toml) | ≤ 12.5 Ohm | 12.50 | 12.50 | 12.50 | met |" in readme
+
+
+def test_a_row_of_an_unknown_run_fails():
+    with pytest.raises(dt.TableError, match="no run"):
+        run().row("nothing:err")

@@ -142,6 +142,7 @@ def test_garbled_raw_fails(tmp_path):
 
 def test_decks_hold_what_they_claim():
     k = constants()
+    k["blocks"] = "blocks_sch.spice"
     pd = bench.deck_pd("h.spice", "n.spice", 2.5, ["XIB ibias ibias 0 0 sg13_hv_nmos w=5u l=4u"], k)
     assert "Vmdg gate gd 0" in pd and "Vhold vout 0 dc 1.2 ac 0" in pd
     assert pd.count("meas dc vg_") == len(bench.LOADS)     # each load's gate from one DC sweep
@@ -155,9 +156,75 @@ def test_decks_hold_what_they_claim():
     assert "Vmf fb fbe 0" in ea and "Veo eaout 0 dc 1.5 ac 0" in ea and "XDRV" not in ea
     assert "i(veo)/(2*(@n.xea.x2.nsg13_hv_nmos[gm])*(@n.xea.x3.nsg13_hv_nmos[gm])" in ea   # the pair's slope
     assert "noise v(no) vfb" in ea
+    # the block decks take the pass, the driver and the DAC from the schematic copy
+    assert ".include blocks_sch.spice" in pd and ".include blocks_sch.spice" in ea
+    assert "dolma_pass_sch" in pd and "dolma_drv_sch" in pd and "dolma_dac_sch" in ea
+    div = bench.deck_div("h.spice", "n.spice", 2.5, k)
+    assert ".include blocks_sch.spice" in div and "dolma_pass_sch" in div
 
 
 def test_incomplete_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
+
+
+def test_dac_units_read_by_their_nets():
+    # an extraction's names: units found by gate ng and a bit's drain; a dummy, a reference diode and
+    # a rounding unit are not bit units
+    cell = netlist.subckt(netlist.read(
+        ".subckt dolma_dac vbat gnd ibn trim_a trim_b\n"
+        "X3 d5 ng gnd gnd sg13_hv_nmos w=0.6u l=25u\n"
+        "X9 d0 ng gnd gnd sg13_hv_nmos w=0.6u l=25u\n"
+        "X4 d5 ng gnd gnd sg13_hv_nmos w=0.6u l=25u\n"
+        "X5 gnd gnd gnd gnd sg13_hv_nmos w=0.6u l=25u\n"
+        "X6 ibn ibn gnd gnd sg13_hv_nmos w=0.6u l=25u\n"
+        "X7 dh ng gnd gnd sg13_hv_nmos w=0.6u l=25u\n"
+        ".ends dolma_dac\n", lower=True), "dolma_dac")
+    geometry = bench.dac_geometry(cell)
+    assert geometry == {"area": pytest.approx(15.0), "units": 3, "probe": "x9"}
+    no_lsb = netlist.subckt(netlist.read(
+        ".subckt dolma_dac gnd\nX3 d5 ng gnd gnd sg13_hv_nmos w=0.6u l=25u\n.ends dolma_dac\n",
+        lower=True), "dolma_dac")
+    with pytest.raises(bench.BenchError):
+        bench.dac_geometry(no_lsb)
+
+
+def test_schematic_blocks_are_renamed_copies(tmp_path):
+    path, cells = bench.schematic_blocks(tmp_path)
+    text = path.read_text()
+    assert ".subckt dolma_pass_sch " in text and ".ends dolma_drv_sch" in text
+    assert ".subckt dolma_pass " not in text
+    assert any(d.name == "xmpass" for d in cells["dolma_pass"].devices)
+    assert any(d.name == "xmbl" for d in cells["dolma_drv"].devices)
+
+
+def test_schematic_blocks_fail_on_a_missing_cell(tmp_path):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    for cell in bench.SCHEMATIC_BLOCKS:
+        (spice / f"{cell}.spice").write_text(f".subckt {cell} a\nR1 a 0 1\n.ends {cell}\n")
+    (spice / "dolma_drv.spice").write_text(".subckt other a\nR1 a 0 1\n.ends other\n")
+    with pytest.raises(bench.BenchError):
+        bench.schematic_blocks(tmp_path, spice)
+
+
+def test_pass_terms_read_by_their_nets():
+    # an extraction with wire resistance: fingers either way round, nets named after their parent
+    extracted = netlist.subckt(netlist.read(
+        ".subckt dolma_pass vbat gnd gate vout fb iadp\n"
+        "X0 vbat__l1 gate__l3 vout__l2 vbat__l0 sg13_hv_pmos w=20u l=0.45u\n"
+        "X1 vout__l6 gate__l3 vbat__l7 vbat__l0 sg13_hv_pmos w=20u l=0.45u\n"
+        "X92 iadp__l0 gate__l2 vbat__l9 vbat__l0 sg13_hv_pmos w=2u l=0.45u\n"
+        "X31 fb__l5 vout__l56 gnd__l0 rppd l=77u w=1u\n"
+        ".ends dolma_pass\n", lower=True), "dolma_pass")
+    assert bench.pass_terms(extracted) == {"x0": "pass", "x1": "pass", "x92": "sense", "x31": "divider"}
+    schematic = netlist.subckt(netlist.read_file(ROOT / "spice" / "dolma_pass.spice", lower=True),
+                               "dolma_pass")
+    terms = bench.pass_terms(schematic)
+    assert terms["xmpass"] == "pass" and terms["xmsns"] == "sense" and terms["xr1"] == "divider"
+    no_sense = netlist.subckt(netlist.read(
+        ".subckt dolma_pass vbat vout fb\nX0 vout g vbat vbat sg13_hv_pmos w=1u l=1u\n"
+        "X1 vout fb 0 rppd w=1u l=1u\n.ends dolma_pass\n", lower=True), "dolma_pass")
+    with pytest.raises(bench.BenchError):
+        bench.pass_terms(no_sense)

@@ -146,19 +146,41 @@ regulator: the same bench runs the whole regulator's .noise, its loop at 0.1 mA 
 equations, each noise term beside the transistors' share, and the model's long sweeps: offset over
 10,000 seeds, noise to 10 MHz, margin over load and PSRR over frequency.
 
-## The error amplifier's layout
+## The drawn blocks
 
-scripts/layout_ea.py draws dolma_ea from spice/dolma_ea.spice with the kit's PCells, made through the
-klayout module one at a time and placed with gdstk. Every MOS finger is a unit: NMOS units in one
-row over a substrate-tie strip, PMOS units in a row above, one n-well island for each body net with
-ties on both sides, the MIM capacitors and the folded resistors beside them. A channel between the
-rows carries one Metal3 track a net, and each terminal reaches its track by a straight strap (Metal2
-from below, Metal4 from above). The input pair is interleaved ABBA, the top current sources ABAB,
-and the sense diode stands in the middle of its ten copies, each group with a dummy at both ends.
-The script prints the two rules it keeps by construction: the largest distance from an N+ area
-outside a well to a substrate tie is 15.2 µm (LU.b, 20 µm), and the smallest space beside a wide
-line is 0.220 µm on Metal1 and 1.6 µm on Metal5 (no wide line on Metal2 to 4 has a neighbour within
-5 µm). The kit's DRC deck and LVS run in signoff/dolma_ea.toml.
+Four blocks are drawn, each by its own script in scripts/ from its schematic, with the kit's PCells
+made through the klayout module one at a time and placed with gdstk; each script prints the two
+rules the specification asks the project to measure itself (an N+ area outside a well within 20 µm
+of a substrate tie, LU.b; the space beside wide lines) and stops if one is out. Each block has its
+own configuration of kind analog (signoff/dolma_ea.toml, dolma_pass.toml, dolma_drv.toml,
+dolma_dac.toml): DRC by the kit's KLayout deck, LVS by Magic and netgen, and one row on the block
+alone simulated from its extraction. Every bench of signoff/dolma.toml simulates the extracted
+amplifier, pass and DAC; the gate driver is drawn and signed off alone, but the regulator's benches
+simulate its schematic (signoff/pending, drv_extracted: with its extraction the trim bench's
+operating points failed to converge on some mismatch seeds). The latch, the level shifters, the
+top's gates and the 200 pF array are schematics.
+
+| block | script | area (µm²) | drawn as | its own row |
+|---|---|---|---|---|
+| dolma_ea | layout_ea.py | 146,333 | one NMOS row over a substrate tie, a PMOS row above with an n-well island for each body, a Metal3 channel between; input pair ABBA, top sources ABAB, the sense diode among its ten copies | gain at 1 Hz with its real load |
+| dolma_pass | layout_pass.py | 6,824 | the 3 mm PMOS as four rows of 20 µm fingers under TopMetal1 and TopMetal2 straps for vbat and vout, the gate bus along the rows; the load sense inside the array, S2 and the discharge switch beside it; the divider's six units in a row with a dummy at each end, sensing vout at the port | on-resistance at 20 mA with the gate at ground, extracted with wire resistance |
+| dolma_drv | layout_drv.py | 27,709 | the replica's 48 units around XMPD and XMPS, the bias sinks and mirrors interdigitated with dummies, the dip path's NMOS island over the channel beside XMPD so that r1 and d1 carry under 10 fF of wiring | net current from the gate at rest |
+| dolma_dac | layout_dac.py | 32,985 | 70 units (the six bits, the reference diode, the rounding units) in a 5 × 14 common-centroid array ringed by 42 dummies, each bit's switches at its rows' end, the filter beside | worst step against the LSB, 16 seeds a corner |
+
+Areas are signoff's figures (CELL.area_um2) from the runs of the configurations named in the
+results above. The drawn blocks add up to 213,851 µm²; the 200 pF array's MIM alone is a further
+133,334 µm² (20 units 81.65 µm square, not yet drawn), so the macro so far is about 0.35 mm² before
+the latch, the level shifters and the wiring between blocks.
+
+The pass's straps carry 20 mA within the kit's current-density rules at 105 C (the script prints
+each strap's current against its rule; the closest is a Metal1 column, 0.27 mA against 0.36 mA), and
+add 0.38 Ω to its on-resistance (4.80 Ω extracted against 4.41 Ω on the schematic, pass_ron bench at
+tt). The regulator's benches simulate the pass from Magic's extraction reduced by
+scripts/reduce_pex.py (`make layout`): its 150 fingers merged into the schematic's device and every
+net lumped at its port, every capacitance kept. With the fingers apart every transient took twice
+as long, and with the straps kept the trim bench's operating points failed on some seeds; the
+straps stand in signoff/pending (pass_straps) with the dropout measured with them. The DAC is
+simulated as Magic extracts it.
 
 ## The control logic
 

@@ -865,3 +865,87 @@ GDS.
 the logic fault's patch no longer applied, because its context held a line that the change had
 removed. Fix: scripts/make_fault_patch.sh is run again after any change to a file that a fault
 patches; the patches were written anew.
+
+## Drawn pass, driver and DAC
+
+**The divider sensed vout across the pass's straps.** The divider tapped vout off the pass array's
+bottom drain bus. At 20 mA the first extraction read the divider's R2:R1 as 5.045 (0.9% off 5.0)
+and vout/fb as 1.1982, because the load current's drop in the vout straps lay between the tap and
+the vout port (pass_ron bench, tt). Fix: a Kelvin sense. The vout TopMetal2 trunk runs on below the
+array to a via stack of its own, where the port's label is, and a Metal4 line carrying only the
+divider's current runs from there to R1 (R2:R1 4.99, vout/fb 1.2004 at tt, extracted).
+
+**The pass's straps first added 0.59 Ohm.** One via stack per micrometre of bus left 5.006 Ohm from
+vbat to vout at 20 mA with the gate at ground, against 4.412 Ohm on the schematic (pass_ron bench,
+tt). Fix: Via2 to Via4 as four-row arrays at 0.5 um and two rows of TopVia1; the straps then add
+0.38 Ohm (4.795 Ohm).
+
+**The first drawing of dolma_pass failed DRC.** The TopVia2 centres were off the 5 nm grid, the
+TopVia1 at the ends of the buses lay 0.29 um inside TopMetal1 (TV1.d, 0.42 um), and the sense
+device's drain column had Via1 with no Metal2 over it (M2.c1). Fix: every shape and via centre
+snapped to 5 nm, the TopVia1 rows started 0.7 um in from the strip ends, and that column given its
+Metal2.
+
+**The extracted blocks doubled the time of every transient.** Magic extracts the pass as 150
+separate fingers, each on its own nodes of the straps' resistor mesh (1809 resistors), the driver as
+89 MOS and the DAC with its 42 dummies. One trim run (one mismatch sample, tt) took 185 s with these
+extractions against about 80 s on the schematics, which would have put CI past 30 minutes. Fix:
+scripts/reduce_pex.py merges alike fingers on one net into the schematic's device (the kit draws a
+device's mismatch from its whole area, as the fingers' sum would have it); with the pass's strap
+meshes as one resistance a side (0.177 Ohm on vbat, 0.180 Ohm on vout) the same trim run took 98 s,
+and the dropout at slow_cold read 177.13 mV against 177.25 mV on Magic's full extraction (signoff
+sim, tree over 403b3c1). The DAC stays as Magic extracts it: it cost no time that the iq bench
+showed.
+
+**The trim bench's operating points failed to converge with the drawn blocks.** With the pass and
+the driver extracted, the trim bench's operating points in regulation (the offset before the
+search, after it, at 20 mA and at the other temperature end) stopped on "timestep too small" at
+vref on 5 of 16 mismatch seeds at tt (signoff run on the tree over 403b3c1; none at slow_cold or
+fast_hot), so the locked offset rows could not be measured. On one such seed, the operating point
+converged once the pass's straps were lumped at the ports, or once the load sense and S2 sat on the
+port nodes, and another aid (a pivot threshold of 1e-2, node sets on vout, the gate and the driver's
+replica nodes) rescued it; but every such change moves which later seeds fail, because each change
+of the netlist moves the mismatch draws of the devices after it. The search of 16 seeds at tt kept
+2 to 5 failures with the driver extracted or with its schematic split into the drawn units, and
+none with the driver's schematic of one device each (16 of 16 with the aids, two of them needing
+them). Fix, partial: benches/trim.py runs a sample whose deck printed no figure of an operating
+point again with a pivot threshold of 1e-2, then also with node sets (the same netlist and seed:
+only ngspice's path to the operating point changes), the regulator simulates the pass with its
+nets lumped and the driver from its schematic, and the drawn driver keeps one device each in its
+schematic (its script splits them into units). The straps and the driver's extraction stand in
+signoff/pending (pass_straps, drv_extracted).
+
+**The drawn driver took the undershoot past its limit: long shared tracks on its high-impedance
+nodes.** The first drawing of dolma_drv put r1 and d1 on Metal3 tracks of one shared channel that
+spanned the block, 0.4 um from their neighbours: 57 fF of wiring on r1 and 45 fF on d1, and the
+undershoot at fast_hot (load_step bench, pass and amplifier extracted) rose from 134.7 mV with the
+driver as a schematic to 157.6 mV, past the 150 mV limit. With the driver as a schematic and one
+capacitor added, 57 fF on r1 added 15.8 mV and 45 fF on d1 6.6 mV; 33 fF on pu with 42 fF on r2 and
+on s2 added nothing to the undershoot and 11 mV to the release peak. Cause: XMPD sat at the centre of
+the 48-unit replica row, far from the sinks, the fold mirror and R1. Fix: the sinks, park switches
+and XMCN stand in an NMOS island over the channel centred on XMPD and XMPS, the fold mirror in its
+own n-well beside it, R1 and R2 over the island with their ends dropped onto XPK1 and XPK2, the
+sensitive tracks short and 1.8 um apart, and Cs1 and Cs2 with s1 and s2 on the top plate (their
+bottom plate's capacitance to the substrate then sits on vout). r1 then carries 9.6 fF and d1
+6.7 fF, and the undershoot at fast_hot reads 139.0 mV.
+
+**A vout track beside a bias line.** In the redrawn driver, vout's track lay beside vcn's along
+about 120 um: 12.8 fF from vout onto XMCN's gate, and 143.1 mV of undershoot at fast_hot instead of
+139.0 mV, because a dip pulls the common-gate device's gate down with it. Fix: the script never
+places vout's track beside a bias line's (vcn, vbpd, ibias, b1c) along the same stretch, and joins
+the bottom plates of Cs1 and Cs2 on Metal5 so that vout no longer crosses the channel's middle.
+
+**The driver's rest current at the gate holds a tenth of an LSB only without mismatch.** The drawn
+driver's net current at the gate at rest reads 0.18, 0.005 and 0.61 nA at tt, slow_cold and
+fast_hot (drv_idle bench, extracted; the row's limit, 8 nA, is a tenth of the 0.78 mV LSB on the
+amplifier's 102 uS), but over 16 mismatch seeds its magnitude reaches 12.5, 31.5 and 7.0 nA (the
+redrawn driver, the row run with 16 samples a corner from a copy of signoff/dolma_drv.toml; 19.4,
+71.6 and 8.7 nA on the first drawing, other draws): 0.24 mV at the input at slow_cold (134 uS),
+which the calibration never sees, because the parks hold both outputs off while it runs. Cause: r1 and r2
+rest at vrep plus R (0.6 and 1.5 MOhm) times the difference of two 0.5 to 1 uA currents from separate
+1 x 4 um NMOS and 2 x 4 um PMOS units, and a few percent of their mismatch moves r2 by tens of mV,
+which the output devices turn into a factor of ten or more in their nA current. The common-centroid
+drawing removes gradients only. The regulator's own offset rows, which run with these seeds and
+the driver in place, are met (offset with the code held, 16 seeds a corner). Not yet fixed: larger
+cancelling units load r1 and r2, whose capacitance sets the undershoot (above); it stands in
+signoff/pending as drv_idle_mismatch.
