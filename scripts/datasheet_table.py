@@ -27,7 +27,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow_cold", "fast_hot")
-EXTRACTED = "transistors, amplifier, pass, driver and DAC extracted"
+EXTRACTED = "transistors, amplifier, pass and DAC extracted"
 # the drawn blocks' own configurations: a results line names their rows "ea:NAME", "pass:NAME"...
 BLOCK_RUNS = {"ea": "dolma_ea", "pass": "dolma_pass", "drv": "dolma_drv", "dac": "dolma_dac"}
 SCHEMATIC = "transistors, schematic"

@@ -41,7 +41,7 @@ def loop_plot():
     mag.set_ylim(-60, 100)
     phase.set_ylim(-270, 30)
     mag.legend(fontsize=7)
-    mag.set_title("Loop gain at tt, drawn blocks extracted (loop bench)", fontsize=9)
+    mag.set_title("Loop gain at tt, extracted amplifier (loop bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "loop_gain_tt.png", dpi=90)
 
@@ -56,7 +56,7 @@ def noise_plot():
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (nV/rtHz)")
     ax.legend(fontsize=7)
-    ax.set_title("Output noise, tt, drawn blocks extracted (noise bench)", fontsize=9)
+    ax.set_title("Output noise, tt, extracted amplifier (noise bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "noise_tt.png", dpi=90)
 
@@ -75,7 +75,7 @@ def psrr_plot(runs=RUNS):
         ax.set_title(corner, fontsize=9)
     axes[0].set_ylabel("PSRR (dB)")
     axes[0].legend(fontsize=7)
-    fig.suptitle("Supply rejection, drawn blocks extracted (psrr bench)", fontsize=9)
+    fig.suptitle("Supply rejection, extracted amplifier (psrr bench)", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "psrr_corners.png", dpi=80)
 
@@ -89,7 +89,7 @@ def load_step_plot():
     ax.axhline(1.32, color="grey", lw=0.5)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("vout (V)")
-    ax.set_title("0.1 to 20 mA in 1 us at 5 us, back at 30 us, tt, drawn blocks extracted (load_step bench)",
+    ax.set_title("0.1 to 20 mA in 1 us at 5 us, back at 30 us, tt, extracted amplifier (load_step bench)",
                  fontsize=8)
     fig.tight_layout()
     fig.savefig(OUT / "load_step_tt.png", dpi=90)
@@ -110,7 +110,7 @@ def recal_plot():
     logic.set_yticks([])
     logic.legend(fontsize=7, loc="upper left")
     logic.set_xlabel("time (us)")
-    out.set_title("Start-up and a recalibration at 100 us, no load, tt, drawn blocks extracted (recal bench)",
+    out.set_title("Start-up and a recalibration at 100 us, no load, tt, extracted amplifier (recal bench)",
                   fontsize=8)
     fig.tight_layout()
     fig.savefig(OUT / "recal_tt.png", dpi=90)
@@ -127,7 +127,7 @@ def startup_plot():
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
     ax.legend(fontsize=7, loc="center right")
-    ax.set_title("Start-up: ramp, calibration, release, 120 Ohm load, tt, drawn blocks extracted", fontsize=9)
+    ax.set_title("Start-up: ramp, calibration, release, 120 Ohm load, tt, extracted amplifier", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "startup_tt.png", dpi=90)
 

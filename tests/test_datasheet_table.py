@@ -27,14 +27,14 @@ def test_min_typ_max_over_corners():
     # err is printed twice at tt (0.9 after 1.0): Typ is the worse against its maximum
     lines = body(dt.characteristics(run(), [L("err", "Output error", "10 mA")]))
     assert lines == ["| Output error | 10 mA | 0.9000 | 1.000 | 3.000 | ≤ 12 | mV | "
-                     "transistors, amplifier, pass, driver and DAC extracted |"]
+                     "transistors, amplifier, pass and DAC extracted |"]
 
 
 def test_typ_is_the_nominal_case_not_the_worst():
     # at tt the 0.1 mA case (60) is the worst; Typ is the named nominal case, 1 mA, printed twice
     # (82 after 80): the worse of those against its minimum, 80
     lines = body(dt.characteristics(run(), [L("margin", "Phase margin", "", typ="iload=0.001")]))
-    assert lines == ["| Phase margin |  | 50.00 | 80.00 | 82.00 | ≥ 45 | ° | transistors, amplifier, pass, driver and DAC extracted |"]
+    assert lines == ["| Phase margin |  | 50.00 | 80.00 | 82.00 | ≥ 45 | ° | transistors, amplifier, pass and DAC extracted |"]
 
 
 def test_several_cases_at_tt_need_a_named_nominal():
@@ -45,7 +45,7 @@ def test_several_cases_at_tt_need_a_named_nominal():
 def test_seeds_have_no_typ():
     lines = body(dt.characteristics(run(), [L("offset", "Offset after calibration")]))
     assert lines == ["| Offset after calibration |  | 0.05000 | — | 1.100 | ≤ 1.5 | mV | "
-                     "transistors, amplifier, pass, driver and DAC extracted |"]
+                     "transistors, amplifier, pass and DAC extracted |"]
 
 
 def test_worst_at_each_corner_in_both_orders():

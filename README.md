@@ -37,58 +37,61 @@ curves and the design's limits.
 
 ## Results
 
-Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit ddae11c,
-2026-12-25, with an empty HOME, which took 17 min 18 s on 8 cores and ended `SIGNOFF OPEN` for
+Every figure in this table is from one `.ci/run` (`make test`) on a clean clone of commit 2436359,
+2026-12-25, with an empty HOME, which took 19 min 47 s on 8 cores and ended `SIGNOFF OPEN` for
 signoff/dolma.toml (the five load-step rows below stand in signoff/pending) and `SIGNOFF PASS` for
-signoff/dolma_ea.toml. signoff/pending also lists three items that no check of that run judges:
-the routed controller's chip-level density rules, antenna rules on the drawn amplifier (`make
-antenna` stands in: 0 violations), and the kit model cards' voltage bounds, which ngspice does not
-check with the kit's libraries (`make op-report` reads them: at 3.3 V the level shifters, the
-latch, the DAC's switches and a few other devices carry more than the cards' 3.0 V). `make
-datasheet` writes the table from that run's values. The corners are tt (2.5 V, 27 C), slow_cold
-(ss, 1.6 V, -40 C) and fast_hot (ff, 3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. The error amplifier
-is simulated from its extracted layout in every bench; the pass device, gate driver, DAC, latch,
-level shifters and the output capacitor are schematics, with estimated wire loads on the nets
-between blocks. The datasheet's characteristics table gives every row with its min, typical and
-max.
+each drawn block's own configuration, signoff/dolma_ea.toml, dolma_pass.toml, dolma_drv.toml and
+dolma_dac.toml. signoff/pending also lists items that no check of that run judges: the routed
+controller's chip-level density rules, antenna rules on the drawn blocks (`make antenna` stands
+in: 0 violations on each), the kit model cards' voltage bounds, which ngspice does not check with
+the kit's libraries (`make op-report` reads them: at 3.3 V the level shifters, the latch, the DAC's
+switches and a few other devices carry more than the cards' 3.0 V), the drawn driver's extraction
+and the pass's straps, which the regulator's benches leave out (the figures measured with them are
+there), and the driver's rest current over mismatch. `make datasheet` writes the table from that
+run's values. The corners are tt (2.5 V, 27 C), slow_cold (ss, 1.6 V, -40 C) and fast_hot (ff,
+3.3 V, 85 C); offset rows are over 16 fixed mismatch seeds at each corner. Every bench simulates
+the error amplifier, the pass device (its nets lumped at its ports) and the DAC from their
+extracted layouts; the gate driver, latch, level shifters and the output capacitor are schematics,
+with estimated wire loads on the nets between blocks. The datasheet's characteristics table gives
+every row with its min, typical and max.
 
 <!-- results: written by scripts/datasheet_table.py -->
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | output error after start-up and calibration, 10 mA | ≤ 12 mV | 0.9360 | 1.039 | 0.8090 | met |
 | output peak, ramp to regulation | ≤ 1.32 V | 1.199 | 1.199 | 1.200 | met |
-| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 33.01 | 37.10 | 29.80 | met |
+| calibration and settling within 1% after en (stretch) | ≤ 100 µs | 32.89 | 37.05 | 29.70 | met |
 | output noise, 10 Hz to 100 kHz, 10 mA | ≤ 60 µVrms | 26.67 | 23.19 | 29.31 | met |
 | output noise, 10 Hz to 100 kHz, 10 mA (stretch) | ≤ 30 µVrms | 26.67 | 23.19 | 29.31 | met |
 | output noise, 10 Hz to 100 kHz, 10 mA, the datasheet's maximum (project row) | ≤ 32 µVrms | 26.67 | 23.19 | 29.31 | met |
-| output noise, 10 Hz to 100 kHz, 0.1 mA (project row) | ≤ 60 µVrms | 38.09 | 32.21 | 42.62 | met |
-| model against transistors, integrated noise | ≤ 2 dB | 0.01550 | 0.03655 | 0.02399 | met |
-| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.8400 | 1.011 | 0.6407 | met |
-| input offset before trim, worst of 16 seeds | reported | 2.714 | 2.517 | 2.903 | reported |
-| offset with the code held at 0.1 mA, at 20 mA, at the other temperature end (project rows) | ≤ 1.5 mV | 0.9226 | 1.166 | 0.8100 | met |
-| half the trim range, input-referred, 0.1 mA (project row) | ≥ 20 mV |  | 23.46 |  | met |
-| phase margin, worst of 0.1, 1, 5, 20 mA | ≥ 45 ° | 60.29 | 59.93 | 60.31 | met |
-| phase margin at no load (project row) | ≥ 45 ° | 47.17 | 46.59 | 47.67 | met |
-| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 38.32 | 35.83 | 37.89 | met |
-| PSRR at 100 kHz, 0.1 and 1 mA, worst (project row) | ≥ 25 dB | 33.73 | 34.87 | 33.00 | met |
-| dropout at 20 mA | ≤ 250 mV | 150.1 | 171.7 | 138.0 | met |
+| output noise, 10 Hz to 100 kHz, 0.1 mA (project row) | ≤ 60 µVrms | 38.08 | 32.21 | 42.61 | met |
+| model against transistors, integrated noise | ≤ 2 dB | 0.01543 | 0.03651 | 0.02411 | met |
+| input offset after calibration, worst of 16 seeds | ≤ 1.5 mV | 0.9267 | 1.057 | 0.7108 | met |
+| input offset before trim, worst of 16 seeds | reported | 2.675 | 2.403 | 2.888 | reported |
+| offset with the code held at 0.1 mA, at 20 mA, at the other temperature end (project rows) | ≤ 1.5 mV | 1.052 | 1.243 | 0.8978 | met |
+| half the trim range, input-referred, 0.1 mA (project row) | ≥ 20 mV |  | 23.45 |  | met |
+| phase margin, worst of 0.1, 1, 5, 20 mA | ≥ 45 ° | 59.90 | 59.68 | 59.77 | met |
+| phase margin at no load (project row) | ≥ 45 ° | 47.04 | 46.55 | 47.45 | met |
+| PSRR at 100 kHz, 20 mA | ≥ 25 dB | 40.02 | 37.33 | 39.62 | met |
+| PSRR at 100 kHz, 0.1 and 1 mA, worst (project row) | ≥ 25 dB | 35.44 | 36.60 | 34.73 | met |
+| dropout at 20 mA | ≤ 250 mV | 149.8 | 171.7 | 136.9 | met |
 | quiescent current, no load (limit at tt only) | ≤ 120 µA | 117.7 |  |  | met |
 | quiescent current, no load, every corner (reported) | reported | 117.7 | 113.0 | 121.8 | reported |
-| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 111.9 | 89.76 | 142.5 | met |
-| release peak, 20 to 0.1 mA in 1 µs, and at ss, -40 C, 3.3 V (project rows) | ≤ 1.32 V | 1.311 | 1.287 | 1.346 | missed, pending |
-| step from no load, 0 to 20 mA in 1 µs: low (project row) | ≥ 1.08 V | 1.057 | 1.083 | 1.018 | missed, pending |
-| step from no load and back: peak (project row) | ≤ 1.32 V | 1.320 | 1.297 | 1.357 | missed, pending |
-| fast edge, 0.1 to 5 mA in 20 ns: low (project row) | ≥ 1.08 V | 0.9340 | 0.9545 | 0.8967 | missed, pending |
-| fast edge, 5 to 0.1 mA in 20 ns: peak (project row) | ≤ 1.32 V | 1.396 | 1.386 | 1.415 | missed, pending |
-| rebound against the dip, small steps (project rows) | ≤ 0.25 | 4.241e-04 | 0.1501 | 0.002861 | met |
+| undershoot, 0.1 to 20 mA in 1 µs | ≤ 150 mV | 105.6 | 84.63 | 133.8 | met |
+| release peak, 20 to 0.1 mA in 1 µs, and at ss, -40 C, 3.3 V (project rows) | ≤ 1.32 V | 1.305 | 1.282 | 1.336 | missed, pending |
+| step from no load, 0 to 20 mA in 1 µs: low (project row) | ≥ 1.08 V | 1.063 | 1.089 | 1.029 | missed, pending |
+| step from no load and back: peak (project row) | ≤ 1.32 V | 1.314 | 1.291 | 1.347 | missed, pending |
+| fast edge, 0.1 to 5 mA in 20 ns: low (project row) | ≥ 1.08 V | 0.9475 | 0.9685 | 0.9116 | missed, pending |
+| fast edge, 5 to 0.1 mA in 20 ns: peak (project row) | ≤ 1.32 V | 1.385 | 1.376 | 1.403 | missed, pending |
+| rebound against the dip, small steps (project rows) | ≤ 0.25 | 5.393e-04 | 0.1584 | 0.005213 | met |
 | battery droop and charger ramp: low (project row) | ≥ 1.08 V | 1.197 | 1.197 | 1.197 | met |
 | battery droop and charger ramp: peak (project row) | ≤ 1.32 V | 1.201 | 1.201 | 1.202 | met |
 | start-up with vdig late: error (project row) | ≤ 12 mV | 0.9380 | 1.040 | 0.8110 | met |
 | start-up with vdig late: peak (project row) | ≤ 1.32 V | 1.199 | 1.199 | 1.200 | met |
-| start-up with vdig absent: vout (project row) | ≤ 0.1 V | 0.004155 | 0.001469 | 0.008043 | met |
-| output error from pgood on (project row) | ≤ 12 mV | 0.9648 | 1.045 | 0.8626 | met |
-| recalibration at no load: lowest vout (project row) | ≥ 1.08 V | 1.188 | 1.198 | 1.181 | met |
-| recalibration at no load: highest vout (project row) | ≤ 1.32 V | 1.216 | 1.207 | 1.233 | met |
+| start-up with vdig absent: vout (project row) | ≤ 0.1 V | 0.005612 | 0.002343 | 0.009729 | met |
+| output error from pgood on (project row) | ≤ 12 mV | 0.9647 | 1.045 | 0.8627 | met |
+| recalibration at no load: lowest vout (project row) | ≥ 1.08 V | 1.186 | 1.198 | 1.180 | met |
+| recalibration at no load: highest vout (project row) | ≤ 1.32 V | 1.216 | 1.207 | 1.235 | met |
 | recalibration at no load: error (project row) | ≤ 12 mV | 0.9580 | 1.146 | 0.3020 | met |
 | recalibration: pgood faults (project row) | ≤ 0 | 0 | 0 | 0 | met |
 | recalibration: code shift from the start-up's, LSB (project row) | ≤ 1 | 0 | 0 | 0 | met |
@@ -104,14 +107,22 @@ max.
 | setup slack of the routed logic, slow and fast corners | ≥ 0 ns | 198.8 |  |  | met |
 | hold slack of the routed logic, slow and fast corners | ≥ 0 ns | 0.1260 |  |  | met |
 | route and DRC violations of the routed logic | ≤ 0 | 0 |  |  | met |
+| DAC alone, worst step against its LSB, 16 seeds (project row) | ≤ 0.5 LSB | 0.2305 | 0.2452 | 0.2251 | met |
+| DAC alone, span from code 0 to 63 (reported) | reported | 6667 | 7409 | 6072 | reported |
 | amplifier gain at 1 Hz with its real load, extracted (dolma_ea.toml) | ≥ 40 dB | 71.33 | 70.17 | 84.31 | met |
+| pass on-resistance at 20 mA, gate at ground, vbat 1.45 V, extracted with its straps (dolma_pass.toml) | ≤ 12.5 Ohm | 4.795 | 5.119 | 4.509 | met |
+| driver's net current from the gate at rest, extracted (dolma_drv.toml) | ≤ 8 nA | 0.1749 | 0.005117 | 0.6082 | met |
+| DAC's worst step against its LSB, 16 seeds, extracted (dolma_dac.toml) | ≤ 0.5 LSB | 0.2305 | 0.2452 | 0.2251 | met |
 <!-- results: end -->
 
 The model bench in the same run printed the model beside the whole regulator at tt, slow_cold and
 fast_hot: integrated noise at 10 mA 26.72, 23.29 and 29.23 µVrms against 26.67, 23.19 and 29.31
-(the row above); phase margin at 0.1 mA 60.3, 59.5 and 60.5° against 60.3, 59.9 and 60.3°; PSRR at
-100 kHz, 20 mA 37.3, 35.2 and 36.9 dB against 38.3, 35.8 and 37.9 dB; the loop gain at 0.1 mA
-over both breaks from 10 Hz to 100 MHz within 0.41, 0.33 and 0.49 dB rms.
+(the row above); phase margin at 0.1 mA 60.4, 59.6 and 60.7° against 59.9, 59.7 and 59.8°; PSRR at
+100 kHz, 20 mA 38.0, 35.7 and 37.6 dB against 40.0, 37.3 and 39.6 dB; the loop gain at 0.1 mA
+over both breaks from 10 Hz to 100 MHz within 1.02, 1.07 and 0.93 dB rms. The model's block benches
+take the pass, the driver and the DAC as their schematics (their devices are read by name) and the
+amplifier as extracted, while the whole regulator runs the extractions, so the drawn pass's wiring
+shows in these differences.
 
 The planted faults are caught in that run: the multiplier's copy on node B fails the no-load
 margin, a multiplier copy's drain strapped to node A in the layout script fails LVS, the
@@ -209,19 +220,24 @@ command. The Python packages the project imports (numpy, scipy, gdstk, klayout, 
 pytest) are installed from PyPI by the make targets themselves when an import of them fails, and
 by `.ci/run`, so the two commands below need nothing else on a fresh machine.
 
-- `make sim` builds the control logic for d_cosim and the amplifier's layout (the bench simulates
-  its extraction), then runs the start-up bench at the typical corner:
+- `make sim` builds the control logic for d_cosim and the drawn blocks (the bench simulates the
+  amplifier's, the pass's and the DAC's extractions), then runs the start-up bench at the typical
+  corner:
   the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
   into 120 Ω. It prints the output error, the peak, the settling time, the trim code found and the
-  time of power-good. On a fresh clone of ddae11c with an empty HOME it took 2 min 21 s on 8 cores.
-- `make test` draws the amplifier, runs the Python tests, then `signoff run` on every configuration
+  time of power-good. On a fresh clone of 2436359 with an empty HOME it took 2 min 13 s on 8 cores
+  (0.936 mV of output error, trim code 32).
+- `make test` draws the blocks, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
-  HOME it took 17 min 18 s on 8 cores (commit ddae11c, 2026-12-25).
+  HOME it took 19 min 47 s on 8 cores (commit 2436359, 2026-12-25).
 - `make logic` runs the controller's testbench and reset test in Icarus.
 - `make flow` takes dolma_ctrl through the kit's stock OpenROAD flow to a routed block in build/flow
   and times it at the slow and fast corners; it took 1.9 min with NUM_CORES = 2 here (flow bench,
   uncommitted tree over 1d520d4, 2026-12-25).
-- `make layout` writes build/gds/dolma_ea.gds and doc/plots/dolma_ea_layout.png.
+- `make layout` draws the four blocks (build/gds/dolma_ea.gds, dolma_pass.gds, dolma_drv.gds,
+  dolma_dac.gds and their PNGs in doc/plots) and writes the pass's reduced extraction that the
+  regulator's benches simulate (build/pex/dolma_pass.spice, through `signoff extract` and
+  scripts/reduce_pex.py).
 - `make antenna` runs the kit's KLayout antenna deck on every drawn cell in build/gds, which signoff
   does not check, and prints each cell's violation count (signoff/pending, row antenna).
 - `make op-report` writes doc/op_report.md: every MOS device's region and |vds| - |vdsat| in the whole

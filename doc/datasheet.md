@@ -72,10 +72,11 @@ passives, 3.3 V, 1.32 V, 85 °C).
 
 ## Electrical characteristics
 
-Every figure in this section is from one `.ci/run` on a clean clone of commit ddae11c
-(2026-12-25), and from ngspice on the kit's models: the error amplifier from its extracted layout,
-the pass device, gate driver, DAC, latch, level shifters and output capacitor from their schematics
-with estimated wire loads. Min and max are over the three corners and every case and mismatch seed
+Every figure in this section is from one `.ci/run` on a clean clone of commit 2436359
+(2026-12-25), and from ngspice on the kit's models: the error amplifier, the pass device and the DAC
+from their extracted layouts (the pass with its nets lumped at its ports, so without its straps'
+0.38 Ω; see "Layout and area"), the gate driver, latch, level shifters and output capacitor from
+their schematics, with estimated wire loads on the nets between blocks. Min and max are over the three corners and every case and mismatch seed
 of a row. Typ is the value at tt in the row's nominal case (the first load or setting its
 conditions name, or the one the conditions give for Typ). Rows over mismatch seeds have no Typ,
 since no seed is the nominal one.
@@ -90,36 +91,36 @@ setup slack and 0.13 ns of hold slack (routed alone, worst of the kit's slow and
 <!-- characteristics: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | Min | Typ (tt, nominal case) | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Output voltage error | 10 mA, after calibration, no mismatch | 0.8090 | 0.9360 | 1.039 | ≤ 12 | mV | transistors, amplifier extracted |
-| Output peak, ramp to regulation | 10 mA | 1.199 | 1.199 | 1.200 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output noise, 10 Hz to 100 kHz | 10 mA, 200 pF | 23.19 | 26.67 | 29.31 | ≤ 32 | µVrms | transistors, amplifier extracted |
-| Output noise at light load, 10 Hz to 100 kHz | 0.1 mA, 200 pF | 32.21 | 38.09 | 42.62 | ≤ 60 | µVrms | transistors, amplifier extracted |
-| Input offset after calibration | 10 mA, 16 seeds a corner | 0.008786 | — | 1.011 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Offset, code held at 0.1 mA | 16 seeds a corner | 0.003508 | — | 1.166 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Offset, code held at 20 mA | 16 seeds a corner | 0.03993 | — | 0.9905 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Offset, code held at the other temperature end | 16 seeds a corner | 0.04920 | — | 1.074 | ≤ 1.5 | mV | transistors, amplifier extracted |
-| Input offset before calibration | 16 seeds a corner | 0.01903 | — | 2.903 | reported | mV | transistors, amplifier extracted |
-| Phase margin | 0.1, 1, 5 and 20 mA; Typ at 5 mA | 59.93 | 85.81 | 86.51 | ≥ 45 | ° | transistors, amplifier extracted |
-| Phase margin at no load | divider and bleeder only | 46.59 | 47.17 | 47.67 | ≥ 45 | ° | transistors, amplifier extracted |
-| PSRR | 100 kHz, 20 mA | 35.83 | 38.32 | 38.32 | ≥ 25 | dB | transistors, amplifier extracted |
-| PSRR at light load | 100 kHz, 0.1 and 1 mA; Typ at 1 mA | 33.00 | 34.24 | 35.25 | ≥ 25 | dB | transistors, amplifier extracted |
-| Dropout | 20 mA | 138.0 | 150.1 | 171.7 | ≤ 250 | mV | transistors, amplifier extracted |
-| Quiescent current | no load, regulating, tt | 117.7 | 117.7 | 117.7 | ≤ 120 | µA | transistors, amplifier extracted |
-| Quiescent current, every corner | no load, regulating | 113.0 | 117.7 | 121.8 | reported | µA | transistors, amplifier extracted |
-| Undershoot | 0.1 to 20 mA in 1 us | 89.76 | 111.9 | 142.5 | ≤ 150 | mV | transistors, amplifier extracted |
-| Output peak after release | 20 to 0.1 mA in 1 us | 1.287 | 1.311 | 1.346 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output low, step from no load | 0 to 20 mA in 1 us | 1.018 | 1.057 | 1.083 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak, step from no load and back | 0 to 20 mA in 1 us | 1.297 | 1.320 | 1.357 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Rebound against dip, small step from no load | 0 to 0.1 mA in 100 ns | 4.120e-05 | 4.120e-05 | 2.314e-04 | ≤ 0.25 |  | transistors, amplifier extracted |
-| Rebound against dip, small fast steps | 0 or 0.1 to 0.2 or 0.5 mA in 20 or 50 ns; Typ 0.1 to 0.5 mA in 20 ns | -7.946e-06 | 2.352e-04 | 0.1501 | ≤ 0.25 |  | transistors, amplifier extracted |
-| Output low, fast edge | 0.1 to 5 mA in 20 ns | 0.8967 | 0.9340 | 0.9545 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak, fast edge | 5 to 0.1 mA in 20 ns | 1.386 | 1.396 | 1.415 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Output low, battery droop and charger ramp | 0.5 V in 10 us, 1.6 to 3.3 V in 1 ms; 20 mA and no load; Typ droop at 20 mA | 1.197 | 1.198 | 1.199 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak, battery droop and charger ramp | as above | 1.199 | 1.201 | 1.202 | ≤ 1.32 | V | transistors, amplifier extracted |
-| Calibration and settling to 1% after en | 1 MHz clock, 10 mA | 29.80 | 33.01 | 37.10 | ≤ 100 | µs | transistors, amplifier extracted |
-| Output error from pgood on | 10 mA | 0.8626 | 0.9648 | 1.045 | ≤ 12 | mV | transistors, amplifier extracted |
-| Output low during a recalibration | no load | 1.181 | 1.188 | 1.198 | ≥ 1.08 | V | transistors, amplifier extracted |
-| Output peak during a recalibration | no load | 1.207 | 1.216 | 1.233 | ≤ 1.32 | V | transistors, amplifier extracted |
+| Output voltage error | 10 mA, after calibration, no mismatch | 0.8090 | 0.9360 | 1.039 | ≤ 12 | mV | transistors, amplifier, pass and DAC extracted |
+| Output peak, ramp to regulation | 10 mA | 1.199 | 1.199 | 1.200 | ≤ 1.32 | V | transistors, amplifier, pass and DAC extracted |
+| Output noise, 10 Hz to 100 kHz | 10 mA, 200 pF | 23.19 | 26.67 | 29.31 | ≤ 32 | µVrms | transistors, amplifier, pass and DAC extracted |
+| Output noise at light load, 10 Hz to 100 kHz | 0.1 mA, 200 pF | 32.21 | 38.08 | 42.61 | ≤ 60 | µVrms | transistors, amplifier, pass and DAC extracted |
+| Input offset after calibration | 10 mA, 16 seeds a corner | 0.01818 | — | 1.057 | ≤ 1.5 | mV | transistors, amplifier, pass and DAC extracted |
+| Offset, code held at 0.1 mA | 16 seeds a corner | 0.01346 | — | 1.238 | ≤ 1.5 | mV | transistors, amplifier, pass and DAC extracted |
+| Offset, code held at 20 mA | 16 seeds a corner | 0.03821 | — | 1.243 | ≤ 1.5 | mV | transistors, amplifier, pass and DAC extracted |
+| Offset, code held at the other temperature end | 16 seeds a corner | 0.02690 | — | 0.9873 | ≤ 1.5 | mV | transistors, amplifier, pass and DAC extracted |
+| Input offset before calibration | 16 seeds a corner | 0.01815 | — | 2.888 | reported | mV | transistors, amplifier, pass and DAC extracted |
+| Phase margin | 0.1, 1, 5 and 20 mA; Typ at 5 mA | 59.68 | 86.04 | 86.71 | ≥ 45 | ° | transistors, amplifier, pass and DAC extracted |
+| Phase margin at no load | divider and bleeder only | 46.55 | 47.04 | 47.45 | ≥ 45 | ° | transistors, amplifier, pass and DAC extracted |
+| PSRR | 100 kHz, 20 mA | 37.33 | 40.02 | 40.02 | ≥ 25 | dB | transistors, amplifier, pass and DAC extracted |
+| PSRR at light load | 100 kHz, 0.1 and 1 mA; Typ at 1 mA | 34.73 | 35.95 | 36.98 | ≥ 25 | dB | transistors, amplifier, pass and DAC extracted |
+| Dropout | 20 mA | 136.9 | 149.8 | 171.7 | ≤ 250 | mV | transistors, amplifier, pass and DAC extracted |
+| Quiescent current | no load, regulating, tt | 117.7 | 117.7 | 117.7 | ≤ 120 | µA | transistors, amplifier, pass and DAC extracted |
+| Quiescent current, every corner | no load, regulating | 113.0 | 117.7 | 121.8 | reported | µA | transistors, amplifier, pass and DAC extracted |
+| Undershoot | 0.1 to 20 mA in 1 us | 84.63 | 105.6 | 133.8 | ≤ 150 | mV | transistors, amplifier, pass and DAC extracted |
+| Output peak after release | 20 to 0.1 mA in 1 us | 1.282 | 1.305 | 1.336 | ≤ 1.32 | V | transistors, amplifier, pass and DAC extracted |
+| Output low, step from no load | 0 to 20 mA in 1 us | 1.029 | 1.063 | 1.089 | ≥ 1.08 | V | transistors, amplifier, pass and DAC extracted |
+| Output peak, step from no load and back | 0 to 20 mA in 1 us | 1.291 | 1.314 | 1.347 | ≤ 1.32 | V | transistors, amplifier, pass and DAC extracted |
+| Rebound against dip, small step from no load | 0 to 0.1 mA in 100 ns | 1.103e-05 | 5.393e-04 | 0.005213 | ≤ 0.25 |  | transistors, amplifier, pass and DAC extracted |
+| Rebound against dip, small fast steps | 0 or 0.1 to 0.2 or 0.5 mA in 20 or 50 ns; Typ 0.1 to 0.5 mA in 20 ns | -8.576e-06 | 2.461e-04 | 0.1584 | ≤ 0.25 |  | transistors, amplifier, pass and DAC extracted |
+| Output low, fast edge | 0.1 to 5 mA in 20 ns | 0.9116 | 0.9475 | 0.9685 | ≥ 1.08 | V | transistors, amplifier, pass and DAC extracted |
+| Output peak, fast edge | 5 to 0.1 mA in 20 ns | 1.376 | 1.385 | 1.403 | ≤ 1.32 | V | transistors, amplifier, pass and DAC extracted |
+| Output low, battery droop and charger ramp | 0.5 V in 10 us, 1.6 to 3.3 V in 1 ms; 20 mA and no load; Typ droop at 20 mA | 1.197 | 1.198 | 1.199 | ≥ 1.08 | V | transistors, amplifier, pass and DAC extracted |
+| Output peak, battery droop and charger ramp | as above | 1.199 | 1.201 | 1.202 | ≤ 1.32 | V | transistors, amplifier, pass and DAC extracted |
+| Calibration and settling to 1% after en | 1 MHz clock, 10 mA | 29.70 | 32.89 | 37.05 | ≤ 100 | µs | transistors, amplifier, pass and DAC extracted |
+| Output error from pgood on | 10 mA | 0.8627 | 0.9647 | 1.045 | ≤ 12 | mV | transistors, amplifier, pass and DAC extracted |
+| Output low during a recalibration | no load | 1.180 | 1.186 | 1.198 | ≥ 1.08 | V | transistors, amplifier, pass and DAC extracted |
+| Output peak during a recalibration | no load | 1.207 | 1.216 | 1.235 | ≤ 1.32 | V | transistors, amplifier, pass and DAC extracted |
 <!-- characteristics: end -->
 
 ### Quiescent current
@@ -131,11 +132,11 @@ disabled after a 20 µs battery ramp (iq_off bench), from the same run:
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|
 | Quiescent current | no load, calibrated and regulating | 117.7 | 113.0 | 121.8 | µA |
-| vbat current, disabled | en low (run, pass_en low), ibias on | 74.22 | 70.06 | 77.14 | µA |
-| vbat current, disabled | vdig absent from power-up, ibias on | 74.17 | 70.06 | 76.92 | µA |
-| vbat current, disabled | en low, ibias off | 0.2518 | 0.002168 | 2.887 | µA |
+| vbat current, disabled | en low (run, pass_en low), ibias on | 74.20 | 70.04 | 77.11 | µA |
+| vbat current, disabled | vdig absent from power-up, ibias on | 74.15 | 70.02 | 76.89 | µA |
+| vbat current, disabled | en low, ibias off | 0.2362 | 0.002235 | 2.855 | µA |
 | ibias pin current, disabled | en low, 2.5 µA source on | 2.586 | 2.536 | 2.630 | µA |
-| vdig current, disabled | en low | 1.090 | 0.1578 | 58.64 | nA |
+| vdig current, disabled | en low | 1.091 | 0.1578 | 58.64 | nA |
 <!-- iq: end -->
 
 The specification's 120 µA holds at typical. Where it goes at tt, from an iq bench with a probe
@@ -168,26 +169,26 @@ supply with switching ripple in that range needs filtering ahead of vbat; "none 
 <!-- psrr: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|
-| PSRR | 1 kHz, 20 mA | 75.69 | 68.10 | 73.85 | dB |
-| PSRR | 1 kHz, 1 mA | 72.23 | 71.28 | 63.63 | dB |
-| PSRR | 1 kHz, 0.1 mA | 71.74 | 71.12 | 60.43 | dB |
-| PSRR | 10 kHz, 20 mA | 58.23 | 55.54 | 57.79 | dB |
-| PSRR | 10 kHz, 1 mA | 54.14 | 55.06 | 53.15 | dB |
-| PSRR | 10 kHz, 0.1 mA | 53.68 | 54.72 | 52.31 | dB |
-| PSRR | 100 kHz, 20 mA | 38.32 | 35.83 | 37.89 | dB |
-| PSRR | 100 kHz, 1 mA | 34.24 | 35.25 | 33.57 | dB |
-| PSRR | 100 kHz, 0.1 mA | 33.73 | 34.87 | 33.00 | dB |
-| PSRR | 1 MHz, 20 mA | 16.12 | 14.70 | 16.08 | dB |
-| PSRR | 1 MHz, 1 mA | 12.97 | 13.26 | 12.81 | dB |
-| PSRR | 1 MHz, 0.1 mA | 11.04 | 11.48 | 10.80 | dB |
-| PSRR | 10 MHz, 20 mA | 0.2653 | 0.3050 | 0.3990 | dB |
-| PSRR | 10 MHz, 1 mA | 2.429 | 2.214 | 2.569 | dB |
-| PSRR | 10 MHz, 0.1 mA | 13.35 | 12.53 | 13.85 | dB |
-| PSRR | least, 10 Hz to 10 MHz, 20 mA | 0.2048 | 0.2310 | 0.3444 | dB |
-| PSRR | least, 10 Hz to 10 MHz, 1 mA | 0.03749 | -0.1599 | 0.1690 | dB |
-| PSRR | least, 10 Hz to 10 MHz, 0.1 mA | 3.971 | 3.317 | 4.380 | dB |
+| PSRR | 1 kHz, 20 mA | 76.61 | 68.33 | 74.50 | dB |
+| PSRR | 1 kHz, 1 mA | 73.32 | 71.96 | 63.80 | dB |
+| PSRR | 1 kHz, 0.1 mA | 72.82 | 71.84 | 60.52 | dB |
+| PSRR | 10 kHz, 20 mA | 60.00 | 57.00 | 59.59 | dB |
+| PSRR | 10 kHz, 1 mA | 55.94 | 56.83 | 54.84 | dB |
+| PSRR | 10 kHz, 0.1 mA | 55.47 | 56.49 | 53.86 | dB |
+| PSRR | 100 kHz, 20 mA | 40.02 | 37.33 | 39.62 | dB |
+| PSRR | 100 kHz, 1 mA | 35.95 | 36.98 | 35.31 | dB |
+| PSRR | 100 kHz, 0.1 mA | 35.44 | 36.60 | 34.73 | dB |
+| PSRR | 1 MHz, 20 mA | 16.84 | 15.49 | 16.85 | dB |
+| PSRR | 1 MHz, 1 mA | 13.68 | 13.93 | 13.57 | dB |
+| PSRR | 1 MHz, 0.1 mA | 11.76 | 12.17 | 11.57 | dB |
+| PSRR | 10 MHz, 20 mA | 0.1984 | 0.2578 | 0.3002 | dB |
+| PSRR | 10 MHz, 1 mA | 2.166 | 1.978 | 2.275 | dB |
+| PSRR | 10 MHz, 0.1 mA | 12.98 | 12.18 | 13.44 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 20 mA | 0.1437 | 0.1981 | 0.2507 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 1 mA | -0.01118 | -0.1892 | 0.09786 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 0.1 mA | 3.793 | 3.153 | 4.146 | dB |
 | Lowest frequency of 0 dB rejection | 20 mA | none to 10 | none to 10 | none to 10 | MHz |
-| Lowest frequency of 0 dB rejection | 1 mA | none to 10 | 4.534 | none to 10 | MHz |
+| Lowest frequency of 0 dB rejection | 1 mA | 5.448 | 4.679 | none to 10 | MHz |
 | Lowest frequency of 0 dB rejection | 0.1 mA | none to 10 | none to 10 | none to 10 | MHz |
 <!-- psrr: end -->
 
@@ -200,11 +201,11 @@ reference's own noise is not included; see below.
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|
 | Output noise density | 1 kHz, 10 mA | 221.2 | 195.4 | 238.0 | nV/√Hz |
-| Output noise density | 10 kHz, 10 mA | 85.47 | 74.31 | 93.85 | nV/√Hz |
-| Output noise density | 100 kHz, 10 mA | 57.06 | 48.47 | 64.44 | nV/√Hz |
-| Output noise density | 1 MHz, 10 mA | 44.90 | 38.46 | 50.13 | nV/√Hz |
+| Output noise density | 10 kHz, 10 mA | 85.46 | 74.31 | 93.85 | nV/√Hz |
+| Output noise density | 100 kHz, 10 mA | 57.07 | 48.47 | 64.45 | nV/√Hz |
+| Output noise density | 1 MHz, 10 mA | 45.22 | 38.71 | 50.59 | nV/√Hz |
 | Output noise, 10 Hz to 100 kHz | 10 mA | 26.67 | 23.19 | 29.31 | µVrms |
-| Output noise, 10 Hz to 100 kHz | 0.1 mA | 38.09 | 32.21 | 42.62 | µVrms |
+| Output noise, 10 Hz to 100 kHz | 0.1 mA | 38.08 | 32.21 | 42.61 | µVrms |
 <!-- noise: end -->
 
 ### Reference
@@ -220,7 +221,7 @@ vref.
 |---|---|---|---|---|---|
 | Gain from vref to vout | 10 Hz, 10 mA | 1.199 | 1.199 | 1.199 | V/V |
 | Reference noise that keeps vout within 60 µVrms | white, 10 Hz to 100 kHz, 10 mA | 44.86 | 46.18 | 43.70 | µVrms |
-| Reference noise that keeps vout within 30 µVrms | as above | 11.46 | 15.88 | 5.345 | µVrms |
+| Reference noise that keeps vout within 30 µVrms | as above | 11.46 | 15.88 | 5.344 | µVrms |
 <!-- reference: end -->
 
 ### Regulation and short circuit
@@ -234,7 +235,7 @@ DOLMA is enabled.
 <!-- regulation: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|---|
-| Load regulation, vout fall | 0 to 20 mA, corner's vbat | -0.05343 | -0.1277 | 0.5096 | mV |
+| Load regulation, vout fall | 0 to 20 mA, corner's vbat | -0.05343 | -0.1277 | 0.5095 | mV |
 | Line regulation, vout rise | vbat 1.6 to 3.3 V, 10 mA | 0.2215 | 0.1451 | 0.2894 | mV |
 | Line regulation, vout rise | vbat 1.6 to 3.3 V, no load | 0.4080 | 0.2307 | 0.6476 | mV |
 | Battery current into a short of vout (no limit in the macro) | 20 to 30 µs after it closes | 333.5 | 88.64 | 638.2 | mA |
@@ -318,7 +319,7 @@ From the rise of en, in cycles of the 1 MHz clock:
 | power-good, vout has settled | 24 after done | pgood |
 
 On the start-up bench at tt (en at 30 µs, 10 mA) run rose 24.5 µs and pgood 50.5 µs after en, and
-vout was within 1% of 1.2 V from 33.0 µs on (37.1 µs at slow_cold; clean-clone run of ddae11c). pgood falls at once when en falls
+vout was within 1% of 1.2 V from 32.9 µs on (37.1 µs at slow_cold; clean-clone run of 2436359). pgood falls at once when en falls
 or rst_n is applied; run and pass_en fall within 3 cycles of en falling. The code is static in regulation, and the
 latch, DAC switches and level shifters draw no current.
 
@@ -326,7 +327,7 @@ A recalibration request (a rising edge on recal while done is high and trim_forc
 same search with the pass gate held: run falls and the amplifier is shorted to vref, but pass_en
 stays high, so S2 and the discharge switch stay off and the gate keeps its charge. Nothing
 regulates while the search runs (22 µs), so the domain must be idle: at no load vout stayed within
-1.181 and 1.233 V on the recal bench at the three corners (run of ddae11c), and a load step during the search is not
+1.180 and 1.235 V on the recal bench at the three corners (clean-clone run of 2436359), and a load step during the search is not
 supported. pgood is low from the request until 24 cycles after the loop is released again.
 
 With trim_force high the code in use is trim_in, and trim_rb reads it back. trim_in must be held
@@ -337,9 +338,12 @@ returns, or mid-scale if the search was cut short; recalibrate then.
 ## Curves
 
 The curves are drawn by `make plots` (scripts/plots.py) from typical-corner runs of commit cacc9a2,
-whose circuits are those of ddae11c, with the extracted amplifier; the PSRR curves at the three
-corners from `make plots` on the circuits of 1d520d4 (also unchanged); the model's curves from
-`make model-sweeps` on commit 92db538, and the layout's from `make layout`.
+whose circuits are those of ddae11c, with the extracted amplifier and the other blocks as
+schematics; the PSRR curves at the three corners from `make plots` on the circuits of 1d520d4
+(also unchanged); the model's curves from `make model-sweeps` on commit 92db538. They predate the
+drawn pass and DAC, whose extractions moved the table's figures by a few percent at most (the
+dropout by 1.1 mV at most, the undershoot by 5 to 9 mV, both down; PSRR at 100 kHz, 20 mA rose
+1.5 to 1.7 dB). The layouts' are from `make layout`.
 
 Output noise density at 0.1, 10 and 20 mA (noise bench, tt):
 
@@ -370,26 +374,56 @@ Offset before and after calibration over 10,000 seeds, from the model:
 
 ![Offset over seeds](plots/model_offset.png)
 
-The error amplifier's layout:
+## Layout and area
+
+Four blocks are drawn, each by its own script from its schematic, and signed off alone (DRC, LVS
+and one row on its extraction, each in its own configuration). Areas are signoff's figures
+(CELL.area_um2) from the run named under "Electrical characteristics".
+
+| Block | Area (µm²) | Simulated in the regulator's benches as |
+|---|---|---|
+| dolma_ea, error amplifier | 146,333 | its extraction |
+| dolma_pass, pass device, load sense, clamp, discharge, divider | 6,824 | its extraction, nets lumped at the ports |
+| dolma_drv, gate driver | 27,709 | its schematic (the drawn driver's extraction is judged alone) |
+| dolma_dac, trim DAC | 32,985 | its extraction |
+| drawn so far | 213,851 | |
+| 200 pF output array, MIM alone (20 units 81.65 µm square, not drawn) | 133,334 | schematic |
+
+The macro so far is about 0.35 mm² before the latch, the level shifters, the top's gates and the
+wiring between blocks, none of which is drawn yet.
+
+The pass device's straps carry 20 mA within the kit's current-density rules at 105 °C and add
+0.38 Ω to its on-resistance (4.80 Ω from vbat to vout at 20 mA with the gate at ground, extracted
+with wire resistance, against 4.41 Ω on the schematic; pass_ron bench, tt). The regulator's benches
+take the pass without them: with them the dropout read 155.7, 177.1 and 143.2 mV at tt, slow_cold
+and fast_hot (signoff run on the tree over 403b3c1, the pass's straps as one resistance a side and
+the driver extracted), against the table's figures without them. With the drawn driver extracted
+in the same run the undershoot read 111.7, 90.6 and 138.7 mV (limit 150).
 
 ![dolma_ea layout](plots/dolma_ea_layout.png)
+
+![dolma_pass layout](plots/dolma_pass_layout.png)
+
+![dolma_drv layout](plots/dolma_drv_layout.png)
+
+![dolma_dac layout](plots/dolma_dac_layout.png)
 
 ## Limits of the design
 
 Five rows of the load-step group are not met (the project's failures notes give the analysis and
-the attempts). Figures are from the clean-clone run of ddae11c, schematic blocks with the
-extracted amplifier:
+the attempts). Figures are from the clean-clone run of 2436359, with the amplifier, the pass
+(lumped) and the DAC extracted:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Output peak after release, 20 to 0.1 mA in 1 µs | ≤ 1.32 V | 1.3114 | 1.2873 | 1.3457 |
-| Output low, 0 to 20 mA in 1 µs | ≥ 1.08 V | 1.0566 | 1.0829 | 1.0179 |
-| Output peak, 0 to 20 mA in 1 µs and back | ≤ 1.32 V | 1.3204 | 1.2969 | 1.3569 |
-| Output low, 0.1 to 5 mA in 20 ns | ≥ 1.08 V | 0.9340 | 0.9545 | 0.8967 |
-| Output peak, 5 to 0.1 mA in 20 ns | ≤ 1.32 V | 1.3959 | 1.3859 | 1.4150 |
+| Output peak after release, 20 to 0.1 mA in 1 µs | ≤ 1.32 V | 1.3050 | 1.2822 | 1.3364 |
+| Output low, 0 to 20 mA in 1 µs | ≥ 1.08 V | 1.0635 | 1.0893 | 1.0286 |
+| Output peak, 0 to 20 mA in 1 µs and back | ≤ 1.32 V | 1.3140 | 1.2913 | 1.3475 |
+| Output low, 0.1 to 5 mA in 20 ns | ≥ 1.08 V | 0.9475 | 0.9685 | 0.9116 |
+| Output peak, 5 to 0.1 mA in 20 ns | ≤ 1.32 V | 1.3853 | 1.3757 | 1.4035 |
 
 None of them is the specification's own: the specification's undershoot, 0.1 to 20 mA in 1 µs, is
-met at every corner (142.5 mV at fast_hot against 150). The five are the project's rows for the
+met at every corner (133.8 mV at fast_hot against 150). The five are the project's rows for the
 edges a synthesizer's domain makes.
 
 All of them are edges faster than the loop: a load edge draws its charge from the 200 pF before
@@ -399,13 +433,15 @@ spent, so it acts hard only on a fast dip. A release over 1 µs rises too slowly
 last 100 ns, and a stronger rise detector turned the pass off after small fast releases. A domain
 that switches a divider or prescaler on at once (20 ns) needs its own local decoupling, and a VCO
 core's bias that comes up over 1 µs from 0.1 mA is within the limits everywhere, with a release
-peak of up to 1.346 V at fast_hot.
+peak of up to 1.336 V at fast_hot.
 
 Where the figures come from:
 
-- Only the error amplifier is drawn (its layout, DRC and LVS in the project's amplifier
-  configuration) and simulated from its extraction. The pass device, gate driver, DAC, latch, level
-  shifters and the 200 pF array are schematics with estimated wire loads on the nets between blocks.
+- The error amplifier, the pass device, the gate driver and the DAC are drawn (each with DRC, LVS
+  and one row on its extraction in its own configuration). The regulator's benches simulate the
+  amplifier's, the pass's (nets lumped at its ports, without its straps) and the DAC's
+  extractions; the gate driver, latch, level shifters and the 200 pF array are schematics with
+  estimated wire loads on the nets between blocks ("Layout and area").
 - Noise is ngspice's .noise in regulation. Nothing is clocked then (the code is static and the
   latch, DAC switches and shifters are idle), so no periodic noise is missing from it.
 - The model (dolma/model.py) is composed from block benches at each corner and gives the records
