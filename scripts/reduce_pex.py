@@ -38,6 +38,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from dolma import netlist  # noqa: E402
+
 MOS = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")
 SUMMED = ("w", "as", "ad", "ps", "pd")
 
@@ -47,13 +50,11 @@ class ReduceError(RuntimeError):
 
 
 def number(text):
-    """A SPICE number with an optional scale suffix: 3.8p -> 3.8e-12."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkgt])?", text.lower())
-    if not m:
-        raise ReduceError(f"{text!r} is not a number")
-    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, "g": 1e9, "t": 1e12, None: 1.0}[m.group(2)]
-    return float(m.group(1)) * scale
+    """A SPICE number with an optional scale suffix (3.8p -> 3.8e-12), read by dolma/netlist.py."""
+    try:
+        return netlist.number(text)
+    except netlist.NetlistError as e:
+        raise ReduceError(str(e)) from None
 
 
 def parent(net):
