@@ -18,6 +18,18 @@ schematics. The pass device, the gate driver and the DAC have been drawn since, 
 simulate their extractions too; the README's results give that later run's figures, and this
 table's were not rerun with them.
 
+What drawing the pass, the driver and the DAC ran and found (runs named in doc/failures.md, "Drawn
+pass, driver and DAC"; the clean-clone runs of 2436359 and bdfc10d gave the same values): the drawn
+driver's first placement put 57 fF on r1 and 45 fF on d1 and took the undershoot at fast_hot to
+157.6 mV, past its 150 mV limit (redrawn: 9.6 and 6.7 fF, 138.7 mV with the driver extracted, 133.8
+mV in the clean-clone run with its schematic); the pass's first straps added 0.59 Ohm and its first
+divider tap sensed vout across them (0.38 Ohm and a Kelvin tap now); Magic's 150 separate pass
+fingers doubled every transient (merged by scripts/reduce_pex.py); with the driver extracted, or
+its schematic split into the drawn units, the trim bench's operating points failed to converge on
+2 to 5 of 16 seeds at tt, so the regulator simulates the driver's one-device schematic and the pass
+without its straps (signoff/pending, drv_extracted and pass_straps); and the driver's rest current,
+0.6 nA at most nominally, reaches 31.5 nA over 16 mismatch seeds at slow_cold (drv_idle_mismatch).
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 32 24
