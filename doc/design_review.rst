@@ -391,3 +391,9 @@ without its straps (signoff/pending, drv_extracted and pass_straps); and the dri
        it imports when they are missing.
      - ``make sim`` on a fresh clone of ddae11c with an empty HOME: 0.94 mV of output error,
        2 min 21 s
+   * - R46
+     - The datasheet gave megahertz PSRR and the ibias-off current as general; their benches load
+       vout with 60 Ohm and feed ibias through 20 MOhm.
+     - low
+     - Both conditions named; the leakage figures withdrawn.
+     - Datasheet, Supply rejection and Quiescent current

@@ -102,17 +102,23 @@ IQ = [
     L("iq_corners", "Quiescent current", "no load, calibrated and regulating", unit="µA"),
     L("off_current", "vbat current, disabled", "en low (run, pass_en low), ibias on", case="", unit="µA"),
     L("off_current_vdig_absent", "vbat current, disabled", "vdig absent from power-up, ibias on", unit="µA"),
-    L("off_current_no_bias", "vbat current, disabled", "en low, ibias off", unit="µA"),
+    L("off_current_no_bias", "vbat current, disabled",
+      "en low, ibias off with 20 MΩ from vbat into it, 10 to 20 µs after the ramp", unit="µA"),
     L("off_ibias", "ibias pin current, disabled", "en low, 2.5 µA source on", case="", unit="µA"),
     L("off_vdig", "vdig current, disabled", "en low", case="", unit="nA"),
 ]
 
 PSRR_LOADS = (("iload=0.02", "20 mA"), ("iload=0.001", "1 mA"), ("iload=0.0001", "0.1 mA"))
-PSRR_FIGURES = (("psrr_1k", "1 kHz"), ("psrr_10k", "10 kHz"), ("psrr_100k", "100 kHz"),
-                ("psrr_1m", "1 MHz"), ("psrr_10m", "10 MHz"), ("psrr_least", "least, 10 Hz to 10 MHz"))
-PSRR = [L(row, "PSRR", f"{where}, {load}", case=case, unit="dB")
-        for row, where in PSRR_FIGURES for case, load in PSRR_LOADS] + [
-    L("psrr_0db", "Lowest frequency of 0 dB rejection", load, case=case, unit="MHz", none_at=10.0)
+# every psrr load is a resistor of 1.2 V over the current; the figures in the upper megahertz range
+# hold for that load only (a current sink damps vout less), so their conditions name it
+RESISTIVE = ", resistive load"
+PSRR_FIGURES = (("psrr_1k", "1 kHz", ""), ("psrr_10k", "10 kHz", ""), ("psrr_100k", "100 kHz", ""),
+                ("psrr_1m", "1 MHz", ""), ("psrr_10m", "10 MHz", RESISTIVE),
+                ("psrr_least", "least, 10 Hz to 10 MHz", RESISTIVE))
+PSRR = [L(row, "PSRR", f"{where}, {load}{kind}", case=case, unit="dB")
+        for row, where, kind in PSRR_FIGURES for case, load in PSRR_LOADS] + [
+    L("psrr_0db", "Lowest frequency of 0 dB rejection", load + RESISTIVE, case=case, unit="MHz",
+      none_at=10.0)
     for case, load in PSRR_LOADS]
 
 NOISE = [

@@ -211,7 +211,7 @@ def test_every_block_of_the_real_configuration(tmp_path):
     readme = (tmp_path / "README.md").read_text()
     assert "| Parameter | Conditions | Min | Typ (tt, nominal case) | Max | Limit | Unit | Source |" in datasheet
     assert "| Phase margin | 0.1, 1, 5 and 20 mA; Typ at 5 mA | 45.00 | 45.00 | 45.00 | ≥ 45 | ° |" in datasheet
-    assert "| Lowest frequency of 0 dB rejection | 1 mA | 1.000 | 1.000 | 1.000 | MHz |" in datasheet
+    assert "| Lowest frequency of 0 dB rejection | 1 mA, resistive load | 1.000 | 1.000 | 1.000 | MHz |" in datasheet
     assert "| dropout at 20 mA | ≤ 250 mV | 250.0 | 250.0 | 250.0 | met |" in readme
     assert readme.count("<!-- results: end -->") == 1
     assert "extracted with its straps (dolma_pass.toml) | ≤ 12.5 Ohm | 12.50 | 12.50 | 12.50 | met |" in readme

@@ -126,7 +126,7 @@ setup slack and 0.13 ns of hold slack (routed alone, worst of the kit's slow and
 ### Quiescent current
 
 Battery-rail current at no load, calibrated and regulating (iq bench), and with the regulator
-disabled after a 20 µs battery ramp (iq_off bench), from the same run:
+disabled, averaged from 10 to 20 µs after a 20 µs battery ramp (iq_off bench), from the same run:
 
 <!-- iq: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -134,7 +134,7 @@ disabled after a 20 µs battery ramp (iq_off bench), from the same run:
 | Quiescent current | no load, calibrated and regulating | 117.7 | 113.0 | 121.8 | µA |
 | vbat current, disabled | en low (run, pass_en low), ibias on | 74.20 | 70.04 | 77.11 | µA |
 | vbat current, disabled | vdig absent from power-up, ibias on | 74.15 | 70.02 | 76.89 | µA |
-| vbat current, disabled | en low, ibias off | 0.2362 | 0.002235 | 2.855 | µA |
+| vbat current, disabled | en low, ibias off with 20 MΩ from vbat into it, 10 to 20 µs after the ramp | 0.2362 | 0.002235 | 2.855 | µA |
 | ibias pin current, disabled | en low, 2.5 µA source on | 2.586 | 2.536 | 2.630 | µA |
 | vdig current, disabled | en low | 1.091 | 0.1578 | 58.64 | nA |
 <!-- iq: end -->
@@ -155,16 +155,25 @@ gate driver's figure from an iq bench of the present driver on 89c28a6):
 
 DOLMA has no power-down of its own. With en low the controller holds run and pass_en low, so the
 pass is off and vout is discharged, but the amplifier and its bias lines stay biased from ibias and
-draw about 70 to 77 µA from vbat. To power the macro down, switch ibias off as well: what is left
-is leakage, 0.25 µA at tt and 2.9 µA at fast_hot.
+draw about 70 to 77 µA from vbat, about 30 times the 2.5 µA. With ibias off the macro still draws
+about 30 times whatever current enters the ibias pin, so the bias generator must leave the pin with
+no current when it powers down; only then is what is left leakage. The "ibias off" row above is not
+that leakage: its bench leaves the bias source's 20 MΩ from vbat into the pin (about 0.1 µA, which
+the bias lines multiply like the 2.5 µA), and the project has no bench with the pin open.
 
 ### Supply rejection
 
-PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench, same run). Rejection falls with frequency
-from about 70 dB at 1 kHz to near 0 dB at 10 MHz at 20 mA. In the megahertz range supply ripple
-reaches vout nearly undamped, and at 1 mA, slow_cold it is amplified slightly near 4.5 MHz. A
-supply with switching ripple in that range needs filtering ahead of vbat; "none to 10" means no
-0 dB crossing up to 10 MHz, the end of the sweep.
+PSRR at spot frequencies, 20, 1 and 0.1 mA (psrr bench, same run). The table's loads are
+resistors of 1.2 V over the load current, 60 Ω at 20 mA. Rejection falls with frequency from about
+70 dB at 1 kHz to near 0 dB at 10 MHz at 20 mA. In the megahertz range the 200 pF's impedance is of
+the order of the resistor's (80 Ω at 10 MHz), so the resistor damps vout there, and the rows marked
+"resistive load" hold for that load alone: with it, rejection at 20 mA stays above 0 dB up to
+10 MHz ("none to 10": no 0 dB crossing up to the end of the sweep), and at 1 mA, slow_cold ripple
+is amplified slightly near 4.5 MHz. A current-sink load (an electronic load, or a VCO core's tail
+source) damps vout less, and rejection then falls below 0 dB in the upper megahertz range at every
+load from 1 to 20 mA, so ripple there is amplified slightly; the psrr bench has no sink-load case,
+and the table gives no figure for one. A supply with switching ripple in the megahertz range needs
+filtering ahead of vbat.
 
 <!-- psrr: written by scripts/datasheet_table.py -->
 | Parameter | Conditions | tt | slow_cold | fast_hot | Unit |
@@ -181,15 +190,15 @@ supply with switching ripple in that range needs filtering ahead of vbat; "none 
 | PSRR | 1 MHz, 20 mA | 16.84 | 15.49 | 16.85 | dB |
 | PSRR | 1 MHz, 1 mA | 13.68 | 13.93 | 13.57 | dB |
 | PSRR | 1 MHz, 0.1 mA | 11.76 | 12.17 | 11.57 | dB |
-| PSRR | 10 MHz, 20 mA | 0.1984 | 0.2578 | 0.3002 | dB |
-| PSRR | 10 MHz, 1 mA | 2.166 | 1.978 | 2.275 | dB |
-| PSRR | 10 MHz, 0.1 mA | 12.98 | 12.18 | 13.44 | dB |
-| PSRR | least, 10 Hz to 10 MHz, 20 mA | 0.1437 | 0.1981 | 0.2507 | dB |
-| PSRR | least, 10 Hz to 10 MHz, 1 mA | -0.01118 | -0.1892 | 0.09786 | dB |
-| PSRR | least, 10 Hz to 10 MHz, 0.1 mA | 3.793 | 3.153 | 4.146 | dB |
-| Lowest frequency of 0 dB rejection | 20 mA | none to 10 | none to 10 | none to 10 | MHz |
-| Lowest frequency of 0 dB rejection | 1 mA | 5.448 | 4.679 | none to 10 | MHz |
-| Lowest frequency of 0 dB rejection | 0.1 mA | none to 10 | none to 10 | none to 10 | MHz |
+| PSRR | 10 MHz, 20 mA, resistive load | 0.1984 | 0.2578 | 0.3002 | dB |
+| PSRR | 10 MHz, 1 mA, resistive load | 2.166 | 1.978 | 2.275 | dB |
+| PSRR | 10 MHz, 0.1 mA, resistive load | 12.98 | 12.18 | 13.44 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 20 mA, resistive load | 0.1437 | 0.1981 | 0.2507 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 1 mA, resistive load | -0.01118 | -0.1892 | 0.09786 | dB |
+| PSRR | least, 10 Hz to 10 MHz, 0.1 mA, resistive load | 3.793 | 3.153 | 4.146 | dB |
+| Lowest frequency of 0 dB rejection | 20 mA, resistive load | none to 10 | none to 10 | none to 10 | MHz |
+| Lowest frequency of 0 dB rejection | 1 mA, resistive load | 5.448 | 4.679 | none to 10 | MHz |
+| Lowest frequency of 0 dB rejection | 0.1 mA, resistive load | none to 10 | none to 10 | none to 10 | MHz |
 <!-- psrr: end -->
 
 ### Output noise
@@ -349,8 +358,8 @@ Output noise density at 0.1, 10 and 20 mA (noise bench, tt):
 
 ![Output noise](plots/noise_tt.png)
 
-PSRR against frequency at 0.1, 1 and 20 mA at the three corners (psrr bench; its spot values are
-in "Supply rejection" above):
+PSRR against frequency at 0.1, 1 and 20 mA at the three corners (psrr bench, resistive loads; its
+spot values are in "Supply rejection" above):
 
 ![PSRR](plots/psrr_corners.png)
 
