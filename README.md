@@ -41,7 +41,9 @@ Every figure in this table is from one `.ci/run` (`make test`) on a clean clone 
 2026-12-25, with an empty HOME, which took 19 min 47 s on 8 cores and ended `SIGNOFF OPEN` for
 signoff/dolma.toml (the five load-step rows below stand in signoff/pending) and `SIGNOFF PASS` for
 each drawn block's own configuration, signoff/dolma_ea.toml, dolma_pass.toml, dolma_drv.toml and
-dolma_dac.toml. signoff/pending also lists items that no check of that run judges: the routed
+dolma_dac.toml. A `.ci/run` on a clean clone of 98af588, 2026-12-26, with an empty HOME (25 min 19 s,
+the same SIGNOFF lines) gave the same figures: `make datasheet` from its values left every table
+unchanged. signoff/pending also lists items that no check of that run judges: the routed
 controller's chip-level density rules, antenna rules on the drawn blocks (`make antenna` stands
 in: 0 violations on each), the kit model cards' voltage bounds, which ngspice does not check with
 the kit's libraries (`make op-report` reads them: at 3.3 V the level shifters, the latch, the DAC's
@@ -226,7 +228,8 @@ by `.ci/run`, so the two commands below need nothing else on a fresh machine.
   the supply ramps, the controller calibrates the amplifier, and the regulator settles at 1.2 V
   into 120 Ω. It prints the output error, the peak, the settling time, the trim code found and the
   time of power-good. On a fresh clone of 2436359 with an empty HOME it took 2 min 13 s on 8 cores
-  (0.936 mV of output error, trim code 32).
+  (0.936 mV of output error, trim code 32); on a fresh clone of 98af588, 2 min 43 s, the same
+  0.936 mV and trim code 32.
 - `make test` draws the blocks, runs the Python tests, then `signoff run` on every configuration
   in `signoff/`, then prints `signoff/pending`. `.ci/run` calls it; on a clean clone with an empty
   HOME it took 19 min 47 s on 8 cores (commit 2436359, 2026-12-25).
